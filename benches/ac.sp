@@ -1,0 +1,128 @@
+Tramp ac: gain from the source EMF at every code, steps and bandwidth
+.include spice/tramp_pga.spice
+
+.param k1=0 k2=0 trim=32 half=0 short=0
+
+* supply and bench bias
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS 10u
+
+* source EMF behind 500 ohm a side
+Vsp emfp 0 dc {vdd/2} ac 0.5
+Vsn emfn 0 dc {vdd/2} ac 0.5 180
+Rsp emfp INP 500
+Rsn emfn INN 500
+
+xpga VDD 0 IBIAS INP INN OUTP OUTN
++ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7
++ SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
++ CC1_0 CC1_1 CC1_2 CC1_3 CC1_4 CC1_5 CC1_6
++ CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP tramp_pga
+
+* next block's input
+Cloadp OUTP 0 1p
+Cloadn OUTN 0 1p
+
+.include benches/static_controls.spice
+
+.control
+* Vectors made after an analysis belong to its plot and vanish with the next one,
+* so every loop variable is made here, in the constant plot, before any analysis.
+let gain = vector(16) * 0
+let bandwidth = vector(16) * 0
+let code = 0
+let decoded = 0
+let stage1 = 0
+let stage2 = 0
+let corner3db = 0
+let bw_now = 0
+let f_3db = -1
+let failed = 0
+let step = 0
+let step_min = 100
+let step_max = -100
+let k = 0
+let bw_min = 0
+let tap = 0
+let g1 = 0
+let e1 = 0
+let g2 = 0
+let e2 = 0
+
+* codes 0 to 15 through the gain law, code 15 decoded as 14
+let code = 0
+while code < 16
+  let decoded = code
+  if decoded > 14
+    let decoded = 14
+  end
+  let stage1 = decoded
+  if stage1 > 7
+    let stage1 = 7
+  end
+  let stage2 = decoded - stage1
+  alterparam k1 = $&stage1
+  alterparam k2 = $&stage2
+  reset
+  ac dec 40 10k 200meg
+  let gdb = db(v(outp) - v(outn))
+  meas ac g_if find gdb at=2.5meg
+  meas ac g_low find gdb at=100k
+  let corner3db = g_low - 3
+  meas ac f_3db when gdb=$&corner3db fall=1
+  if f_3db < 0
+    let failed = 1
+  end
+  let gain[code] = g_if
+  let bandwidth[code] = f_3db / 1e6
+  let f_3db = -1
+  echo "gain_c{$&code}_db = $&g_if"
+  let bw_now = bandwidth[code]
+  echo "bw_c{$&code}_mhz = $&bw_now"
+  let code = code + 1
+end
+
+* adjacent steps over codes 0 to 14
+while k < 14
+  let step = gain[k + 1] - gain[k]
+  if step < step_min
+    let step_min = step
+  end
+  if step > step_max
+    let step_max = step
+  end
+  echo "step_c{$&k}_db = $&step"
+  let k = k + 1
+end
+let bw_min = vecmin(bandwidth)
+echo "step_min_db = $&step_min"
+echo "step_max_db = $&step_max"
+if failed > 0
+  echo "error: a -3 dB point was not found below 200 MHz, so bw_min_mhz is not given"
+else
+  echo "bw_min_mhz = $&bw_min"
+end
+
+* each stage alone per tap at 100 kHz, the other at 0 dB
+while tap < 8
+  alterparam k1 = $&tap
+  alterparam k2 = 0
+  reset
+  ac lin 1 100k 100k
+  let g1 = db(v(xpga.midp) - v(xpga.midn))
+  let e1 = g1 - 3 * tap
+  echo "tap1_k{$&tap}_db = $&g1"
+  echo "tap1_k{$&tap}_err_db = $&e1"
+  alterparam k1 = 0
+  alterparam k2 = $&tap
+  reset
+  ac lin 1 100k 100k
+  let g2 = db(v(outp) - v(outn)) - db(v(xpga.midp) - v(xpga.midn))
+  let e2 = g2 - 3 * tap
+  echo "tap2_k{$&tap}_db = $&g2"
+  echo "tap2_k{$&tap}_err_db = $&e2"
+  let tap = tap + 1
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by hand. A second reading of the plan added R2-1. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - The search keeps a bit while OUTP > OUTN, so it ends on the largest level below the offset and leaves 0 to 1 LSB, one-sided. With 3.00 mV and a 0.476 mV LSB it holds code 37 and leaves 0.38 mV; a hot sample reaches 0.6 mV.
+     - Blocks offset_residual and function_corners
+     - A half-weight cell (HALF) shifts the trim half a step during the search and is released with CAL_DONE, so the held code is the nearest level.
+     - ``tests/ctrl`` plants offsets at 0.05, 0.5 and 0.95 LSB above a level, both signs, and checks each final code. The system bench prints ``trim_code``; rows offset_residual (30 samples at tt) and function_corners.
+   * - DR-2
+     - The trim is I/gm1 at the input and its units come from the fixed IBIAS. gm1 is 1.24 times its 27 C value at -40 C and 0.85 times at 85 C, so the range shrinks when cold and the LSB grows when hot.
+     - Blocks the 4-sigma range at -40 C
+     - Untrimmed sigma held to 2.5 mV, range 15.75 mV and LSB 0.5 mV at tt.
+     - Offset bench with 30 samples at all five corners (row trim_range), printing ``range_mv`` and ``lsb_mv``.
+   * - DR-3
+     - A 30-sample sigma has a 13% spread, so a design at 0.233 against 0.25 fails the fixed seeds about one time in four.
+     - Blocks trim_range by chance
+     - Ratio budget at most 0.16 at tt and 0.20 at -40 C.
+     - Row trim_range at every corner, with the raw offset printed beside it (``raw_mv``).
+   * - DR-4
+     - Read at code 14 with the short on, a full-scale trim asks for 2.25 V differential, beyond the output swing, so the range reads about 9 mV on a correct DAC and large offsets clip.
+     - Breaks verification
+     - The offset bench reads stage 1's output at code 14 and refers it to the input. It gives no figure if any reading exceeds 1 V differential.
+     - Offset bench: ``largest_mid_v`` and a planted 3 mV input offset read back (``readback_mv``, ``readback_err_pct``, within 5%).
+   * - DR-5
+     - With the DAC's IOP on XP, more trim raises OUTP - OUTN after the inverting second stage, the controller keeps every bit and the output rails.
+     - Blocks calibration
+     - The sign is fixed at the pins: a larger TRIM moves OUTP - OUTN down, and IOP is wired to stage 1's XN.
+     - Offset bench prints ``trim_sign`` (must be -1) at every corner. The controller test covers both offset signs.
+   * - DR-6
+     - With SHORT on, stage 1's noise gain differs from its value in use, so the trim nulls OTA 2's offset at the wrong weight.
+     - Erodes the residual budget
+     - Budgeted in the residual (see R2-1 for the revised weight).
+     - System bench prints ``out_before_mv`` and ``out_after_mv``, the output offset averaged just before and just after SHORT falls.
+   * - DR-7
+     - Stage 1's taps must count the 500 ohm source and stage 2's must not. One set of taps in both stages puts a step at 3.26 dB or 2.76 dB.
+     - Erodes gain-step margin
+     - Two ladder leaves, ``tramp_ladder_in`` (corrected taps and the short) and ``tramp_ladder`` (plain taps).
+     - AC bench prints ``tap1_kK_err_db`` and ``tap2_kK_err_db`` for each tap with the other stage at 0 dB.
+   * - DR-8
+     - A fixed capacitor and three binary branches cannot follow beta, spreading the crossover by plus or minus 12% with a 26% jump between codes 6 and 7.
+     - Erodes step and phase margin
+     - A thermometer bank of seven branches (CC[6:0]), each sized for its own code.
+     - Stability bench prints the crossover at every code of both stages (``fc1_cC_mhz``, ``fc2_cC_mhz``); AC steps at every corner.
+   * - DR-9
+     - At 1.62 V and -40 C a switch at VDD/2 has about 24 mV of overdrive with nfet_01v8, so on-resistance rises 5 to 10 times and moves the bank's zero and the code-0 gain.
+     - Erodes noise, zero placement and steps
+     - Low-threshold switch devices sized at ss_cold, and each bank branch with its own nulling resistor at least ten times the switch.
+     - AC steps and stability at ss_cold in every CI run.
+   * - DR-10
+     - Holding OTA 1's flicker noise needs about 0.33 pF of gate, which with a 60 kohm string puts the code-0 feedback pole near the crossover at ff_cold.
+     - Blocks phase_margin or erodes noise
+     - Stage 1's string halved to about 33 kohm; flicker given its own budget line.
+     - Stability at code 0 and ff_cold (row phase_margin); noise bench prints OTA 1's flicker and thermal parts and the res_high_po thermal part (``vn_ota1_flicker_nv``, ``vn_ota1_thermal_nv``, ``vn_res_high_po_thermal_nv``).
+   * - DR-11
+     - The core to be drawn was two leaves, so its extraction would replace no simulated netlist.
+     - Breaks verification
+     - ``tramp_core`` is the leaf; it includes the OTA and the bank files.
+     - ``signoff/tramp.toml`` lists ``tramp_core`` as a cell. The drawn core and its configuration of kind analog are not built yet (pending item ``tramp_core``).
+   * - DR-12
+     - The common-mode loop sees the same Miller capacitors without beta, so its crossover scales with 1/Cc and reaches about 28 degrees at code 7 if set at code 0.
+     - Blocks cm_phase_margin
+     - The common-mode loop is designed at code 7 and ff_cold.
+     - Stability bench prints the common-mode phase margin at every code of both stages (``cmpm1_cC_deg``, ``cmpm2_cC_deg``), row cm_phase_margin at every corner.
+   * - R2-1
+     - A short of about 920 ohm across the inputs passes 48% of the source EMF. A 4.8 mVppd tone at 2.5 MHz during calibration then adds up to 1.2 mV at the input, a comparison near its peak keeps a wrong bit, and the residual reaches about 1 mV.
+     - Blocks offset_residual with a live input
+     - The short is sized below 30 ohm at every corner, so it passes under 3% of the EMF. The release term is budgeted at 0.016 of OTA 2's offset.
+     - Bench ``system_tone``: the whole circuit calibrates with the tone present, row ``offset_residual_tone`` of the project's configuration.

@@ -1,0 +1,55 @@
+// Flat-vector wrapper of tramp_ctrl for d_cosim
+
+// vlnggen regroups ports by width and d_cosim takes every vector MSB first,
+// so the wrapper presents one input vector and two 20-bit output vectors whose
+// bits run in the order of the d_cosim node lists. The outputs are split in two
+// because the d_cosim shim builds its bit masks as int (1 << i), so a port wider
+// than 31 bits reads the wrong bits.
+module tramp_ctrl_cosim (
+    input  logic [6:0]  pins_in,
+    output logic [19:0] pins_out_first,
+    output logic [19:0] pins_out_second
+);
+
+    logic [3:0] gain;
+    logic [7:0] sel1;
+    logic [7:0] sel2;
+    logic [6:0] cc1;
+    logic [6:0] cc2;
+    logic [5:0] trim;
+    logic half;
+    logic short_input;
+    logic cmp_en;
+    logic cal_done;
+    logic [39:0] listed;
+
+    // Node order CLK RST_N GAIN0..GAIN3 COMP
+    assign gain = {pins_in[1], pins_in[2], pins_in[3], pins_in[4]};
+
+    tramp_ctrl controller (
+        .CLK      (pins_in[6]),
+        .RST_N    (pins_in[5]),
+        .GAIN     (gain),
+        .COMP     (pins_in[0]),
+        .SEL1     (sel1),
+        .SEL2     (sel2),
+        .CC1      (cc1),
+        .CC2      (cc2),
+        .TRIM     (trim),
+        .HALF     (half),
+        .SHORT    (short_input),
+        .CMP_EN   (cmp_en),
+        .CAL_DONE (cal_done)
+    );
+
+    // Node order SEL1_0 first, CAL_DONE last
+    assign listed = {cal_done, cmp_en, short_input, half, trim, cc2, cc1, sel2, sel1};
+
+    always_comb begin
+        for (int i = 0; i < 20; i++) begin
+            pins_out_first[19 - i]  = listed[i];
+            pins_out_second[19 - i] = listed[20 + i];
+        end
+    end
+
+endmodule

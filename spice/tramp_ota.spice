@@ -1,0 +1,57 @@
+* Tramp OTA, two-stage Miller with resistive-sense CMFB
+
+.subckt tramp_ota VDD VSS IB INP INN OUTP OUTN XP XN SENSEP SENSEN
+
+* bias input
+xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit of every NMOS mirror
+
+* input pair and tail
+xtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=1 nf=22 ad=6.38 as=6.96 pd=54.9 ps=60.9 $ 22 units, 0.2 mA
+xinp XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ gm/ID 16, 1.67 mS, 20 um2 for offset
+xinn XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ lvt leaves the tail 0.2 V at ss_cold
+
+* first-stage loads, all of them under CMFB control
+xloadp XP CMCTRL VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.99 pd=26.3 ps=33.0 $ 5.5 x the CMFB diode, 0.1 mA, gm 0.74 mS
+xloadn XN CMCTRL VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.99 pd=26.3 ps=33.0
+
+* start-up clamp
+* With the outputs near ground the CMFB turns every load off, and the trim DAC's current
+* could then hold X at VDD. The clamp pulls X down until the sensed common mode rises.
+xstart_pullup START VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.4 uA
+xstart_detect START CMSENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds START near ground in operation
+xstartp XP START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation
+xstartn XN START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage
+xdrivep OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.86 pd=71.0 ps=81.5 $ 0.4 mA, gm 2.6 mS, lvt keeps X near 1 V at ss_cold
+xdriven OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.86 pd=71.0 ps=81.5
+xsinkp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=99.4 ps=102.6 $ 40 units, 0.4 mA
+xsinkn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=99.4 ps=102.6
+
+* common-mode sense and mid-supply reference
+xsensep SENSEP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 94 kohm, light next to the ladders
+xsensen SENSEN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrefhi VDD CMREF VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ VDD/2 from two equal resistors, 9.6 uA
+xreflo CMREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* CMFB error amplifier
+* Degeneration between split tails sets the common-mode loop gain without a DC drop,
+* so that the loop at the smallest bank setting crosses near 30 MHz.
+xcmtail_sense CMSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, 20 uA
+xcmtail_ref CMREFSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmdegen CMSOURCE CMREFSOURCE VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 9 kohm
+xcmsense CMCTRL CMSENSE CMSOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.19 mS before degeneration
+xcmref CMDUMP CMREF CMREFSOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmdiode CMCTRL CMCTRL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, pole near 100 MHz
+xcmdump CMDUMP CMDUMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense side
+
+* wire-load estimates
+cwire_xp XP VSS 10f
+cwire_xn XN VSS 10f
+cwire_outp OUTP VSS 20f
+cwire_outn OUTN VSS 20f
+cwire_tail TAIL VSS 10f
+cwire_cmsense CMSENSE VSS 5f
+cwire_cmctrl CMCTRL VSS 5f
+cwire_start START VSS 2f
+.ends tramp_ota
