@@ -60,8 +60,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - DR-10
      - Holding OTA 1's flicker noise needs about 0.33 pF of gate, which with a 60 kohm string puts the code-0 feedback pole near the crossover at ff_cold.
      - Blocks phase_margin or erodes noise
-     - Stage 1's string halved to about 33 kohm; flicker given its own budget line.
-     - Stability at code 0 and ff_cold (row phase_margin); noise bench prints OTA 1's flicker and thermal parts and the res_high_po thermal part (``vn_ota1_flicker_nv``, ``vn_ota1_thermal_nv``, ``vn_res_high_po_thermal_nv``).
+     - Stage 1's string halved to about 33 kohm; flicker given its own budget line. The low-threshold input pair's flicker is low enough with about 94 fF of gate (1.7 nV/rtHz at ss_hot). Stage 2's feedback pole still sits at 2.6 times its crossover at code 0 and ff_cold, below the plan's four, with 68.9 degrees of phase margin there (see Design failures).
+     - Stability at code 0 and ff_cold (row phase_margin); noise bench prints OTA 1's flicker and thermal parts and the res_high_po thermal part (``vn_ota1_flicker_nv``, ``vn_ota1_thermal_nv``, ``vn_res_high_po_thermal_nv``) at every corner.
    * - DR-11
      - The core to be drawn was two leaves, so its extraction would replace no simulated netlist.
      - Breaks verification

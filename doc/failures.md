@@ -41,3 +41,31 @@ d_cosim builds its bit masks as a C int, so a port wider than 31 bits reads wron
 ## Controller stayed in reset state in co-simulation
 
 Verilator starts registers at zero and a reset pin that starts low never gives a falling edge. The benches hold RST_N low across several rising clock edges after the supply is up.
+
+## OTA outputs latched at the rails with fixed first-stage loads
+
+With fixed PMOS loads on the first stage, one operating point had the outputs at 0 V and X at VDD: with the summing node near 0.45 V the pair conducts less than the loads. Fix: every first-stage load is under CMFB control.
+
+## OTA latched by the trim current at power-up
+
+With the trim DAC's current on XP and XN, X could still be held at VDD while the CMFB loads are off. A first fix with fixed 30 uA sinks on X raised OTA 1's thermal noise from 6.5 to 7.45 nV/rtHz. Fix: a start-up clamp on X that is off in operation. Supply ramps with the DAC at either full scale now settle at VDD/2 at every corner.
+
+## Common-mode loop not breakable at the core's ports
+
+A loop probe at the core's outputs read about -30 dB of common-mode loop gain, because the CMFB sense resistors sit on the output node inside the core. Fix: tramp_ota has separate sense ports, tramp_core ties them to the outputs, and the stability bench places the OTA and the bank as parts with the probe between output and sense. Note that the stability bench therefore keeps simulating the schematic OTA and bank after the core is drawn, until it gets its own extracted-core measurement.
+
+## Bank switches too weak against the nulling resistors
+
+At 8 um of switch per pF the bank switches were only three times below the nulling resistors at ss_cold. Raising every branch's Rz x C to 7 ns instead made the Miller network resistive above 23 MHz and lifted the common-mode crossover to 87 MHz (58 degrees at ss_cold). Fix: 28 um per pF and Rz x C near 5 ns, giving at least 10 times at ss_cold.
+
+## BSIM bin with a negative Dsub
+
+nfet_01v8 at w = 4, l = 1, nf = 2 stops with "Dsub is negative" (BSIM4 bin 21), while w = 40, nf = 20 works. Fix: nf = 1 for that device.
+
+## Stage 2 feedback pole below four times the crossover at ff_cold
+
+At code 0 and ff_cold stage 2's feedback pole is 44.9 MHz, 2.6 times its 17.5 MHz crossover against the plan's factor of four. About two thirds of the 260 fF on the summing node sits on the ladder side (seven off switches and wiring), and the pair's gate is only about 94 fF. Phase margin there is still 68.9 degrees, so no specification row is missed. Not fixed yet: smaller tap switches in stage 2 would trade against on-resistance at ss_cold.
+
+## Finite loop gain larger than budgeted
+
+The AC bench at tt reads each stage's 21 dB tap 0.18 to 0.21 dB low at 100 kHz, so the OTA's low-frequency gain is near 54 dB with the ladder as its load. The error grows with the tap, and the steps at 2.5 MHz fall to 2.89 to 2.98 dB at tt, against the plan's 0.02 dB a step for finite loop gain. The steps still meet 3.0 plus or minus 0.4 dB. Not fixed yet.

@@ -1,0 +1,70 @@
+# Tramp
+
+Tramp is the baseband programmable-gain amplifier of a 2.4 GHz IEEE 802.15.4 low-IF receiver on SKY130. It amplifies the channel filter's differential output at a 2.5 MHz IF by 0 to 42 dB in 3 dB steps, set by a 4-bit code (code 15 repeats code 14), and nulls its own input offset at start-up. It runs from 1.8 V (1.62 to 1.98 V) over -40 to 85 C.
+
+The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a fully differential two-stage Miller OTA with continuous-time resistive-sense CMFB, inside a res_high_po string whose tap sets the gain. A thermometer bank of cap_mim_m3_1 capacitors follows each stage's code, so that every code crosses over near the same frequency. A signed 6-bit current-steering DAC trims stage 1's offset, a StrongARM comparator senses the output, and a SystemVerilog controller searches the trim code at start-up with the input shorted.
+
+```
+          500R               stage 1                          stage 2
+ VSP --/\/\-- INP --+-- tramp_ladder_in --+-- tramp_core --+-- tramp_ladder --+-- tramp_core --+-- OUTP -- 1 pF
+ VSN --/\/\-- INN --+   (input short)     |                                   |                +-- OUTN -- 1 pF
+                                          +-- tramp_trim (on XN1, XP1)        |                +-- tramp_comp --> COMP
+ IBIAS --> tramp_bias ---> both cores, trim DAC                                          CLK, CMP_EN --^
+ tramp_ctrl: GAIN[3:0] RST_N CLK COMP --> SEL1 SEL2 CC1 CC2 TRIM HALF SHORT CMP_EN CAL_DONE
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads); no block is drawn yet, and there is no model yet. Each figure names the run that made it: `signoff run signoff/tramp.toml` in CI, which reports them in `build/signoff/tramp/spec/table.md`. The run is the sign-off run of this commit's configuration at all five corners, on the schematic.
+
+| Row | Limit | Worst | Where | View | Run |
+|---|---|---|---|---|---|
+| gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.84 / 2.99 dB | ff_hot / ss_cold | schematic | ac bench, 5 corners |
+| bandwidth | at least 4 MHz | 5.42 MHz | ss_hot | schematic | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 5.42 MHz, missed | ss_hot | schematic | ac bench, 5 corners |
+| phase_margin | at least 45 deg | 68.1 deg | ff_hot | schematic | stb bench, 5 corners |
+| cm_phase_margin | at least 45 deg | 84.3 deg | ff_hot | schematic | stb bench, 5 corners |
+| offset_residual | at most 0.6 mV | 0.32 mV | tt, worst of 30 samples | schematic | system bench, 30 mismatch samples |
+| trim_range | at most 0.25 | 0.150 | ff_cold | schematic | offset bench, 30 samples at each corner |
+| noise | at most 25 nV/rtHz | 15.0 nV/rtHz | ss_hot | schematic | noise bench, 5 corners |
+| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.3 dBc at 0.63 Vppd | ss_hot | schematic | hd3 bench, 5 corners |
+| supply_current | at most 4.5 mA | 2.13 mA | tt | schematic | system bench, tt |
+| function_corners | at most 0.6 mV | 0.25 mV | ff_hot | schematic | system bench, 3 samples at each corner |
+| function_typical | at most 0.4 dB | 0.11 dB | tt | schematic | sweep bench, tt |
+| code15_repeat | at most 0.1 dB | 0.0000002 dB | tt | schematic | sweep bench, tt |
+| offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | schematic | system_tone bench, tt and ss_cold |
+| model_gain | at most 0.3 dB | not measured | | model | not built |
+| logic_bench, logic_reset | 0 | not measured | | logic | not built as command benches |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not measured | | layout | not built |
+
+
+The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands do all the set-up and checking on a fresh machine:
+
+```
+make          # builds the controller's co-simulation library and simulates the whole amplifier at tt
+make check    # script and controller tests, then the whole sign-off run; prints signoff/pending
+```
+
+`.ci/run` installs the Python packages that the checks use, checks that every tool is present and calls `make check`.
+
+The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, GNU make and Python 3 with NumPy and pytest. The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing, one bench runs at one corner with `signoff sim signoff/tramp.toml BENCH --corner tt`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
+| `rtl/` | The calibration controller `tramp_ctrl.sv` and its d_cosim wrapper |
+| `benches/` | Plain ngspice decks, one a bench, and the parts they share |
+| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown) and the netlist generators |
+| `signoff/` | The configuration `tramp.toml`, the locked limits `tramp.limits.toml` and the open items `pending` |
+| `tests/` | Tests of the measurement scripts (`cases/` holds their inputs), the controller test in `ctrl/`, and planted faults in `faults/` |
+| `doc/` | Datasheet, design review table and design failures |
+
+Netlists made by a script say so in their first lines and name the script: `spice/tramp_ladder_in.spice`, `spice/tramp_ladder.spice` and `spice/tramp_trim.spice` (`scripts/gen_ladder_trim.py`), `spice/tramp_ccomp.spice` (`scripts/gen_ccomp.py`) and `benches/static_controls.spice` (`scripts/gen_static_controls.py`).

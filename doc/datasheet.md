@@ -1,0 +1,94 @@
+# Tramp datasheet
+
+Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver. It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
+
+Every figure here is from the schematic: the blocks are transistors with junction areas and estimated wire loads, and none is drawn yet. The run behind each figure is the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V nominal, 1.62 to 1.98 V |
+| IBIAS | current in | 10 uA pushed into the pin by the bench or the receiver's bias |
+| INP, INN | analog in | Differential input, common mode VDD/2, from a 500 ohm source a side |
+| OUTP, OUTN | analog out | Differential output, common mode VDD/2, for 1 pF a side and the comparator |
+| SEL1[7:0], SEL2[7:0] | logic in | One-hot tap select of stage 1 and stage 2 |
+| CC1[6:0], CC2[6:0] | logic in | Thermometer compensation lines of each stage |
+| TRIM[5:0] | logic in | Trim code, a larger code moves OUTP - OUTN down |
+| HALF | logic in | Half-step cell, high during the search |
+| SHORT | logic in | Input short, high during calibration |
+| CLK | logic in | Comparator clock, 4 MHz from the bench |
+| CMP_EN | logic in | Enables one comparator decision |
+| COMP | logic out | Comparator decision, high when OUTP was above OUTN |
+
+Every logic input enters through a transistor inverter inside the IP. The controller `tramp_ctrl` drives all the logic inputs from CLK, RST_N (active low), GAIN[3:0] and COMP, and raises CAL_DONE when calibration ends.
+
+## Gain law
+
+A code c from 0 to 14 sets stage 1 to k1 = min(c, 7) steps and stage 2 to k2 = c - k1, so that gain is taken in the first stage first, where it helps noise. Code 15 decodes exactly as code 14. Each stage's gain is 3k dB, set by the tap of a res_high_po string that the OTA's input sees through a switch carrying no signal current. Stage 1's taps count the 500 ohm source, stage 2's do not.
+
+| Code | 0 | 1 | ... | 7 | 8 | ... | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| k1, k2 | 0, 0 | 1, 0 | | 7, 0 | 7, 1 | | 7, 7 | 7, 7 |
+| Nominal gain (dB) | 0 | 3 | | 21 | 24 | | 42 | 42 |
+
+Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over near 13 MHz at tt. The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
+
+## Calibration
+
+After reset the controller shorts the input, forces code 14, sets TRIM to 32 and raises HALF. It waits 8 clocks, then tries each bit from bit 5 down: the trial bit is set, the amplifier settles for 4 clocks, the comparator decides once, and the bit is kept while OUTP is still above OUTN. HALF shifts the trim by half a step during the search and is released at the end, so the held code is the nearest level and the residual lies within half a step. Calibration ends 38 clocks after reset (9.5 us at 4 MHz, CAL_DONE at 10.35 us in the system bench with reset released at 1 us). GAIN is ignored until CAL_DONE.
+
+## Performance
+
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), from the sign-off run.
+
+| Figure | Specification | Worst | Where |
+|---|---|---|---|
+| Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.84 to 2.99 dB | ff_hot, ss_cold |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 5.42 MHz | ss_hot, code 14 |
+| Loop phase margin, both stages, every code | at least 45 deg | 68.1 deg | ff_hot |
+| Common-mode loop phase margin | at least 45 deg | 84.3 deg | ff_hot |
+| Residual offset at code 14, 30 samples | at most 0.6 mV | 0.32 mV | tt, sample 24 |
+| Residual offset, 3 samples a corner | at most 0.6 mV | 0.25 mV | ff_hot |
+| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt |
+| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.150 | ff_cold |
+| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 15.0 nV/rtHz | ss_hot |
+| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.3 dBc | ss_hot |
+| Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt |
+| Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
+| Gain of code 15 against code 14 | at most 0.1 dB | 0.0000002 dB | tt |
+
+Further figures printed by the benches, at each corner:
+
+| Corner | Trim range (mV, one-sided) | LSB (mV) | Untrimmed sigma (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 16.9 | 0.535 | 2.18 | 12.2 | 7.1 / 1.6 | 9.7 |
+| ss_cold | 15.8 | 0.500 | 2.18 | 11.3 | | |
+| ss_hot | 19.8 | 0.630 | 2.20 | 15.0 | 8.7 / 1.7 | 11.9 |
+| ff_cold | 14.6 | 0.464 | 2.17 | 9.7 | | |
+| ff_hot | 17.7 | 0.561 | 2.20 | 13.1 | | |
+
+Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of the offset bench, referred to the input through stage 1's measured gain. The noise breakdown is printed by the noise bench's post script at every corner; the table gives tt and the worst corner. The bandwidth stretch row (6 MHz) is missed at ss_hot (5.42 MHz) and printed as such.
+
+![Gain per code and steps at every corner](img/gain_steps.png)
+
+![Bandwidth per code and loop phase margin of both stages at every corner](img/bandwidth_margin.png)
+
+The plots are drawn by `scripts/plot_datasheet.py` from the logs of a sign-off run.
+
+## Changes from the original design
+
+Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE 802.15.4 Standard" (appended paper of the thesis "Design of a Programmable Gain Amplifier for an IEEE 802.15.4 Receiver in 0.18 um CMOS Technology", Universidad de Las Palmas de Gran Canaria, 2016), sections III and IV and table 1. That design used two cascaded differential op-amps in 0.18 um CMOS at 1.4 V, switched feedback resistors, and a varactor for compensation.
+
+| Original (0.18 um, 1.4 V) | Tramp (SKY130, 1.8 V) | Why |
+|---|---|---|
+| 1.4 V supply | 1.8 V, 1.62 to 1.98 V | At ss and -40 C a SKY130 nfet_01v8 at mid-rail has a threshold near 0.8 V with body effect, so neither the pair nor the mid-rail switches work from 1.4 V |
+| Varactor compensation, phase margin 51 to 131 deg and bandwidth 8 to 20 MHz over the codes | Thermometer bank of seven switched MIM branches a side, Cc proportional to the feedback factor; each stage's crossover spreads by at most 13% over the sixteen codes (stage 1 at ss_hot, loaded by stage 2's 21 dB tap) | A MIM stays linear over bias and corners, and equal crossover makes every step droop alike at 2.5 MHz |
+| Gain -0.69 to 42.82 dB, steps up to 0.7 dB off | 0 to 42 dB, steps within 0.16 dB over the corners | Taps are placed for exact ratios, stage 1's count the 500 ohm source, and the tap switch carries no signal current |
+| No offset correction | 6-bit trim DAC, StrongARM comparator and a successive-approximation controller with a half-step cell | At 42 dB a few mV of input offset eat most of the output swing |
+| CMFB by a differential pair against a reference | Continuous-time resistive-sense CMFB on the first-stage loads, reference from a res_high_po divider | The loads under CMFB also hold the trim DAC's common-mode current and avoid a latched state at start-up |
+| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.13 mA at 1.8 V for one path, comparator and trim DAC included | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
+
+## Limits of this release
+
+The core is not drawn, so no figure is from an extracted layout. The real-number model, the controller's command benches and its OpenROAD flow are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
