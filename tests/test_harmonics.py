@@ -1,12 +1,10 @@
 import math
 import pathlib
-import sys
 
 import numpy
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
-import harmonics  # noqa: E402
+import harmonics
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FREQUENCY = 2.5e6
@@ -20,43 +18,35 @@ def write_record(path, amplitudes, periods=12, step=1e-9, offset=0.0, phase=0.3)
     return path
 
 
-def figures(capsys, path):
-    assert harmonics.main([str(path)]) == 0
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
 
-
-def test_known_third_harmonic(tmp_path, capsys):
+def test_known_third_harmonic(tmp_path, figures):
     path = write_record(tmp_path / "tone.dat", [0.3, 0.0, 0.3 * 10 ** (-50 / 20)], offset=0.01)
-    printed = figures(capsys, path)
+    printed = figures(harmonics.main, path)
     assert printed["vout_vppd"] == pytest.approx(0.6, rel=1e-4)
     assert printed["hd3_dbc"] == pytest.approx(-50.0, abs=0.05)
 
 
-def test_second_and_third_kept_apart(tmp_path, capsys):
+def test_second_and_third_kept_apart(tmp_path, figures):
     path = write_record(tmp_path / "tone.dat", [0.2, 0.2 * 10 ** (-40 / 20), 0.2 * 10 ** (-60 / 20)])
-    printed = figures(capsys, path)
+    printed = figures(harmonics.main, path)
     assert printed["hd2_dbc"] == pytest.approx(-40.0, abs=0.05)
     assert printed["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
-def test_sign_of_signal_does_not_change_levels(tmp_path, capsys):
-    upright = figures(capsys, write_record(tmp_path / "a.dat", [0.3, 0, 0.003]))
-    inverted = figures(capsys, write_record(tmp_path / "b.dat", [-0.3, 0, -0.003]))
+def test_sign_of_signal_does_not_change_levels(tmp_path, figures):
+    upright = figures(harmonics.main, write_record(tmp_path / "a.dat", [0.3, 0, 0.003]))
+    inverted = figures(harmonics.main, write_record(tmp_path / "b.dat", [-0.3, 0, -0.003]))
     assert upright["hd3_dbc"] == pytest.approx(inverted["hd3_dbc"], abs=1e-6)
     assert upright["vout_vppd"] == pytest.approx(inverted["vout_vppd"], rel=1e-9)
 
 
-def test_only_the_last_periods_count(tmp_path, capsys):
+def test_only_the_last_periods_count(tmp_path, figures):
     times = numpy.arange(0, 12 / FREQUENCY, 1e-9)
     values = 0.3 * numpy.sin(2 * math.pi * FREQUENCY * times)
     values[times < 3 / FREQUENCY] *= 3.0
     path = tmp_path / "settling.dat"
     path.write_text("".join(f"{t:.12e} {v:.12e}\n" for t, v in zip(times, values)))
-    assert figures(capsys, path)["vout_vppd"] == pytest.approx(0.6, rel=1e-3)
+    assert figures(harmonics.main, path)["vout_vppd"] == pytest.approx(0.6, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["record_garbled.dat", "record_ragged.dat", "record_empty.dat", "absent.dat"])

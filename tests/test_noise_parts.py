@@ -1,25 +1,15 @@
 import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
-import noise_parts  # noqa: E402
+import noise_parts
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-def figures(capsys, path):
-    assert noise_parts.main([str(path)]) == 0
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
 
-
-def test_known_parts(capsys):
-    printed = figures(capsys, CASES / "noise_known.raw")
+def test_known_parts(figures):
+    printed = figures(noise_parts.main, CASES / "noise_known.raw")
     assert printed["vn_ota1_flicker_nv"] == pytest.approx(3.0, rel=1e-6)
     assert printed["vn_ota1_thermal_nv"] == pytest.approx(4.0, rel=1e-6)
     assert printed["vn_ladder1_thermal_nv"] == pytest.approx(8.660254, rel=1e-6)
@@ -28,8 +18,8 @@ def test_known_parts(capsys):
     assert printed["parts_over_total"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_device_totals_are_not_counted_twice(capsys):
-    printed = figures(capsys, CASES / "noise_known.raw")
+def test_device_totals_are_not_counted_twice(figures):
+    printed = figures(noise_parts.main, CASES / "noise_known.raw")
     assert "vn_ota1_flicker_nv" in printed
     assert printed["vn_parts_total_nv"] < 10.0 * 1.001
 

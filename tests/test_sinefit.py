@@ -1,12 +1,10 @@
 import math
 import pathlib
-import sys
 
 import numpy
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
-import sinefit  # noqa: E402
+import sinefit
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FREQUENCY = 2.5e6
@@ -28,35 +26,27 @@ def write_sweep(path, gains_db, step=2e-9, source_amplitude=2e-3, invert=True):
     return path
 
 
-def figures(capsys, path):
-    assert sinefit.main([str(path)]) == 0
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
-
 
 def ideal_gains():
     return [3.0 * value for value in range(15)] + [42.0]
 
 
-def test_exact_steps_read_zero_error(tmp_path, capsys):
-    printed = figures(capsys, write_sweep(tmp_path / "s.dat", ideal_gains()))
+def test_exact_steps_read_zero_error(tmp_path, figures):
+    printed = figures(sinefit.main, write_sweep(tmp_path / "s.dat", ideal_gains()))
     assert printed["step_err_db"] == pytest.approx(0.0, abs=1e-3)
     assert printed["repeat_db"] == pytest.approx(0.0, abs=1e-3)
     assert printed["sweep_gain_c1_db"] == pytest.approx(3.0, abs=1e-3)
 
 
-def test_gain_of_two_reads_six_db(tmp_path, capsys):
+def test_gain_of_two_reads_six_db(tmp_path, figures):
     gains = ideal_gains()
     gains[0] = 20 * math.log10(2.0)
-    printed = figures(capsys, write_sweep(tmp_path / "s.dat", gains))
+    printed = figures(sinefit.main, write_sweep(tmp_path / "s.dat", gains))
     assert printed["sweep_gain_c0_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
 @pytest.mark.parametrize("high_first", [True, False])
-def test_worst_step_found_in_either_order(tmp_path, capsys, high_first):
+def test_worst_step_found_in_either_order(tmp_path, figures, high_first):
     gains = ideal_gains()
     if high_first:
         gains[5] += 0.25
@@ -64,23 +54,23 @@ def test_worst_step_found_in_either_order(tmp_path, capsys, high_first):
     else:
         gains[5] -= 0.15
         gains[10] += 0.25
-    printed = figures(capsys, write_sweep(tmp_path / "s.dat", gains))
+    printed = figures(sinefit.main, write_sweep(tmp_path / "s.dat", gains))
     assert printed["step_err_db"] == pytest.approx(0.25, abs=2e-3)
 
 
-def test_low_step_counts_as_error(tmp_path, capsys):
+def test_low_step_counts_as_error(tmp_path, figures):
     gains = ideal_gains()
     for value in range(7, 16):
         gains[value] -= 0.3
-    printed = figures(capsys, write_sweep(tmp_path / "s.dat", gains))
+    printed = figures(sinefit.main, write_sweep(tmp_path / "s.dat", gains))
     assert printed["sweep_step_c6_db"] == pytest.approx(2.7, abs=2e-3)
     assert printed["step_err_db"] == pytest.approx(0.3, abs=2e-3)
 
 
-def test_code_fifteen_against_fourteen(tmp_path, capsys):
+def test_code_fifteen_against_fourteen(tmp_path, figures):
     gains = ideal_gains()
     gains[15] = 42.2
-    printed = figures(capsys, write_sweep(tmp_path / "s.dat", gains))
+    printed = figures(sinefit.main, write_sweep(tmp_path / "s.dat", gains))
     assert printed["repeat_db"] == pytest.approx(0.2, abs=2e-3)
 
 

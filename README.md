@@ -31,7 +31,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | supply_current | at most 4.5 mA | 2.13 mA | tt | schematic | system bench, tt |
 | function_corners | at most 0.6 mV | 0.25 mV | ff_hot | schematic | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | schematic | sweep bench, tt |
-| code15_repeat | at most 0.1 dB | 0.0000002 dB | tt | schematic | sweep bench, tt |
+| code15_repeat | at most 0.1 dB | 0.0000001 dB | tt | schematic | sweep bench, tt |
 | offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | schematic | system_tone bench, tt and ss_cold |
 | model_gain | at most 0.3 dB | not measured | | model | not built |
 | logic_bench, logic_reset | 0 | not measured | | logic | not built as command benches |

@@ -56,7 +56,7 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.3 dBc | ss_hot |
 | Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt |
 | Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
-| Gain of code 15 against code 14 | at most 0.1 dB | 0.0000002 dB | tt |
+| Gain of code 15 against code 14 | at most 0.1 dB | 0.0000001 dB | tt |
 
 Further figures printed by the benches, at each corner:
 
