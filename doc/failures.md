@@ -69,3 +69,15 @@ At code 0 and ff_cold stage 2's feedback pole is 44.9 MHz, 2.6 times its 17.5 MH
 ## Finite loop gain larger than budgeted
 
 The AC bench at tt reads each stage's 21 dB tap 0.18 to 0.21 dB low at 100 kHz, so the OTA's low-frequency gain is near 54 dB with the ladder as its load. The error grows with the tap, and the steps at 2.5 MHz fall to 2.89 to 2.98 dB at tt, against the plan's 0.02 dB a step for finite loop gain. The steps still meet 3.0 plus or minus 0.4 dB. Not fixed yet.
+
+## Planted ladder fault aimed at the wrong row
+
+The first fault entry expected the mis-drawn stage 2 segment to push a step above 3.4 dB. The sign-off run showed the largest step at 3.14 dB while the step from code 11 to 12 fell to 1.9 dB, so no item of gain_step_max moved and the fault check failed. Fix: the entry names gain_step_min, which the fault fails at every corner.
+
+## HD3 bench drove twice the intended swing
+
+The first hd3 deck gave each side's sine half the differential amplitude instead of a quarter of the peak-to-peak value, so the output read 1.26 Vppd instead of 0.63 Vppd. The printed vout_vppd showed it. Fix: each side carries a quarter of the differential peak-to-peak EMF.
+
+## ngspice control-block traps in the benches
+
+Four traps of the control language broke first cuts of the benches. `c` is a built-in constant (speed of light), so a loop variable of that name never changed. Vectors made with `let` after an analysis belong to its plot and vanish with the next analysis, so every loop variable is made before the first analysis. `>` inside `let` is read as an output redirect (`gt` works), and `meas ... avg v(a,b)` is refused (a `let` vector works). Per-generator noise contributions are saved only when `noise` gets its points-per-summary argument.
