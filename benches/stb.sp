@@ -1,10 +1,5 @@
 * Tramp stability, loop gain of both stages at every gain code
 
-* The OTA and its bank are included as parts, see stage 1 below. Once tramp_core is drawn,
-* this bench still simulates these schematic parts.
-.include spice/tramp_ota.spice
-.include spice/tramp_ccomp.spice
-
 * supply and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -22,13 +17,12 @@ rsourcep source inp 500
 rsourcen source inn 500
 
 * stage 1 with a loop probe at each core output
-* The core is placed as its two parts because the common-mode sense resistors sit on the
-* output node inside tramp_core. Here they land on the far side of the probe, so that one
+* The core's sense ports land on the far side of the probe with the ladder, so that one
 * probe pair breaks both the differential and the common-mode loop (Middlebrook double injection).
 xladder1 vdd 0 inp inn ret1p ret1n sum1p sum1n
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 short tramp_ladder_in
-xota1 vdd 0 ib1 sum1n sum1p out1p out1n xp1 xn1 ret1p ret1n tramp_ota
-xbank1 vdd 0 xp1 xn1 out1p out1n cc1_0 cc1_1 cc1_2 cc1_3 cc1_4 cc1_5 cc1_6 tramp_ccomp
+xcore1 vdd 0 ib1 sum1n sum1p out1p out1n ret1p ret1n xp1 xn1
++ cc1_0 cc1_1 cc1_2 cc1_3 cc1_4 cc1_5 cc1_6 tramp_core
 vmeter1p out1p mid1p 0
 vmeter1n out1n mid1n 0
 einject1p ret1p mid1p test 0 0
@@ -42,8 +36,8 @@ xtrim vdd 0 ibt 0 0 0 0 0 high 0 xn1 xp1 tramp_trim
 * stage 2 with its output loads
 xladder2 vdd 0 out1p out1n ret2p ret2n sum2p sum2n
 + sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6 sel2_7 tramp_ladder
-xota2 vdd 0 ib2 sum2n sum2p out2p out2n xp2 xn2 ret2p ret2n tramp_ota
-xbank2 vdd 0 xp2 xn2 out2p out2n cc2_0 cc2_1 cc2_2 cc2_3 cc2_4 cc2_5 cc2_6 tramp_ccomp
+xcore2 vdd 0 ib2 sum2n sum2p out2p out2n ret2p ret2n xp2 xn2
++ cc2_0 cc2_1 cc2_2 cc2_3 cc2_4 cc2_5 cc2_6 tramp_core
 vmeter2p out2p mid2p 0
 vmeter2n out2n mid2n 0
 einject2p ret2p mid2p test 0 0

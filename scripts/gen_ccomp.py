@@ -2,7 +2,7 @@
 """Writes spice/tramp_ccomp.spice, the thermometer compensation bank of one stage core.
 
 Usage: gen_ccomp.py [PF_PER_BETA [TAU_NS [SWITCH_UM_PER_PF [SWITCH_KOHM_PF]]]]
-The committed bank was made with: 17.25 5 28 0.47
+The committed bank was made with: 13 5 28 0.47
 """
 import math
 import sys
@@ -86,19 +86,12 @@ def bank(pf_per_beta, tau_ns, switch_um_per_pf, switch_kohm_pf):
                 "xswp_%d_%s B%d%s CCB%d OUT%s VDD sky130_fd_pr__pfet_01v8_lvt w=%.1f l=0.35 nf=%d ad=%.2f as=%.2f pd=%.2f ps=%.2f"
                 % (j, low, j, side, j, side, width, fingers, area, area, perimeter, perimeter),
             ]
-    lines += ["", "* bottom plates (2% of each MIM) and wire loads, estimates until the bank is drawn"]
-    for side in "PN":
-        low = side.lower()
-        lines.append("cwire_fixed_%s OUT%s VSS %.0ff" % (low, side, 0.02 * fixed * 1e3 + 5))
-        for j, capacitance in enumerate(branches):
-            lines.append("cwire_%d_%s B%d%s VSS %.0ff" % (j, low, j, side, 0.02 * capacitance * 1e3 + 3))
-        lines.append("cwire_x%s X%s VSS 10f" % (low, side))
     lines.append(".ends tramp_ccomp")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    defaults = [17.25, 5.0, 28.0, 0.47]
+    defaults = [13.0, 5.0, 28.0, 0.47]
     if len(argv) > 5:
         raise SystemExit("error: at most four numbers are taken (see the usage line)")
     try:

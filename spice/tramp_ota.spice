@@ -45,13 +45,4 @@ xcmref CMDUMP CMREF CMREFSOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=
 xcmdiode CMCTRL CMCTRL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, pole near 100 MHz
 xcmdump CMDUMP CMDUMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense side
 
-* wire-load estimates
-cwire_xp XP VSS 10f
-cwire_xn XN VSS 10f
-cwire_outp OUTP VSS 20f
-cwire_outn OUTN VSS 20f
-cwire_tail TAIL VSS 10f
-cwire_cmsense CMSENSE VSS 5f
-cwire_cmctrl CMCTRL VSS 5f
-cwire_start START VSS 2f
 .ends tramp_ota

@@ -7,7 +7,7 @@
 xladder VDD VSS INP INN OUTP OUTN SUMP SUMN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SHORT tramp_ladder_in
 * core inputs cross over so that each string closes negative feedback
-xcore VDD VSS IB SUMN SUMP OUTP OUTN XP XN
+xcore VDD VSS IB SUMN SUMP OUTP OUTN OUTP OUTN XP XN
 + CC0 CC1 CC2 CC3 CC4 CC5 CC6 tramp_core
 .ends tramp_stage1
 
@@ -17,6 +17,6 @@ xcore VDD VSS IB SUMN SUMP OUTP OUTN XP XN
 + CC0 CC1 CC2 CC3 CC4 CC5 CC6
 xladder VDD VSS INP INN OUTP OUTN SUMP SUMN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 tramp_ladder
-xcore VDD VSS IB SUMN SUMP OUTP OUTN XP XN
+xcore VDD VSS IB SUMN SUMP OUTP OUTN OUTP OUTN XP XN
 + CC0 CC1 CC2 CC3 CC4 CC5 CC6 tramp_core
 .ends tramp_stage2
