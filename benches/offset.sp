@@ -1,4 +1,4 @@
-Tramp offset: untrimmed offset, trim range, LSB and sign, read on stage 1's output at code 14
+Tramp offset: untrimmed offset, trim range, LSB and sign at code 14, then the trim search and the residual at every code
 .include spice/tramp_pga.spice
 
 .param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0
@@ -26,22 +26,51 @@ Cloadn OUTN 0 1p
 .include benches/static_controls.spice
 
 .control
-* Made before the first analysis so that they outlive every plot.
-let reading = 0
+* Every state is one operating point, set with alter on the control and source levels so that
+* the circuit is never reloaded. States 0 to 12 read the untrimmed offset and the trim on stage 1's
+* output, where stage 2 at code 14 would clip; states 13 to 18 run the trim search as the controller
+* does; states 19 to 48 read the output at every code with that trim held, at 0 and 1 mV.
+compose state_short values 1 1 1 1 0 0 0 0 0 0 0 0 0
+compose state_half values 1 0 0 0 1 1 1 0 0 0 1 1 1
+compose state_trim values 32 31 0 63 32 32 32 31 0 63 32 0 63
+let state_vdiff = vector(13) * 0
+let state_vdiff[4] = 0.5e-3
+let state_vdiff[5] = -0.5e-3
+let state_vdiff[10] = 3e-3
+let state_vdiff[11] = 3e-3
+let state_vdiff[12] = 3e-3
+compose state_k2 values 7 7 7 7 7 7 7 7 7 7 7 0 0
+let reading = vector(13) * 0
+let step = 0
+let code = 0
+let short = 1
+let half = 1
+let trim = 32
+let vdiff = 0
+let stage1 = 7
+let stage2 = 7
+let bit = 0
+let tap = 0
+let level = 0
+let vdd_level = 0
+let vmid = 0
+let read_mid = 0
+let last_trim = 32
+let last_half = 1
+let last_short = 1
+let last_stage1 = 7
+let last_stage2 = 7
+let last_vdiff = 0
+let read_out = 0
+let held = 32
+let weight = 32
+let out_zero = 0
+let gain_code = 0
+let residual = 0
+let residual_worst = 0
 let largest = 0
-let mid_a = 0
-let mid_b = 0
 let cal_zero = 0
-let cal_low = 0
-let cal_high = 0
 let run_zero = 0
-let run_low = 0
-let run_high = 0
-let run_plus = 0
-let run_minus = 0
-let run_planted = 0
-let out_low = 0
-let out_high = 0
 let gain1 = 0
 let readback = 0
 let readback_err = 0
@@ -53,103 +82,157 @@ let range_mv = 0
 let lsb_mv = 0
 let raw_cal_mv = 0
 
-* Each state is one operating point. Stage 1's output stays within about 0.2 V
-* where stage 2 at code 14 would clip, so every figure is read there.
+* state 0 is the deck's own
+op
+let vdd_level = v(vdd)
+let vmid = v(emfn)
+let reading[0] = v(xpga.midp) - v(xpga.midn)
 
-* calibration state, input short on: midway between the two half-step states
-alterparam short = 1
-alterparam vdiff = 0
-alterparam trim = 32
-alterparam half = 1
-reset
-op
-let mid_a = v(xpga.midp) - v(xpga.midn)
-let largest = abs(mid_a)
-alterparam trim = 31
-alterparam half = 0
-reset
-op
-let mid_b = v(xpga.midp) - v(xpga.midn)
-let largest = max(largest, abs(mid_b))
-let cal_zero = (mid_a + mid_b) / 2
+let step = 1
+while step lt 49
+  if step lt 13
+    let short = state_short[step]
+    let half = state_half[step]
+    let trim = state_trim[step]
+    let vdiff = state_vdiff[step]
+    let stage2 = state_k2[step]
+  end
+  if step ge 13
+    if step lt 19
+      let short = 1
+      let half = 1
+      let trim = held
+      let vdiff = 0
+      let stage1 = 7
+      let stage2 = 7
+    end
+  end
+  if step ge 19
+    let code = floor((step - 19) / 2)
+    let vdiff = ((step - 19) - 2 * code) * 1e-3
+    let short = 0
+    let half = 0
+    let trim = held
+    let stage1 = min(code, 7)
+    let stage2 = code - stage1
+  end
 
-* calibration state, trim at both ends
-alterparam trim = 0
-reset
-op
-let cal_low = v(xpga.midp) - v(xpga.midn)
-let largest = max(largest, abs(cal_low))
-alterparam trim = 63
-reset
-op
-let cal_high = v(xpga.midp) - v(xpga.midn)
-let largest = max(largest, abs(cal_high))
+  * apply what changed, since every alter makes ngspice set the circuit up again
+  if trim ne last_trim
+    let bit = 0
+    while bit lt 6
+      let level = (floor(trim / 2^bit) - 2 * floor(trim / 2^(bit + 1))) * vdd_level
+      alter vtrim{$&bit} dc = $&level
+      let bit = bit + 1
+    end
+  end
+  if half ne last_half
+    let level = half * vdd_level
+    alter vhalf dc = $&level
+  end
+  if short ne last_short
+    let level = short * vdd_level
+    alter vshort dc = $&level
+  end
+  if stage1 ne last_stage1
+    let tap = 0
+    while tap lt 8
+      if (tap eq stage1) ne (tap eq last_stage1)
+        let level = (tap eq stage1) * vdd_level
+        alter vsel1_{$&tap} dc = $&level
+      end
+      if tap lt 7
+        if (tap lt 7 - stage1) ne (tap lt 7 - last_stage1)
+          let level = (tap lt 7 - stage1) * vdd_level
+          alter vcc1_{$&tap} dc = $&level
+        end
+      end
+      let tap = tap + 1
+    end
+  end
+  if stage2 ne last_stage2
+    let tap = 0
+    while tap lt 8
+      if (tap eq stage2) ne (tap eq last_stage2)
+        let level = (tap eq stage2) * vdd_level
+        alter vsel2_{$&tap} dc = $&level
+      end
+      if tap lt 7
+        if (tap lt 7 - stage2) ne (tap lt 7 - last_stage2)
+          let level = (tap lt 7 - stage2) * vdd_level
+          alter vcc2_{$&tap} dc = $&level
+        end
+      end
+      let tap = tap + 1
+    end
+  end
+  if vdiff ne last_vdiff
+    let level = vmid + vdiff / 2
+    alter vsp dc = $&level
+    let level = vmid - vdiff / 2
+    alter vsn dc = $&level
+  end
+  let last_trim = trim
+  let last_half = half
+  let last_short = short
+  let last_stage1 = stage1
+  let last_stage2 = stage2
+  let last_vdiff = vdiff
 
-* normal state, short off: stage 1 gain from the EMF with +-0.5 mV
-alterparam short = 0
-alterparam trim = 32
-alterparam half = 1
-alterparam vdiff = 0.5m
-reset
-op
-let run_plus = v(xpga.midp) - v(xpga.midn)
-alterparam vdiff = -0.5m
-reset
-op
-let run_minus = v(xpga.midp) - v(xpga.midn)
-let gain1 = (run_plus - run_minus) / 1m
+  op
+  let read_mid = v(xpga.midp) - v(xpga.midn)
+  let read_out = v(outp) - v(outn)
 
-* normal state: untrimmed offset and trim ends
-alterparam vdiff = 0
-reset
-op
-let mid_a = v(xpga.midp) - v(xpga.midn)
-alterparam trim = 31
-alterparam half = 0
-reset
-op
-let mid_b = v(xpga.midp) - v(xpga.midn)
-let run_zero = (mid_a + mid_b) / 2
-let largest = max(largest, max(abs(mid_a), abs(mid_b)))
-alterparam trim = 0
-reset
-op
-let run_low = v(xpga.midp) - v(xpga.midn)
-alterparam trim = 63
-reset
-op
-let run_high = v(xpga.midp) - v(xpga.midn)
-let largest = max(largest, max(abs(run_low), abs(run_high)))
-
-* planted 3 mV input offset read back through stage 1
-alterparam trim = 32
-alterparam half = 1
-alterparam vdiff = 3m
-reset
-op
-let run_planted = v(xpga.midp) - v(xpga.midn)
-let largest = max(largest, abs(run_planted))
-let readback = (run_planted - (run_plus + run_minus) / 2) / gain1 * 1e3
-let readback_err = (readback - 3) / 3 * 100
-
-* trim sign at the amplifier's output, stage 2 at 0 dB so that it cannot clip
-alterparam k2 = 0
-alterparam trim = 0
-reset
-op
-let out_low = v(outp) - v(outn)
-alterparam trim = 63
-reset
-op
-let out_high = v(outp) - v(outn)
-let trim_sign = (out_high - out_low) / abs(out_high - out_low)
+  * record: stage 1 readings, trim sign at the output, search decisions, residuals
+  if step lt 11
+    let reading[step] = read_mid
+  end
+  if step ge 11
+    if step lt 13
+      let reading[step] = read_out
+    end
+  end
+  if step ge 13
+    if step lt 19
+      if read_out lt 0
+        let held = held - weight
+      end
+      let weight = weight / 2
+      if weight gt 0.5
+        let held = held + weight
+      end
+    end
+  end
+  if step ge 19
+    if vdiff eq 0
+      let out_zero = read_out
+    else
+      let gain_code = (read_out - out_zero) / 1e-3
+      let residual = abs(out_zero / gain_code) * 1e3
+      echo "residual_c{$&code}_mv = $&residual"
+      let residual_worst = max(residual_worst, residual)
+    end
+  end
+  let step = step + 1
+end
 
 * figures
 * Stage 1 inverts, so dividing by its measured gain refers each reading to the input.
-let cal_range = (cal_low - cal_high) / 2 / gain1
+let largest = max(abs(reading[0]), abs(reading[1]))
+let largest = max(largest, max(abs(reading[2]), abs(reading[3])))
+let largest = max(largest, max(abs(reading[6]), abs(reading[7])))
+let largest = max(largest, max(abs(reading[8]), abs(reading[9])))
+let largest = max(largest, abs(reading[10]))
+let cal_zero = (reading[0] + reading[1]) / 2
+let gain1 = (reading[4] - reading[5]) / 1e-3
+let run_zero = (reading[6] + reading[7]) / 2
+let readback = (reading[10] - (reading[4] + reading[5]) / 2) / gain1 * 1e3
+let readback_err = (readback - 3) / 3 * 100
+let trim_sign = (reading[12] - reading[11]) / abs(reading[12] - reading[11])
+let cal_range = (reading[2] - reading[3]) / 2 / gain1
 let raw_per_range = cal_zero / gain1 / cal_range
 let raw_mv = run_zero / gain1 * 1e3
-let range_mv = (run_low - run_high) / 2 / gain1 * 1e3
+let range_mv = (reading[8] - reading[9]) / 2 / gain1 * 1e3
 let lsb_mv = range_mv / 31.5
 let raw_cal_mv = cal_zero / gain1 * 1e3
 echo "gain1 = $&gain1"
@@ -162,10 +245,12 @@ echo "planted_mv = 3"
 echo "readback_mv = $&readback"
 echo "readback_err_pct = $&readback_err"
 echo "largest_mid_v = $&largest"
-if largest > 1
+echo "trim_code = $&held"
+echo "residual_worst_mv = $&residual_worst"
+if largest gt 1
   echo "error: stage 1 read above 1 V differential, so the offset figures are not given"
 else
-  if cal_range > 0
+  if cal_range gt 0
     echo "raw_per_range = $&raw_per_range"
   else
     echo "error: the trim range has the wrong sign at stage 1, so raw_per_range is not given"

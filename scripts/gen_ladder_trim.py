@@ -24,11 +24,18 @@ TAPS = 8
 LADDER_IN = dict(total=33000.0, source=500.0, unit=1125.0)
 LADDER = dict(total=60000.0, source=0.0, unit=2225.0)
 
-# tap switches and calibration short (nfet_01v8_lvt, total width and fingers)
-TAP_SWITCH_WIDTH = 16.0
-TAP_SWITCH_FINGERS = 2
-SHORT_WIDTH = 480.0
-SHORT_FINGERS = 48
+# tap switches and calibration short, transmission gates of lvt devices (total width and fingers)
+# At ss_cold and 1.62 V neither half conducts well between about 0.85 and 0.9 V, so the
+# on-resistance peaks there. The tap pair is close to the least summing-node load (seven
+# off switches and one on) that holds that peak under 900 ohm.
+TAP_NMOS_WIDTH = 12.0
+TAP_NMOS_FINGERS = 2
+TAP_PMOS_WIDTH = 24.0
+TAP_PMOS_FINGERS = 4
+SHORT_NMOS_WIDTH = 320.0
+SHORT_NMOS_FINGERS = 32
+SHORT_PMOS_WIDTH = 800.0
+SHORT_PMOS_FINGERS = 80
 SWITCH_LENGTH = 0.35
 
 # trim DAC unit source (pfet_01v8_lvt) and mirror ratio
@@ -180,20 +187,25 @@ def ladder(name, params, with_short):
 
     lines.append("* tap select")
     for k in range(TAPS):
-        lines += inverter(f"SELA{k}", f"select_b{k}", f"SEL{k}", "VDD", "VSS")
+        lines += inverter(f"SELA{k}", f"select_b{k}", f"SEL{k}", "VDD", "VSS", "drives the PMOS gate", 2.0)
         lines += inverter(f"SELB{k}", f"select{k}", f"select_b{k}", "VDD", "VSS")
         for side in ("p", "n"):
-            lines.append(mos(f"SW{side.upper()}{k}", f"SUM{side.upper()}", f"select{k}", f"tap{side}{k}",
-                             "VSS", "nfet_01v8_lvt", TAP_SWITCH_WIDTH, SWITCH_LENGTH, TAP_SWITCH_FINGERS,
-                             "lvt, below 1 kohm at ss_cold"))
+            lines.append(mos(f"SW{side.upper()}{k}_N", f"SUM{side.upper()}", f"select{k}", f"tap{side}{k}",
+                             "VSS", "nfet_01v8_lvt", TAP_NMOS_WIDTH, SWITCH_LENGTH, TAP_NMOS_FINGERS,
+                             "lvt, lower common mode, below 1 kohm at ss_cold with the PMOS"))
+            lines.append(mos(f"SW{side.upper()}{k}_P", f"SUM{side.upper()}", f"select_b{k}", f"tap{side}{k}",
+                             "VDD", "pfet_01v8_lvt", TAP_PMOS_WIDTH, SWITCH_LENGTH, TAP_PMOS_FINGERS,
+                             "lvt, upper common mode, sized against the summing-node load"))
     lines.append("")
 
     if with_short:
         lines.append("* calibration short")
-        lines += inverter("SHORTA", "short_b", "SHORT", "VDD", "VSS")
-        lines += inverter("SHORTB", "short_on", "short_b", "VDD", "VSS", "drives the short's gate", 4.0)
-        lines.append(mos("SHORT", "INP", "short_on", "INN", "VSS", "nfet_01v8_lvt", SHORT_WIDTH, SWITCH_LENGTH,
-                         SHORT_FINGERS, "under 30 ohm at ss_cold"))
+        lines += inverter("SHORTA", "short_b", "SHORT", "VDD", "VSS", "drives the short's PMOS gate", 8.0)
+        lines += inverter("SHORTB", "short_on", "short_b", "VDD", "VSS", "drives the short's NMOS gate", 4.0)
+        lines.append(mos("SHORT_N", "INP", "short_on", "INN", "VSS", "nfet_01v8_lvt", SHORT_NMOS_WIDTH,
+                         SWITCH_LENGTH, SHORT_NMOS_FINGERS, "lvt, under 30 ohm at ss_cold with the PMOS"))
+        lines.append(mos("SHORT_P", "INP", "short_b", "INN", "VDD", "pfet_01v8_lvt", SHORT_PMOS_WIDTH,
+                         SWITCH_LENGTH, SHORT_PMOS_FINGERS, "lvt, carries the short above VDD/2"))
         lines.append("")
 
     lines.append("* wire-load estimates")
