@@ -3,20 +3,22 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/tramp.toml
+CORE_CONFIG := signoff/tramp_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all simulate check test-scripts test-ctrl signoff controls clean
+.PHONY: all simulate check test-scripts test-ctrl signoff controls plots clean
 
 all: simulate
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # whole amplifier at the typical corner, calibration included
-simulate: cosim
+simulate: cosim layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-check: cosim test-scripts test-ctrl signoff
+check: cosim layout test-scripts test-ctrl signoff
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests
@@ -24,10 +26,16 @@ test-scripts:
 test-ctrl:
 	bash tests/ctrl/run.sh
 
-# The open items are printed whatever the verdict, and the verdict sets the exit status.
-signoff: cosim
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# The drawn core's configuration runs first, since it is short. The open items are printed
+# whatever the verdicts, and either verdict failing fails the target.
+signoff: cosim layout
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/gds/tramp_core.gds --out doc/img/tramp_core_layout.png
 
 controls: benches/static_controls.spice
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by hand. A second reading of the plan added R2-1. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, and the review of the first landing (the schematic at five corners) added RV-1 to RV-8. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Blocks offset_residual with a live input
      - The short is sized below 30 ohm at every corner, so it passes under 3% of the EMF. The release term is budgeted at 0.016 of OTA 2's offset.
      - Bench ``system_tone``: the whole circuit calibrates with the tone present, row ``offset_residual_tone`` of the project's configuration.
+   * - RV-1
+     - Every tap switch of both ladders and the input short was a single nfet_01v8_lvt, while the specification names transmission gates. At ss_cold and 0.91 V common mode that switch reaches 4.95 kohm, and the short passes 13% of the source EMF.
+     - Against the specification
+     - Every tap switch and the short are an lvt NMOS and PMOS in parallel with complementary drive. The PMOS half is twice the NMOS width, because neither half conducts well near 0.85 to 0.9 V at ss_cold, and the pair is held near the least summing-node load that keeps the tap under 900 ohm.
+     - Bench ``switch_ron`` sweeps the common mode over VDD/2 plus or minus 0.1 V at every corner in CI, and was run at ff_hot with 1.62 V outside CI (datasheet, Gain network). AC, stability and ``system_tone`` at their corners in CI.
+   * - RV-2
+     - The stability bench placed tramp_ota and tramp_ccomp as parts, so after drawing it would still simulate the schematic OTA and bank.
+     - Breaks verification of phase_margin and cm_phase_margin
+     - ``tramp_core`` has SENSEP and SENSEN ports, tied to the outputs in ``tramp_stage``. The stability bench places ``tramp_core`` itself with the probe between its outputs and the ladder and sense ports.
+     - Rows phase_margin and cm_phase_margin at every corner, simulated on the extracted core (``tramp_core`` carries its layout key in ``signoff/tramp.toml``).
+   * - RV-3
+     - The residual at codes 0 to 13 was never measured, because the system bench holds code 14 and the sweep has no mismatch.
+     - Against the specification (reported figure)
+     - The offset bench runs the trim search at code 14 by operating points, as the controller does, then reads the input-referred offset at every code with that trim held.
+     - Offset bench prints ``residual_cK_mv``, ``residual_worst_mv`` and ``trim_code`` in every run (30 samples at every corner, row trim_range). The worst over samples and corners is in the README and the datasheet.
+   * - RV-4
+     - The review table said that the plan's cases were worked by hand.
+     - Wording
+     - The table says "by calculation, without simulation".
+     - This document.
+   * - RV-5
+     - A slip above the leaves moves no figure of the model, so it cannot show that the model takes its parameters from the block simulations.
+     - Model fault untested
+     - Not built yet: the model, its own step figures and the project row on the model's smallest step.
+     - Not built yet (pending items ``tramp:spec:model_gain`` and ``model_fault``).
+   * - RV-6
+     - A patch to the layout script changes no GDS unless the fault entry rebuilds it, and a broken centroid changes no DRC or LVS result.
+     - Breaks the fault check
+     - The layout fault is a port label moved onto the wrong wire, which LVS sees, and its entry rebuilds the GDS with ``make layout``.
+     - The fault check of ``signoff/tramp_core.toml``.
+   * - RV-7
+     - The logic bench has no corner, so the model inside it cannot take a corner's block figures.
+     - Model parameters typed in
+     - Not built yet: the logic bench drives the model over ranges wider than every corner's figures.
+     - Not built yet (pending items ``tramp:spec:logic_bench`` and ``logic_fault``).
+   * - RV-8
+     - A linear model shows nothing in a long spectrum.
+     - Records on the model would be empty
+     - Not built yet: an odd-order output nonlinearity per stage, fitted to the core's DC transfer.
+     - Not built yet (pending item ``tramp:spec:model_gain``).

@@ -15,6 +15,11 @@ CROSSOVER_TRIM = [0.964, 0.969, 0.981, 0.996, 1.009, 1.023, 1.029, 1.03]
 HEAD_OHM = 345.8312 / (1.41 - 0.001 + 0.1558)
 BODY_OHM_PER_UM = 325.0 / (1.41 - 0.001)
 
+# The layout puts each nulling resistor under its MIM, and one longer than this goes in as
+# three equal pieces in series. An odd count keeps XP and Z at opposite ends of the MIM.
+LONGEST_PIECE_UM = 21.0
+PIECES = 3
+
 
 def mim_side(capacitance_pf):
     return round(math.sqrt(capacitance_pf * 1e-12 / 2e-15) - 0.15, 2)
@@ -29,10 +34,37 @@ def resistor_kohm(length):
     return (HEAD_OHM + BODY_OHM_PER_UM * (length + 0.247)) / 1e3
 
 
+def resistor_pieces(ohms):
+    # Each extra piece brings its own head, so the pieces are shortened to keep the model's total.
+    length = resistor_length(ohms)
+    if length <= LONGEST_PIECE_UM:
+        return [length]
+    whole = resistor_kohm(length) * 1e3
+    piece = round((whole / PIECES - HEAD_OHM) / BODY_OHM_PER_UM - 0.247, 2)
+    return [piece] * PIECES
+
+
+def resistor_lines(name, plus, minus, ohms):
+    pieces = resistor_pieces(ohms)
+    nodes = [plus] + ["%s_%d" % (minus, index + 1) for index in range(len(pieces) - 1)] + [minus]
+    total = sum(resistor_kohm(length) for length in pieces)
+    lines = []
+    for index, length in enumerate(pieces):
+        suffix = "" if len(pieces) == 1 else "_" + chr(ord("a") + index)
+        note = " $ %.2f kohm" % total if index == 0 else ""
+        if index == 0 and len(pieces) > 1:
+            note += " in %d pieces" % len(pieces)
+        lines.append("%s%s %s %s VSS sky130_fd_pr__res_high_po w=1.41 l=%.2f%s"
+                     % (name, suffix, nodes[index], nodes[index + 1], length, note))
+    return lines
+
+
 def switch_size(capacitance_pf, um_per_pf):
+    # Magic centres each finger on the 5 nm grid, so a finger is a whole number of 10 nm.
     width = round(um_per_pf * capacitance_pf * 2) / 2
     fingers = max(1, int(round(width / 5)))
-    finger = width / fingers
+    finger = round(width / fingers * 100) / 100
+    width = finger * fingers
     diffusions = fingers // 2 + 1 if fingers > 1 else 1
     area = round(0.29 * finger * diffusions, 2)
     perimeter = round((2 * finger + 0.58) * diffusions, 2)
@@ -58,14 +90,11 @@ def bank(pf_per_beta, tau_ns, switch_um_per_pf, switch_kohm_pf):
     ]
     for side in "PN":
         low = side.lower()
-        length = resistor_length(tau_ns * 1e3 / fixed)
-        lines.append("xnull_fixed_%s X%s ZFIXED%s VSS sky130_fd_pr__res_high_po w=1.41 l=%.2f $ %.2f kohm"
-                     % (low, side, side, length, resistor_kohm(length)))
+        lines += resistor_lines("xnull_fixed_" + low, "X" + side, "ZFIXED" + side, tau_ns * 1e3 / fixed)
         lines.append("xcap_fixed_%s ZFIXED%s OUT%s sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f $ %.2f pF, code 7"
                      % (low, side, side, mim_side(fixed), mim_side(fixed), fixed))
     for j, capacitance in enumerate(branches):
         width, fingers, area, perimeter = switch_size(capacitance, switch_um_per_pf)
-        length = resistor_length(tau_ns * 1e3 / capacitance)
         lines += [
             "",
             "* branch %d" % j,
@@ -76,14 +105,14 @@ def bank(pf_per_beta, tau_ns, switch_um_per_pf, switch_kohm_pf):
         ]
         for side in "PN":
             low = side.lower()
+            lines += resistor_lines("xnull_%d_%s" % (j, low), "X" + side, "Z%d%s" % (j, side),
+                                    tau_ns * 1e3 / capacitance)
             lines += [
-                "xnull_%d_%s X%s Z%d%s VSS sky130_fd_pr__res_high_po w=1.41 l=%.2f $ %.2f kohm"
-                % (j, low, side, j, side, length, resistor_kohm(length)),
                 "xcap_%d_%s Z%d%s B%d%s sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f $ %.2f pF, Cc(%d) - Cc(%d)"
                 % (j, low, j, side, j, side, mim_side(capacitance), mim_side(capacitance), capacitance, 6 - j, 7 - j),
-                "xswn_%d_%s B%d%s CCT%d OUT%s VSS sky130_fd_pr__nfet_01v8_lvt w=%.1f l=0.35 nf=%d ad=%.2f as=%.2f pd=%.2f ps=%.2f $ with the PMOS about %.1f kohm at ss_cold"
+                "xswn_%d_%s B%d%s CCT%d OUT%s VSS sky130_fd_pr__nfet_01v8_lvt w=%.2f l=0.35 nf=%d ad=%.2f as=%.2f pd=%.2f ps=%.2f $ with the PMOS about %.1f kohm at ss_cold"
                 % (j, low, j, side, j, side, width, fingers, area, area, perimeter, perimeter, switch_kohm_pf / capacitance),
-                "xswp_%d_%s B%d%s CCB%d OUT%s VDD sky130_fd_pr__pfet_01v8_lvt w=%.1f l=0.35 nf=%d ad=%.2f as=%.2f pd=%.2f ps=%.2f"
+                "xswp_%d_%s B%d%s CCB%d OUT%s VDD sky130_fd_pr__pfet_01v8_lvt w=%.2f l=0.35 nf=%d ad=%.2f as=%.2f pd=%.2f ps=%.2f"
                 % (j, low, j, side, j, side, width, fingers, area, area, perimeter, perimeter),
             ]
     lines.append(".ends tramp_ccomp")

@@ -29,10 +29,28 @@ xsinkp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 p
 xsinkn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=99.4 ps=102.6
 
 * common-mode sense and mid-supply reference
-xsensep SENSEP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 94 kohm, light next to the ladders
-xsensen SENSEN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrefhi VDD CMREF VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ VDD/2 from two equal resistors, 9.6 uA
-xreflo CMREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* Each 100 um resistor is drawn as five 20 um pieces in series, side by side in one array,
+* so that the four of them match and the array is no taller than the first stage.
+xsensep_0 SENSEP SENSEP_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 94 kohm, light next to the ladders
+xsensep_1 SENSEP_1 SENSEP_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensep_2 SENSEP_2 SENSEP_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensep_3 SENSEP_3 SENSEP_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensep_4 SENSEP_4 CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensen_0 SENSEN SENSEN_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensen_1 SENSEN_1 SENSEN_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensen_2 SENSEN_2 SENSEN_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensen_3 SENSEN_3 SENSEN_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsensen_4 SENSEN_4 CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrefhi_0 VDD REFHI_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ VDD/2 from two equal resistors, 9.6 uA
+xrefhi_1 REFHI_1 REFHI_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrefhi_2 REFHI_2 REFHI_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrefhi_3 REFHI_3 REFHI_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrefhi_4 REFHI_4 CMREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xreflo_0 CMREF REFLO_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xreflo_1 REFLO_1 REFLO_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xreflo_2 REFLO_2 REFLO_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xreflo_3 REFLO_3 REFLO_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xreflo_4 REFLO_4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * CMFB error amplifier
 * Degeneration between split tails sets the common-mode loop gain without a DC drop,

@@ -16,7 +16,11 @@ The follower can only source current, so a code change kicked the switches' low 
 
 ## Tap switches above 1 kohm at ss_cold
 
-At W = 14 um the tap switches reached 1010 ohm at ss_cold. Fix: W = 16 um (672 to 721 ohm at ss_cold).
+At W = 14 um the NMOS tap switches reached 1010 ohm at ss_cold. A first fix to W = 16 um gave 672 to 721 ohm, but only at exactly VDD/2. The switch_ron bench, which sweeps the common mode over VDD/2 plus or minus 0.1 V, showed 4.95 kohm at 0.91 V and ss_cold, and the input short at 151 ohm, passing 13% of the source EMF. An lvt NMOS at 1.62 V and -40 C stops conducting 50 to 100 mV above mid-supply once body effect is counted. Fix: every tap switch and the short are transmission gates (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320 um with PMOS 800 um), 876 ohm and 27.6 ohm worst at ss_cold.
+
+## PMOS half of the tap switch larger than expected
+
+The first cut assumed a small PMOS half that only helps near the top of the range. At ss_cold and 1.62 V neither half conducts well between about 0.85 and 0.9 V, so the PMOS had to be twice the NMOS width. Most of the added summing-node load is the on switch's gate-to-channel capacitance (about 131 fF against 59 fF from the off switches), and stage 2 lost about 6 degrees of phase margin at code 0 (68.9 to 63.0 degrees at ff_cold, old bank). Kept: the margin is still far above 45 degrees.
 
 ## Stage 1 tap gain against the fixed 500 ohm source
 
@@ -81,3 +85,11 @@ The first hd3 deck gave each side's sine half the differential amplitude instead
 ## ngspice control-block traps in the benches
 
 Four traps of the control language broke first cuts of the benches. `c` is a built-in constant (speed of light), so a loop variable of that name never changed. Vectors made with `let` after an analysis belong to its plot and vanish with the next analysis, so every loop variable is made before the first analysis. `>` inside `let` is read as an output redirect (`gt` works), and `meas ... avg v(a,b)` is refused (a `let` vector works). Per-generator noise contributions are saved only when `noise` gets its points-per-summary argument.
+
+## Bandwidth stretch missed at ss_hot
+
+With 17.25 pF per unit of beta in the bank, both stages crossed over near 13 MHz at tt and the amplifier's -3 dB bandwidth was 5.42 MHz at ss_hot and code 14, below the 6 MHz stretch row. The phase margin was 68 degrees or more everywhere, so the crossover had room to rise. Fix: the bank is scaled to 13 pF per unit of beta, which gave 6.92 MHz at ss_hot on the schematic and 69.1 degrees at ff_hot before the transmission-gate switches.
+
+## Offset bench slower with the search and the per-code residual
+
+Adding the trim search and the residual at every code by `alterparam` and `reset` made one offset run take 60 s instead of 25 s, and the offset bench runs 150 times in CI. Every `reset` reloads the circuit, and every operating point of this circuit needs dynamic gmin stepping (about 1 s each), from any starting point, even between two points of a DC sweep. Fix: the bench sets each state with `alter` on the control and source levels and only alters what changed, so the circuit is loaded once.
