@@ -23,6 +23,15 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
+* starting point
+* From the all-zero start Newton does not find the bias of the two OTAs, and every operating
+* point would fall back to gmin stepping at about 1 s each. A nodeset only sets where Newton
+* starts: ngspice releases it before the final iterations.
+.nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
+.nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+* States that saturate stage 2 (TRIM 0 or 63 with HALF low) can still need gmin stepping
+* with mismatch at the slow and fast corners.
+
 .include benches/static_controls.spice
 
 .control

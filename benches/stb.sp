@@ -48,6 +48,12 @@ cloadp ret2p 0 1p
 cloadn ret2n 0 1p
 xcomparator vdd 0 clock enable ret2p ret2n decision tramp_comp
 
+* starting point
+* From the all-zero start Newton does not find the bias of the two OTAs, and every operating
+* point would fall back to gmin stepping. A nodeset only sets where Newton starts.
+.nodeset v(xp1)={vdd-0.6} v(xn1)={vdd-0.6} v(xp2)={vdd-0.6} v(xn2)={vdd-0.6}
+.nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(out2p)={vdd/2} v(out2n)={vdd/2}
+
 * control lines, gains set per code in the control block
 eshort short 0 high 0 0
 esel1_0 sel1_0 0 high 0 0

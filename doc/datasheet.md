@@ -10,7 +10,7 @@ Every figure here is from the schematic: the blocks are transistors with junctio
 |---|---|---|
 | VDD, VSS | supply | 1.8 V nominal, 1.62 to 1.98 V |
 | IBIAS | current in | 10 uA pushed into the pin by the bench or the receiver's bias |
-| INP, INN | analog in | Differential input, common mode VDD/2, from a 500 ohm source a side |
+| INP, INN | analog in | Differential input from a 500 ohm source a side, common mode VDD/2 plus or minus 0.1 V |
 | OUTP, OUTN | analog out | Differential output, common mode VDD/2, for 1 pF a side and the comparator |
 | SEL1[7:0], SEL2[7:0] | logic in | One-hot tap select of stage 1 and stage 2 |
 | CC1[6:0], CC2[6:0] | logic in | Thermometer compensation lines of each stage |
@@ -33,6 +33,19 @@ A code c from 0 to 14 sets stage 1 to k1 = min(c, 7) steps and stage 2 to k2 = c
 | Nominal gain (dB) | 0 | 3 | | 21 | 24 | | 42 | 42 |
 
 Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over near 13 MHz at tt. The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
+
+## Gain network
+
+Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Below it the limit is the OTA, whose tail keeps only 0.2 V at ss_cold, and wider ranges would not make the switches smaller, since neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
+
+The bench `switch_ron` sweeps the common mode over the stated range with a small test current and reads each selected switch's on-resistance. Rows switch_tap_ron (at most 1 kohm) and input_short_pass (at most 3% of the source EMF passed by the short) hold it at every corner in CI. The table gives the worst over the range and over both ladders, from `signoff sim benches/crossings.toml switch_ron --corner CORNER` on the schematic (the switches are not drawn).
+
+| Corner | Tap switch (ohm) | Input short (ohm) | EMF passed by the short |
+|---|---|---|---|
+| ss_cold (1.62 V, -40 C) | 876 | 27.6 | 2.7% |
+| ff_hot at 1.62 V (85 C) | 347 | 10.8 | 1.1% |
+| ss, res and cap low, 85 C | 544 | 16.7 | 1.6% |
+| ff, res and cap high, -40 C | 169 | 5.5 | 0.5% |
 
 ## Calibration
 

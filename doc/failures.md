@@ -56,7 +56,7 @@ With the trim DAC's current on XP and XN, X could still be held at VDD while the
 
 ## Common-mode loop not breakable at the core's ports
 
-A loop probe at the core's outputs read about -30 dB of common-mode loop gain, because the CMFB sense resistors sit on the output node inside the core. Fix: tramp_ota has separate sense ports, tramp_core ties them to the outputs, and the stability bench places the OTA and the bank as parts with the probe between output and sense. Note that the stability bench therefore keeps simulating the schematic OTA and bank after the core is drawn, until it gets its own extracted-core measurement.
+A loop probe at the core's outputs read about -30 dB of common-mode loop gain, because the CMFB sense resistors sat on the output node inside the core. A first fix placed the OTA and the bank as separate parts in the stability bench, which would have kept that bench on the schematic after the core was drawn. Fix: tramp_core has the sense inputs SENSEP and SENSEN as ports, tramp_stage ties them to the outputs, and the stability bench places tramp_core itself with the probe between its outputs and the ladder and sense ports.
 
 ## Bank switches too weak against the nulling resistors
 
@@ -93,3 +93,39 @@ With 17.25 pF per unit of beta in the bank, both stages crossed over near 13 MHz
 ## Offset bench slower with the search and the per-code residual
 
 Adding the trim search and the residual at every code by `alterparam` and `reset` made one offset run take 60 s instead of 25 s, and the offset bench runs 150 times in CI. Every `reset` reloads the circuit, and every operating point of this circuit needs dynamic gmin stepping (about 1 s each), from any starting point, even between two points of a DC sweep. Fix: the bench sets each state with `alter` on the control and source levels and only alters what changed, so the circuit is loaded once.
+
+## Layout: via rules on the generators' columns
+
+A bare 0.26 um via1 on a generated device's 0.23 um metal1 column broke via.5a and met2.5. Fix: each via1 gets a metal1 pad of 0.36 x 0.26 um and a metal2 pad of 0.26 x 0.36 um. The bank's own via helper first centred vias on a 2.5 nm half-grid point, so Magic rounded the cut edge by edge to 0.26 x 0.255 um and wrote no cut to the GDS at all. Neither DRC deck noticed, and LVS found 16 bank switches instead of 14 because branch 3's drains were open. Fix: the via centre is snapped to the grid first and whole-unit half sizes are added.
+
+## Layout: gate pads under the metal1 minimum area
+
+The generators draw a gate pad at both ends of every finger, and the first scripts joined only the upper ones. The lone lower pads (0.31 x 0.23 um) failed met1.6 in the bank's switches and in the OTA's l = 0.35 um drivers. Fix: a metal1 bar joins the pads at both ends.
+
+## Layout: MIM top-plate via too close to the bottom plate
+
+The metal3 island under each MIM's top-plate via sat 0.6 um from the bottom plate, against 1.2 um in KLayout's capm.2b_a and 1.34 um in Magic's capm.11. Fix: the island sits 1.4 um from the bottom plate.
+
+## Layout: floating device bodies
+
+The first LVS put every NMOS body on a floating substrate net, because the generators' guard rings are local interconnect only. Fix: the rings are tied to the VSS columns by metal. The input pair's tail ring is the exception, since the X jogs pass right above it, and it reaches VSS through the substrate.
+
+## Layout: ring spacing and small strips
+
+Guard rings 0.23 um apart broke diff/tap.3, fixed with 0.4 um between rings. The generator's `viagt` is a percentage, so `viagt 1` drew a 1% metal1 strip under the minimum area, fixed with `viagt 100`. Near the OTA's start-up detector a drain jog and a gate via were 0.12 um apart corner to corner, fixed by taking the gate from the bottom bar and moving the jog.
+
+## Layout: missing via2 on the bias line
+
+The first LVS of the OTA found IB short of two gates, because the via2 from the sinks' gate bus to the IB column was missing. Fix: the via2 is drawn. The planted layout fault removes the similar via2 on XN.
+
+## Layout: Magic in batch
+
+In batch Magic, `box position` right after `load` stays in the previous cell and `getcell` places nothing, so the scripts set `box values` after every `load`. The first `magic::gencell` after a `load` fails the same way. After a Tcl error, batch Magic exits with status 0 and waits on its console, so the make rule feeds it /dev/null and judges its log and the GDS.
+
+## Layout: long resistors split
+
+The 100 um sense and reference resistors of the OTA and the bank's nulling resistors above 21 um were too long for their rows. They are drawn as equal pieces in series (five 20 um pieces, or three for the bank), and the schematic states the same pieces. The model puts one contact head on every device, so the bank's pieces are shortened to keep each branch's total (three 16.53 um pieces give 11.98 kohm at tt against 11.97 kohm for one 52 um device).
+
+## Extraction adds coupling between the MIM plates
+
+Magic's extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance (a lone generated 14 x 14 um MIM extracts 18.0 fF beside its 402.6 fF device), so the extracted core sees about 4.5% more Miller capacitance at every code. Kept: the bank was not shrunk for it, and the bandwidth and phase-margin rows hold on the extracted core.
