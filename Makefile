@@ -34,7 +34,9 @@ signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# datasheet plots, from the logs of the last sign-off run and from the built GDS
 plots: layout
+	$(PYTHON) scripts/plot_datasheet.py
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/gds/tramp_core.gds --out doc/img/tramp_core_layout.png
 
 controls: benches/static_controls.spice

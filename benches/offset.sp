@@ -1,4 +1,4 @@
-Tramp offset: untrimmed offset, trim range, LSB and sign at code 14, then the trim search and the residual at every code
+Tramp offset: untrimmed offset, trim range, LSB and sign, read on stage 1's output at code 14
 .include spice/tramp_pga.spice
 
 .param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0
@@ -36,9 +36,9 @@ Cloadn OUTN 0 1p
 
 .control
 * Every state is one operating point, set with alter on the control and source levels so that
-* the circuit is never reloaded. States 0 to 12 read the untrimmed offset and the trim on stage 1's
-* output, where stage 2 at code 14 would clip; states 13 to 18 run the trim search as the controller
-* does; states 19 to 48 read the output at every code with that trim held, at 0 and 1 mV.
+* the circuit is never reloaded. States 0 to 10 read the untrimmed offset and the trim on stage 1's
+* output, where stage 2 at code 14 would clip, and states 11 and 12 read the trim's sign at the
+* output with stage 2 at 0 dB.
 compose state_short values 1 1 1 1 0 0 0 0 0 0 0 0 0
 compose state_half values 1 0 0 0 1 1 1 0 0 0 1 1 1
 compose state_trim values 32 31 0 63 32 32 32 31 0 63 32 0 63
@@ -51,12 +51,10 @@ let state_vdiff[12] = 3e-3
 compose state_k2 values 7 7 7 7 7 7 7 7 7 7 7 0 0
 let reading = vector(13) * 0
 let step = 0
-let code = 0
 let short = 1
 let half = 1
 let trim = 32
 let vdiff = 0
-let stage1 = 7
 let stage2 = 7
 let bit = 0
 let tap = 0
@@ -67,16 +65,9 @@ let read_mid = 0
 let last_trim = 32
 let last_half = 1
 let last_short = 1
-let last_stage1 = 7
 let last_stage2 = 7
 let last_vdiff = 0
 let read_out = 0
-let held = 32
-let weight = 32
-let out_zero = 0
-let gain_code = 0
-let residual = 0
-let residual_worst = 0
 let largest = 0
 let cal_zero = 0
 let run_zero = 0
@@ -98,33 +89,12 @@ let vmid = v(emfn)
 let reading[0] = v(xpga.midp) - v(xpga.midn)
 
 let step = 1
-while step lt 49
-  if step lt 13
-    let short = state_short[step]
-    let half = state_half[step]
-    let trim = state_trim[step]
-    let vdiff = state_vdiff[step]
-    let stage2 = state_k2[step]
-  end
-  if step ge 13
-    if step lt 19
-      let short = 1
-      let half = 1
-      let trim = held
-      let vdiff = 0
-      let stage1 = 7
-      let stage2 = 7
-    end
-  end
-  if step ge 19
-    let code = floor((step - 19) / 2)
-    let vdiff = ((step - 19) - 2 * code) * 1e-3
-    let short = 0
-    let half = 0
-    let trim = held
-    let stage1 = min(code, 7)
-    let stage2 = code - stage1
-  end
+while step lt 13
+  let short = state_short[step]
+  let half = state_half[step]
+  let trim = state_trim[step]
+  let vdiff = state_vdiff[step]
+  let stage2 = state_k2[step]
 
   * apply what changed, since every alter makes ngspice set the circuit up again
   if trim ne last_trim
@@ -142,22 +112,6 @@ while step lt 49
   if short ne last_short
     let level = short * vdd_level
     alter vshort dc = $&level
-  end
-  if stage1 ne last_stage1
-    let tap = 0
-    while tap lt 8
-      if (tap eq stage1) ne (tap eq last_stage1)
-        let level = (tap eq stage1) * vdd_level
-        alter vsel1_{$&tap} dc = $&level
-      end
-      if tap lt 7
-        if (tap lt 7 - stage1) ne (tap lt 7 - last_stage1)
-          let level = (tap lt 7 - stage1) * vdd_level
-          alter vcc1_{$&tap} dc = $&level
-        end
-      end
-      let tap = tap + 1
-    end
   end
   if stage2 ne last_stage2
     let tap = 0
@@ -184,7 +138,6 @@ while step lt 49
   let last_trim = trim
   let last_half = half
   let last_short = short
-  let last_stage1 = stage1
   let last_stage2 = stage2
   let last_vdiff = vdiff
 
@@ -192,35 +145,10 @@ while step lt 49
   let read_mid = v(xpga.midp) - v(xpga.midn)
   let read_out = v(outp) - v(outn)
 
-  * record: stage 1 readings, trim sign at the output, search decisions, residuals
   if step lt 11
     let reading[step] = read_mid
-  end
-  if step ge 11
-    if step lt 13
-      let reading[step] = read_out
-    end
-  end
-  if step ge 13
-    if step lt 19
-      if read_out lt 0
-        let held = held - weight
-      end
-      let weight = weight / 2
-      if weight gt 0.5
-        let held = held + weight
-      end
-    end
-  end
-  if step ge 19
-    if vdiff eq 0
-      let out_zero = read_out
-    else
-      let gain_code = (read_out - out_zero) / 1e-3
-      let residual = abs(out_zero / gain_code) * 1e3
-      echo "residual_c{$&code}_mv = $&residual"
-      let residual_worst = max(residual_worst, residual)
-    end
+  else
+    let reading[step] = read_out
   end
   let step = step + 1
 end
@@ -254,8 +182,6 @@ echo "planted_mv = 3"
 echo "readback_mv = $&readback"
 echo "readback_err_pct = $&readback_err"
 echo "largest_mid_v = $&largest"
-echo "trim_code = $&held"
-echo "residual_worst_mv = $&residual_worst"
 if largest gt 1
   echo "error: stage 1 read above 1 V differential, so the offset figures are not given"
 else

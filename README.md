@@ -45,25 +45,32 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 Two commands do all the set-up and checking on a fresh machine:
 
 ```
-make          # builds the controller's co-simulation library and simulates the whole amplifier at tt
-make check    # script and controller tests, then the whole sign-off run; prints signoff/pending
+make          # builds the controller's co-simulation library and the drawn core, then simulates the whole amplifier at tt
+make check    # script and controller tests, then the whole sign-off run of both configurations; prints signoff/pending
 ```
 
-`.ci/run` installs the Python packages that the checks use, checks that every tool is present and calls `make check`.
+`.ci/run` installs the Python packages that the checks use, checks that every tool is present and calls `make check`. Other targets:
 
-The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, GNU make and Python 3 with NumPy and pytest. The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
+```
+make layout   # builds build/gds/tramp_core.gds from the Magic scripts in layout/
+make plots    # redraws the datasheet's plots from the last sign-off run and the built GDS (needs matplotlib)
+```
 
-`signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing, one bench runs at one corner with `signoff sim signoff/tramp.toml BENCH --corner tt`.
+The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing, one bench runs at one corner with `signoff sim signoff/tramp.toml BENCH --corner tt`, and `signoff extract signoff/tramp_core.toml tramp_core` checks the drawn core's LVS and writes its extraction in seconds.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
+| `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | Plain ngspice decks, one a bench, and the parts they share |
-| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown) and the netlist generators |
-| `signoff/` | The configuration `tramp.toml`, the locked limits `tramp.limits.toml` and the open items `pending` |
+| `benches/` | Plain ngspice decks, one a bench, the parts they share, and `crossings.toml`, the configuration of the one-off runs at the crossings of the specification's ranges |
+| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the netlist generators and the plot scripts |
+| `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
+| `mk/` | Make rules for the co-simulation library and the layout |
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs), the controller test in `ctrl/`, and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 

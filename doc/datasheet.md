@@ -89,6 +89,26 @@ Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of th
 
 The plots are drawn by `scripts/plot_datasheet.py` from the logs of a sign-off run.
 
+## Drawn core
+
+One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 280.9 um tall (29,238 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch, the MIM and its nulling resistor in pieces under it, and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match.
+
+The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings at bank code 0 (0 dB) and code 7 (21 dB) with 1 pF a side. Magic's extraction with capacitance only gives 1,948 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance.
+
+| Corner | Phase margin, code 0 (deg) | Crossover, code 0 (MHz) | Phase margin, code 7 (deg) | Crossover, code 7 (MHz) |
+|---|---|---|---|---|
+| tt | 89.1 | 18.3 | 106.9 | 18.6 |
+| ss_cold | 99.2 | 19.1 | 113.2 | 19.2 |
+| ss_hot | 93.0 | 14.1 | 108.2 | 13.9 |
+| ff_cold | 85.6 | 24.3 | 105.0 | 24.8 |
+| ff_hot | 82.4 | 18.5 | 101.4 | 18.0 |
+
+The margins of the core alone are higher than in the amplifier, because the bench's strings put no switch capacitance on the summing node and the comparator and the next stage do not load the output.
+
+![Layout of tramp_core, OTA above the compensation bank](img/tramp_core_layout.png)
+
+The picture is drawn by `scripts/plot_layout.py` from the built GDS.
+
 ## Changes from the original design
 
 Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE 802.15.4 Standard" (appended paper of the thesis "Design of a Programmable Gain Amplifier for an IEEE 802.15.4 Receiver in 0.18 um CMOS Technology", Universidad de Las Palmas de Gran Canaria, 2016), sections III and IV and table 1. That design used two cascaded differential op-amps in 0.18 um CMOS at 1.4 V, switched feedback resistors, and a varactor for compensation.

@@ -92,7 +92,7 @@ With 17.25 pF per unit of beta in the bank, both stages crossed over near 13 MHz
 
 ## Offset bench slower with the search and the per-code residual
 
-Adding the trim search and the residual at every code by `alterparam` and `reset` made one offset run take 60 s instead of 25 s, and the offset bench runs 150 times in CI. Every `reset` reloads the circuit, and every operating point of this circuit needs dynamic gmin stepping (about 1 s each), from any starting point, even between two points of a DC sweep. Fix: the bench sets each state with `alter` on the control and source levels and only alters what changed, so the circuit is loaded once.
+Adding the trim search and the residual at every code to the offset bench, by `alterparam` and `reset`, made one run take 60 s instead of 25 s, and the offset bench runs 150 times in CI (30 samples at every corner). Every `reset` reloads the circuit, and every operating point needed dynamic gmin stepping, about 1 s each, from any starting point, even between the two points of a DC sweep. On the extracted cores a run then took about 90 s under CI's load. Fixes: each state is set with `alter` on the control and source levels and only what changed is altered, so the circuit is loaded once; nodesets on the OTAs' X nodes and the stage outputs let Newton converge directly at most corners; and the search with the per-code residual moved to its own bench, `residual`, which runs 30 samples at tt and 3 at every other corner, as the system bench does, instead of 150 times.
 
 ## Layout: via rules on the generators' columns
 
