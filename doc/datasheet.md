@@ -89,6 +89,21 @@ Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of th
 
 The plots are drawn by `scripts/plot_datasheet.py` from the logs of a sign-off run.
 
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at the low supply, and the passives against the transistors. The corners are those of `benches/crossings.toml`, which adds them to the sign-off configuration, and each run was `signoff sim benches/crossings.toml BENCH --corner CORNER`, with `--samples 0` for offset and system. The runs were made on the schematic of this design before the core was drawn (its wire loads removed), without mismatch. No block stopped working and no limit was missed, so no corner was added to CI.
+
+| Corner | Steps (dB) | Bandwidth (MHz) | Phase margin, CM margin (deg) | Trim range, LSB (mV) | Residual at code 14, system bench (mV) | Supply (mA) | Tap switch, short (ohm) |
+|---|---|---|---|---|---|---|---|
+| ss_cold (ss, 1.62 V, -40 C, res and cap high) | 2.92 to 2.99 | 8.99 | 75.6, 60.4 | 15.74, 0.500 | 0.128 | 2.03 | 876, 27.6 |
+| ff_hot_low_supply (ff, 1.62 V, 85 C, res and cap low) | 2.84 to 2.97 | 10.23 | 63.4, 82.1 | 18.71, 0.594 | 0.128 | 2.06 | 347, 10.8 |
+| ss_rc_low_cold (ss, 1.62 V, -40 C, res and cap low) | 2.87 to 2.99 | 12.63 | 68.7, 68.7 | 15.81, 0.502 | 0.128 | 2.04 | 876, 27.6 |
+| ss_rc_low_hot (ss, 1.62 V, 85 C, res and cap low) | 2.87 to 2.98 | 10.11 | 65.0, 74.4 | 19.92, 0.632 | 0.160 | 2.10 | 544, 16.7 |
+| ff_rc_high_cold (ff, 1.98 V, -40 C, res and cap high) | 2.92 to 2.99 | 9.78 | 70.7, 90.9 | 14.53, 0.461 | 0.114 | 2.12 | 169, 5.5 |
+| ff_rc_high_hot (ff, 1.98 V, 85 C, res and cap high) | 2.86 to 2.98 | 7.87 | 69.6, 89.7 | 17.57, 0.558 | 0.124 | 2.17 | 209, 6.7 |
+
+The thinnest margins are the switches at slow and cold (the tap at 876 ohm against 1 kohm, the short at 27.6 ohm against 30 ohm), set by the transistors alone, and the largest LSB, 0.632 mV at slow transistors with low resistors and 85 C, where the residual is still about a quarter of an LSB without mismatch.
+
 ## Drawn core
 
 One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 280.9 um tall (29,238 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch, the MIM and its nulling resistor in pieces under it, and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match.
