@@ -60,13 +60,13 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - DR-10
      - Holding OTA 1's flicker noise needs about 0.33 pF of gate, which with a 60 kohm string puts the code-0 feedback pole near the crossover at ff_cold.
      - Blocks phase_margin or erodes noise
-     - Stage 1's string halved to about 33 kohm; flicker given its own budget line. The low-threshold input pair's flicker is low enough with about 94 fF of gate (1.7 nV/rtHz at ss_hot). Stage 2's feedback pole still sits at 2.6 times its crossover at code 0 and ff_cold, below the plan's four, with 68.9 degrees of phase margin there (see Design failures).
+     - Stage 1's string halved to about 33 kohm; flicker given its own budget line. The low-threshold input pair's flicker is low enough with about 94 fF of gate (1.7 nV/rtHz at ss_hot). Stage 2's feedback pole sits below the plan's four times the crossover at code 0 and ff_cold (near 1.8 times by calculation since the transmission gates), with 62.8 degrees of phase margin there on the extracted core (see Design failures).
      - Stability at code 0 and ff_cold (row phase_margin); noise bench prints OTA 1's flicker and thermal parts and the res_high_po thermal part (``vn_ota1_flicker_nv``, ``vn_ota1_thermal_nv``, ``vn_res_high_po_thermal_nv``) at every corner.
    * - DR-11
      - The core to be drawn was two leaves, so its extraction would replace no simulated netlist.
      - Breaks verification
      - ``tramp_core`` is the leaf; it includes the OTA and the bank files.
-     - ``signoff/tramp.toml`` lists ``tramp_core`` as a cell. The drawn core and its configuration of kind analog are not built yet (pending item ``tramp_core``).
+     - ``signoff/tramp.toml`` gives ``tramp_core`` its layout key, so every bench of the whole amplifier simulates its extraction, and ``signoff/tramp_core.toml`` (kind analog) judges it alone: DRC, LVS and row core_phase_margin.
    * - DR-12
      - The common-mode loop sees the same Miller capacitors without beta, so its crossover scales with 1/Cc and reaches about 28 degrees at code 7 if set at code 0.
      - Blocks cm_phase_margin
@@ -81,7 +81,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Every tap switch of both ladders and the input short was a single nfet_01v8_lvt, while the specification names transmission gates. At ss_cold and 0.91 V common mode that switch reaches 4.95 kohm, and the short passes 13% of the source EMF.
      - Against the specification
      - Every tap switch and the short are an lvt NMOS and PMOS in parallel with complementary drive. The PMOS half is twice the NMOS width, because neither half conducts well near 0.85 to 0.9 V at ss_cold, and the pair is held near the least summing-node load that keeps the tap under 900 ohm.
-     - Bench ``switch_ron`` sweeps the common mode over VDD/2 plus or minus 0.1 V at every corner in CI, and was run at ff_hot with 1.62 V outside CI (datasheet, Gain network). AC, stability and ``system_tone`` at their corners in CI.
+     - Bench ``switch_ron`` sweeps the common mode over VDD/2 plus or minus 0.1 V at every corner in CI (rows switch_tap_ron and input_short_pass), and was run at the crossings, ff_hot with 1.62 V among them, outside CI (datasheet, Gain network). AC, stability and ``system_tone`` at their corners in CI.
    * - RV-2
      - The stability bench placed tramp_ota and tramp_ccomp as parts, so after drawing it would still simulate the schematic OTA and bank.
      - Breaks verification of phase_margin and cm_phase_margin
@@ -90,8 +90,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - RV-3
      - The residual at codes 0 to 13 was never measured, because the system bench holds code 14 and the sweep has no mismatch.
      - Against the specification (reported figure)
-     - The offset bench runs the trim search at code 14 by operating points, as the controller does, then reads the input-referred offset at every code with that trim held.
-     - Offset bench prints ``residual_cK_mv``, ``residual_worst_mv`` and ``trim_code`` in every run (30 samples at every corner, row trim_range). The worst over samples and corners is in the README and the datasheet.
+     - A bench runs the trim search at code 14 by operating points, as the controller does, then reads the input-referred offset at every code with that trim held.
+     - Bench ``residual`` prints ``residual_cK_mv``, ``residual_worst_mv`` and ``trim_code`` in every run (30 samples at tt and 3 at every other corner, rows residual_search and residual_search_corners hold code 14 to 0.6 mV). The worst over samples and corners is in the README and the datasheet.
    * - RV-4
      - The review table said that the plan's cases were worked by hand.
      - Wording
@@ -105,7 +105,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - RV-6
      - A patch to the layout script changes no GDS unless the fault entry rebuilds it, and a broken centroid changes no DRC or LVS result.
      - Breaks the fault check
-     - The layout fault is a port label moved onto the wrong wire, which LVS sees, and its entry rebuilds the GDS with ``make layout``.
+     - The layout fault leaves out the via2 that joins the input pair's XN drain track to its metal3 column, a slip that LVS sees, and its entry rebuilds the GDS with ``make layout``.
      - The fault check of ``signoff/tramp_core.toml``.
    * - RV-7
      - The logic bench has no corner, so the model inside it cannot take a corner's block figures.

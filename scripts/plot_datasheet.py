@@ -62,7 +62,7 @@ def main(argv=None):
     step_axis.set_ylim(2.5, 3.5)
     step_axis.grid(True, alpha=0.3)
     step_axis.legend(fontsize=7)
-    figure.suptitle("Gain and steps, schematic, ac bench", fontsize=9)
+    figure.suptitle("Gain and steps, extracted core, ac bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "gain_steps.png", dpi=90)
 
@@ -82,7 +82,7 @@ def main(argv=None):
     margin_axis.set_xlabel("code")
     margin_axis.set_ylabel("phase margin (deg)")
     margin_axis.grid(True, alpha=0.3)
-    figure.suptitle("Bandwidth (ac bench) and loop phase margin (stb bench; solid stage 1, dotted stage 2), schematic", fontsize=9)
+    figure.suptitle("Bandwidth (ac bench) and loop phase margin (stb bench; solid stage 1, dotted stage 2), extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "bandwidth_margin.png", dpi=90)
     return 0

@@ -15,28 +15,36 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads); no block is drawn yet, and there is no model yet. Each figure names the run that made it: `signoff run signoff/tramp.toml` in CI, which reports them in `build/signoff/tramp/spec/table.md`. The run is the sign-off run of this commit's configuration at all five corners, on the schematic.
+Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit c592b4a: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. The report of tramp.toml labels its rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which no longer include tramp_core. Figures on the schematic core, from other runs, are in the datasheet beside these.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.84 / 2.99 dB | ff_hot / ss_cold | schematic | ac bench, 5 corners |
-| bandwidth | at least 4 MHz | 5.42 MHz | ss_hot | schematic | ac bench, 5 corners |
-| bandwidth_stretch (printed only) | at least 6 MHz | 5.42 MHz, missed | ss_hot | schematic | ac bench, 5 corners |
-| phase_margin | at least 45 deg | 68.1 deg | ff_hot | schematic | stb bench, 5 corners |
-| cm_phase_margin | at least 45 deg | 84.3 deg | ff_hot | schematic | stb bench, 5 corners |
-| offset_residual | at most 0.6 mV | 0.32 mV | tt, worst of 30 samples | schematic | system bench, 30 mismatch samples |
-| trim_range | at most 0.25 | 0.150 | ff_cold | schematic | offset bench, 30 samples at each corner |
-| noise | at most 25 nV/rtHz | 15.0 nV/rtHz | ss_hot | schematic | noise bench, 5 corners |
-| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.3 dBc at 0.63 Vppd | ss_hot | schematic | hd3 bench, 5 corners |
-| supply_current | at most 4.5 mA | 2.13 mA | tt | schematic | system bench, tt |
-| function_corners | at most 0.6 mV | 0.25 mV | ff_hot | schematic | system bench, 3 samples at each corner |
-| function_typical | at most 0.4 dB | 0.11 dB | tt | schematic | sweep bench, tt |
-| code15_repeat | at most 0.1 dB | 0.0000001 dB | tt | schematic | sweep bench, tt |
-| offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | schematic | system_tone bench, tt and ss_cold |
+| gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.85 / 2.99 dB | ff_hot / ss_cold | extracted | ac bench, 5 corners |
+| bandwidth | at least 4 MHz | 6.76 MHz | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 6.76 MHz, met | ss_hot | extracted | ac bench, 5 corners |
+| phase_margin | at least 45 deg | 62.2 deg | ff_hot | extracted | stb bench, 5 corners |
+| cm_phase_margin | at least 45 deg | 57.1 deg | ss_cold | extracted | stb bench, 5 corners |
+| offset_residual | at most 0.6 mV | 0.31 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
+| trim_range | at most 0.25 | 0.151 | ff_cold | extracted | offset bench, 30 samples at each corner |
+| noise | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
+| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.5 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
+| supply_current | at most 4.5 mA | 2.13 mA | tt | extracted | system bench, tt |
+| function_corners | at most 0.6 mV | 0.22 mV | ss_hot | extracted | system bench, 3 samples at each corner |
+| function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
+| code15_repeat | at most 0.1 dB | 0.000001 dB | tt | extracted | sweep bench, tt |
+| offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | extracted | system_tone bench, tt and ss_cold |
+| switch_tap_ron (project row) | at most 1 kohm | 876 ohm | ss_cold | schematic (ladders) | switch_ron bench, 5 corners |
+| input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
+| residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.31 mV (tt), 0.22 mV (other corners) | tt sample 24, ss_hot | extracted | residual bench, 30 samples at tt, 3 elsewhere |
+| core_phase_margin (drawn core alone) | at least 45 deg | 82.4 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
+| tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 | model_gain | at most 0.3 dB | not measured | | model | not built |
 | logic_bench, logic_reset | 0 | not measured | | logic | not built as command benches |
 | flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not measured | | layout | not built |
 
+Reported figures, from the same run: the offset before calibration has a sigma of 2.2 mV at every corner, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance.
+
+The whole `.ci/run` of that commit took 45.7 minutes on 8 cores (318 minutes of CPU), over the 30-minute aim. The extracted cores make every simulation slower, because each finger is a device of its own; doc/failures.md says what was done about it.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 

@@ -2,7 +2,7 @@
 
 Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver. It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
 
-Every figure here is from the schematic: the blocks are transistors with junction areas and estimated wire loads, and none is drawn yet. The run behind each figure is the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`.
+Both stages' cores are drawn, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
 
 ## Pins
 
@@ -32,7 +32,7 @@ A code c from 0 to 14 sets stage 1 to k1 = min(c, 7) steps and stage 2 to k2 = c
 | k1, k2 | 0, 0 | 1, 0 | | 7, 0 | 7, 1 | | 7, 7 | 7, 7 |
 | Nominal gain (dB) | 0 | 3 | | 21 | 24 | | 42 | 42 |
 
-Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over near 13 MHz at tt. The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
+Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over between 15.6 and 17.4 MHz at tt (13 pF of Miller capacitance per unit of feedback factor). The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
 
 ## Gain network
 
@@ -53,41 +53,54 @@ After reset the controller shorts the input, forces code 14, sets TRIM to 32 and
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), from the sign-off run.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit c592b4a on a clean clone (`.ci/run`). The signoff report labels these rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.
 
-| Figure | Specification | Worst | Where |
-|---|---|---|---|
-| Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.84 to 2.99 dB | ff_hot, ss_cold |
-| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 5.42 MHz | ss_hot, code 14 |
-| Loop phase margin, both stages, every code | at least 45 deg | 68.1 deg | ff_hot |
-| Common-mode loop phase margin | at least 45 deg | 84.3 deg | ff_hot |
-| Residual offset at code 14, 30 samples | at most 0.6 mV | 0.32 mV | tt, sample 24 |
-| Residual offset, 3 samples a corner | at most 0.6 mV | 0.25 mV | ff_hot |
-| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt |
-| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.150 | ff_cold |
-| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 15.0 nV/rtHz | ss_hot |
-| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.3 dBc | ss_hot |
-| Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt |
-| Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
-| Gain of code 15 against code 14 | at most 0.1 dB | 0.0000001 dB | tt |
+| Figure | Specification | Worst, extracted | Where | Schematic core |
+|---|---|---|---|---|
+| Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold | 2.85 to 2.99 dB |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 6.76 MHz | ss_hot, codes 14 and 15 | 7.29 MHz |
+| Loop phase margin, both stages, every code | at least 45 deg | 62.2 deg | ff_hot | 62.6 deg |
+| Common-mode loop phase margin | at least 45 deg | 57.1 deg | ss_cold | 60.4 deg |
+| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.31 mV | tt, sample 24 | 0.27 mV |
+| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.22 mV | ss_hot | - |
+| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt | - |
+| Residual offset at code 14, search by operating points | at most 0.6 mV | 0.31 mV | tt, sample 24 | - |
+| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.151 | ff_cold | 0.10 (tt, ss_cold only) |
+| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot | - |
+| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.5 dBc | ss_hot | - |
+| Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt | - |
+| Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt | - |
+| Gain of code 15 against code 14 | at most 0.1 dB | 0.000001 dB | tt | - |
+| Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold | 876 ohm |
+| Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold | 2.7% |
 
-Further figures printed by the benches, at each corner:
+Further figures printed by the benches at each corner, extracted, from the same run:
 
-| Corner | Trim range (mV, one-sided) | LSB (mV) | Untrimmed sigma (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) |
-|---|---|---|---|---|---|---|
-| tt | 16.9 | 0.535 | 2.18 | 12.2 | 7.1 / 1.6 | 9.7 |
-| ss_cold | 15.8 | 0.500 | 2.18 | 11.3 | | |
-| ss_hot | 19.8 | 0.630 | 2.20 | 15.0 | 8.7 / 1.7 | 11.9 |
-| ff_cold | 14.6 | 0.464 | 2.17 | 9.7 | | |
-| ff_hot | 17.7 | 0.561 | 2.20 | 13.1 | | |
+| Corner | Trim range (mV, one-sided) | LSB (mV) | Untrimmed sigma (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) | Crossover, both stages (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 16.8 | 0.532 | 2.19 | 12.1 | 7.1 / 1.6 | 9.5 | 15.6 to 17.4 |
+| ss_cold | 15.9 | 0.506 | 2.19 | 11.2 | | | 15.3 to 16.9 |
+| ss_hot | 20.0 | 0.635 | 2.22 | 14.7 | 8.7 / 1.7 | 11.5 | 11.4 to 13.1 |
+| ff_cold | 14.2 | 0.451 | 2.17 | 9.6 | | | 20.5 to 23.3 |
+| ff_hot | 17.3 | 0.550 | 2.20 | 12.9 | | | 15.8 to 18.0 |
 
-Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of the offset bench, referred to the input through stage 1's measured gain. The noise breakdown is printed by the noise bench's post script at every corner; the table gives tt and the worst corner. The bandwidth stretch row (6 MHz) is missed at ss_hot (5.42 MHz) and printed as such.
+Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of the offset bench, referred to the input through stage 1's measured gain. The noise breakdown is printed by the noise bench's post script at every corner; the table gives tt and the worst corner.
+
+### Residual at every code
+
+The controller trims at code 14, where stage 2's offset is divided by stage 1's 21 dB. At lower codes that division shrinks, so the residual referred to the input grows as the gain falls, while the output offset stays small. The residual bench runs the same search by operating points and then reads every code with that trim held (30 samples at tt and 3 at every other corner). The worst over samples and corners, extracted, from the same run:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Residual (mV, input) | 6.52 | 4.55 | 3.20 | 2.23 | 1.57 | 1.11 | 0.76 | 0.55 | 0.47 | 0.41 | 0.38 | 0.35 | 0.33 | 0.32 | 0.31 |
+
+All of them come from tt, where 30 samples are run. Before calibration the input-referred offset has a sigma of 2.2 mV at every corner (offset bench, 30 samples). At code 0 a 6.5 mV input residual is 6.5 mV at the output, well inside the swing. The specification limits only code 14.
 
 ![Gain per code and steps at every corner](img/gain_steps.png)
 
 ![Bandwidth per code and loop phase margin of both stages at every corner](img/bandwidth_margin.png)
 
-The plots are drawn by `scripts/plot_datasheet.py` from the logs of a sign-off run.
+The plots are drawn by `scripts/plot_datasheet.py` from the logs of the same sign-off run.
 
 ## Crossings
 
@@ -131,12 +144,13 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 | Original (0.18 um, 1.4 V) | Tramp (SKY130, 1.8 V) | Why |
 |---|---|---|
 | 1.4 V supply | 1.8 V, 1.62 to 1.98 V | At ss and -40 C a SKY130 nfet_01v8 at mid-rail has a threshold near 0.8 V with body effect, so neither the pair nor the mid-rail switches work from 1.4 V |
-| Varactor compensation, phase margin 51 to 131 deg and bandwidth 8 to 20 MHz over the codes | Thermometer bank of seven switched MIM branches a side, Cc proportional to the feedback factor; each stage's crossover spreads by at most 13% over the sixteen codes (stage 1 at ss_hot, loaded by stage 2's 21 dB tap) | A MIM stays linear over bias and corners, and equal crossover makes every step droop alike at 2.5 MHz |
+| Varactor compensation, phase margin 51 to 131 deg and bandwidth 8 to 20 MHz over the codes | Thermometer bank of seven switched MIM branches a side, Cc proportional to the feedback factor; each stage's crossover spreads by at most 14% over the sixteen codes (stage 2 at ff_cold, on the extracted core) | A MIM stays linear over bias and corners, and equal crossover makes every step droop alike at 2.5 MHz |
 | Gain -0.69 to 42.82 dB, steps up to 0.7 dB off | 0 to 42 dB, steps within 0.16 dB over the corners | Taps are placed for exact ratios, stage 1's count the 500 ohm source, and the tap switch carries no signal current |
+| Feedback resistors switched in and out | Fixed strings with transmission-gate tap switches that carry no signal current | The switch's on-resistance then sets neither the gain nor the distortion |
 | No offset correction | 6-bit trim DAC, StrongARM comparator and a successive-approximation controller with a half-step cell | At 42 dB a few mV of input offset eat most of the output swing |
 | CMFB by a differential pair against a reference | Continuous-time resistive-sense CMFB on the first-stage loads, reference from a res_high_po divider | The loads under CMFB also hold the trim DAC's common-mode current and avoid a latched state at start-up |
-| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.13 mA at 1.8 V for one path, comparator and trim DAC included | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
+| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.13 mA at 1.8 V for one path, comparator and trim DAC included (tt, extracted) | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
 
 ## Limits of this release
 
-The core is not drawn, so no figure is from an extracted layout. The real-number model, the controller's command benches and its OpenROAD flow are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model, the controller's command benches and its OpenROAD flow are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.

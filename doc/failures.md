@@ -68,7 +68,7 @@ nfet_01v8 at w = 4, l = 1, nf = 2 stops with "Dsub is negative" (BSIM4 bin 21), 
 
 ## Stage 2 feedback pole below four times the crossover at ff_cold
 
-At code 0 and ff_cold stage 2's feedback pole is 44.9 MHz, 2.6 times its 17.5 MHz crossover against the plan's factor of four. About two thirds of the 260 fF on the summing node sits on the ladder side (seven off switches and wiring), and the pair's gate is only about 94 fF. Phase margin there is still 68.9 degrees, so no specification row is missed. Not fixed yet: smaller tap switches in stage 2 would trade against on-resistance at ss_cold.
+With NMOS tap switches, stage 2's feedback pole at code 0 and ff_cold was 44.9 MHz, 2.6 times its 17.5 MHz crossover against the plan's factor of four. About two thirds of the 260 fF on the summing node sat on the ladder side, and the pair's gate is only about 94 fF. The transmission gates add the on switch's PMOS gate to that node (ladder side 148 fF before, 255 fF after, in a scratch AC run of stage 2 alone), and the smaller bank raised the crossover, so the pole now sits near 1.8 times the crossover by calculation (not measured). The phase margin there is 62.8 degrees on the extracted core (stb bench, ff_cold), so no specification row is missed. Not fixed: smaller tap switches would trade against on-resistance at ss_cold, which is already at 876 ohm.
 
 ## Finite loop gain larger than budgeted
 
@@ -129,3 +129,7 @@ The 100 um sense and reference resistors of the OTA and the bank's nulling resis
 ## Extraction adds coupling between the MIM plates
 
 Magic's extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance (a lone generated 14 x 14 um MIM extracts 18.0 fF beside its 402.6 fF device), so the extracted core sees about 4.5% more Miller capacitance at every code. Kept: the bank was not shrunk for it, and the bandwidth and phase-margin rows hold on the extracted core.
+
+## Sign-off run slower on the extracted cores
+
+Magic's extraction gives every finger its own device, so each core grew from about 150 device lines to 384, and the sky130 models are evaluated per device. A system run went from about 120 s to 320 s of CPU at tt, and the whole sign-off run of tramp.toml went well past the 30-minute aim on 8 cores. Fixes so far: KLU for the transient benches (1.6 times faster on the system bench), ngspice's default trtol of 7 kept in the transients that co-simulate the controller (1.5 times faster, same figures to the printed digits), nodesets on the operating-point benches, and the residual search moved out of the 150 offset runs. Not fixed: the whole `.ci/run` still took 45.7 minutes on 8 cores, and the stability bench still falls back to gmin stepping at ff_cold, where the nodesets do not place Newton close enough.
