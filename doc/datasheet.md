@@ -2,7 +2,7 @@
 
 Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver. It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
 
-Both stages' cores are drawn, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
+The core tramp_core is drawn, both stages use it, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
 
 ## Pins
 
@@ -36,7 +36,7 @@ Each stage's Miller capacitance follows its code through seven switched MIM bran
 
 ## Gain network
 
-Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Below it the limit is the OTA, whose tail keeps only 0.2 V at ss_cold, and wider ranges would not make the switches smaller, since neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
+Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the limit is the OTA, whose tail keeps only 0.2 V at ss_cold while stage 1's summing node follows the input common mode. A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
 
 The bench `switch_ron` sweeps the common mode over the stated range with a small test current and reads each selected switch's on-resistance. Rows switch_tap_ron (at most 1 kohm) and input_short_pass (at most 3% of the source EMF passed by the short) hold it at every corner in CI. The table gives the worst over the range and over both ladders, from `signoff sim benches/crossings.toml switch_ron --corner CORNER` on the schematic (the switches are not drawn).
 
@@ -119,9 +119,9 @@ The thinnest margins are the switches at slow and cold (the tap at 876 ohm again
 
 ## Drawn core
 
-One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 280.9 um tall (29,238 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch, the MIM and its nulling resistor in pieces under it, and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match.
+One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 280.9 um tall (29,238 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch and the MIM with its nulling resistor under it (in three pieces where it is long), and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match.
 
-The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings at bank code 0 (0 dB) and code 7 (21 dB) with 1 pF a side. Magic's extraction with capacitance only gives 1,948 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance.
+The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings at bank code 0 (0 dB) and code 7 (21 dB) with 1 pF a side. Magic's extraction with capacitance only gives 1,948 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance. The table is from `signoff run signoff/tramp_core.toml` in the same CI run as the Performance section.
 
 | Corner | Phase margin, code 0 (deg) | Crossover, code 0 (MHz) | Phase margin, code 7 (deg) | Crossover, code 7 (MHz) |
 |---|---|---|---|---|
