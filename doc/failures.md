@@ -84,7 +84,7 @@ The first hd3 deck gave each side's sine half the differential amplitude instead
 
 ## ngspice control-block traps in the benches
 
-Four traps of the control language broke first cuts of the benches. `c` is a built-in constant (speed of light), so a loop variable of that name never changed. Vectors made with `let` after an analysis belong to its plot and vanish with the next analysis, so every loop variable is made before the first analysis. `>` inside `let` is read as an output redirect (`gt` works), and `meas ... avg v(a,b)` is refused (a `let` vector works). Per-generator noise contributions are saved only when `noise` gets its points-per-summary argument.
+Four traps of the control language broke first cuts of the benches. `c` is a built-in constant (speed of light), so a loop variable of that name never changed. Vectors made with `let` after an analysis belong to its plot and vanish with the next analysis, so every loop variable is made before the first analysis. `>` inside `let` is read as an output redirect (`gt` works), and `meas ... avg v(a,b)` is refused (a `let` vector works). Per-generator noise contributions are saved only when `noise` gets its points-per-summary argument. In the offset bench's first state-table cut, `compose` read `0.5e-3 -0.5e-3` as one subtraction, so every later state was shifted by one; the vector is now filled element by element. The first trim search in that bench also kept stage 2 at the previous state's code 0 instead of code 7 and held TRIM 37 with a 3 mV residual on a circuit without mismatch; each search state now sets both stage codes.
 
 ## Bandwidth stretch missed at ss_hot
 
@@ -121,6 +121,10 @@ The first LVS of the OTA found IB short of two gates, because the via2 from the 
 ## Layout: Magic in batch
 
 In batch Magic, `box position` right after `load` stays in the previous cell and `getcell` places nothing, so the scripts set `box values` after every `load`. The first `magic::gencell` after a `load` fails the same way. After a Tcl error, batch Magic exits with status 0 and waits on its console, so the make rule feeds it /dev/null and judges its log and the GDS.
+
+## Layout: bank finger widths off the grid
+
+The generator draws each finger on a 10 nm grid, so a bank switch of 14.5 um in 3 fingers came out as 3 x 4.83 um and LVS compared sizes that the netlist did not state. Fix: scripts/gen_ccomp.py rounds each finger to 10 nm and writes the total that is drawn (14.49, 17.52 and 28.98 um for branches 1, 2 and 6, under 0.12% from before).
 
 ## Layout: long resistors split
 
