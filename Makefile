@@ -6,7 +6,7 @@ CONFIG := signoff/tramp.toml
 CORE_CONFIG := signoff/tramp_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all simulate check test-scripts test-ctrl signoff controls plots clean
+.PHONY: all simulate check test-scripts test-ctrl signoff flow controls plots clean
 
 all: simulate
 
@@ -33,6 +33,10 @@ signoff: cosim layout
 	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# controller through the stock OpenROAD flow, results under build/flow
+flow:
+	bash scripts/flow.sh
 
 # datasheet plots, from the logs of the last sign-off run and from the built GDS
 plots: layout

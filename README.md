@@ -62,9 +62,10 @@ make check    # script and controller tests, then the whole sign-off run of both
 ```
 make layout   # builds build/gds/tramp_core.gds from the Magic scripts in layout/
 make plots    # redraws the datasheet's plots from the last sign-off run and the built GDS (needs matplotlib)
+make flow     # places and routes the controller with the stock OpenROAD flow under build/flow, prints its violations and slacks
 ```
 
-The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
+The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with its built-in slang frontend, OpenROAD and OpenROAD-flow-scripts (its flow directory in `$FLOW_HOME`), GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing, one bench runs at one corner with `signoff sim signoff/tramp.toml BENCH --corner tt`, and `signoff extract signoff/tramp_core.toml tramp_core` checks the drawn core's LVS and writes its extraction in seconds.
 

@@ -137,6 +137,22 @@ The margins of the core alone are higher than in the amplifier, because the benc
 
 The picture is drawn by `scripts/plot_layout.py` from the built GDS.
 
+## Controller flow
+
+The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock OpenROAD-flow-scripts flow, with the setup in `flow/tramp_ctrl/` and the script `scripts/flow.sh` (`make flow`, or the command bench `flow`). Yosys reads the SystemVerilog through its built-in slang frontend. The flow times and repairs at two Liberty corners at once, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The SDC sets a 250 ns clock on CLK, a 5% derate on cells and nets (early 0.95, late 1.05), and port delays of at most 50 ns and at least 0 ns. The port delays count from the mean clock arrival at the registers, so the SDC is read again once the clock tree is built and timing is repaired after that with a 0.1 ns hold margin. OpenROAD runs on two threads and the KLayout DRC on one, and the whole flow takes about three minutes.
+
+| Figure | Value |
+|---|---|
+| Die | 75.37 um x 75.37 um (5,681 um2) |
+| Core | 67.16 um x 65.28 um (4,384 um2) |
+| Cells | 253, fill excluded (45 flip-flops, 52 tap cells) |
+| Utilisation | 54.3% of the core |
+| Worst setup slack | 197.16 ns (recovery of RST_N at slow) |
+| Worst hold slack | 0.23 ns (timer register at fast) |
+| Violations after routing | 0 |
+
+The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` printed the same figures.
+
 ## Changes from the original design
 
 Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE 802.15.4 Standard" (appended paper of the thesis "Design of a Programmable Gain Amplifier for an IEEE 802.15.4 Receiver in 0.18 um CMOS Technology", Universidad de Las Palmas de Gran Canaria, 2016), sections III and IV and table 1. That design used two cascaded differential op-amps in 0.18 um CMOS at 1.4 V, switched feedback resistors, and a varactor for compensation.
@@ -153,4 +169,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model, the controller's command benches and its OpenROAD flow are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model and the controller's logic bench are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
