@@ -77,10 +77,10 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | Plain ngspice decks, one a bench, the parts they share, and `crossings.toml`, the configuration of the one-off runs at the crossings of the specification's ranges |
-| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the netlist generators and the plot scripts |
+| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the generator of the benches' static controls and the plot scripts |
 | `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
 | `mk/` | Make rules for the co-simulation library and the layout |
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs), the controller test in `ctrl/`, and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
-Netlists made by a script say so in their first lines and name the script: `spice/tramp_ladder_in.spice`, `spice/tramp_ladder.spice` and `spice/tramp_trim.spice` (`scripts/gen_ladder_trim.py`), `spice/tramp_ccomp.spice` (`scripts/gen_ccomp.py`) and `benches/static_controls.spice` (`scripts/gen_static_controls.py`).
+The leaf netlists in `spice/` are written by hand. The one netlist made by a script, `benches/static_controls.spice`, says so in its first line and names its script, `scripts/gen_static_controls.py`.

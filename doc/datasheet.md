@@ -36,6 +36,22 @@ Each stage's Miller capacitance follows its code through seven switched MIM bran
 
 ## Gain network
 
+Each side of a stage is one res_high_po string (w = 1.41 um) from the stage input to the stage output. Tap k sits where the resistance from the tap to the output is 10^(3k/20) times the resistance from the driving source to the tap, the 500 ohm source resistance included in stage 1. A segment between two taps is a run of equal pieces near 1.1 kohm in stage 1 and 2.2 kohm in stage 2, so every piece carries the same share of contact-head resistance and the ratios follow the body over corners. The strings are 32997 ohm (stage 1) and 60006 ohm (stage 2) a side.
+
+For tap k, selected when the stage takes k steps, the table gives the tap's fraction of the string counted from the input pin and the segment between the tap and the next one toward the input pin (the input pin itself for tap 7). The resistances are the kit model's at tt and 27 C, contact heads included, and the fractions are computed from them. The steps that the amplifier makes come from the ac bench (rows gain_step_min and gain_step_max).
+
+| Tap k | Ideal stage gain | Stage 1 tap fraction | Stage 1 segment (ohm) | Stage 2 tap fraction | Stage 2 segment (ohm) |
+|---|---|---|---|---|---|
+| 0 | 0 dB (1.000) | 0.4926 | 3 x 955 | 0.5000 | 2 x 2565 |
+| 1 | 3 dB (1.413) | 0.4058 | 2 x 1351 | 0.4145 | 2 x 2420 |
+| 2 | 6 dB (1.995) | 0.3239 | 2 x 1206 | 0.3338 | 2 x 2159 |
+| 3 | 9 dB (2.818) | 0.2508 | 2 x 1024 | 0.2619 | 2 x 1834 |
+| 4 | 12 dB (3.981) | 0.1887 | 1668 | 0.2007 | 2986 |
+| 5 | 15 dB (5.623) | 0.1381 | 1312 | 0.1510 | 2350 |
+| 6 | 18 dB (7.943) | 0.0984 | 1005 | 0.1118 | 1799 |
+| 7 | 21 dB (11.22) | 0.0679 | 2 x 1121 | 0.0818 | 2 x 2455 |
+| Tap 0 to output | | | 15 x 1116 | | 13 x 2308 |
+
 Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the limit is the OTA, whose tail keeps only 0.2 V at ss_cold while stage 1's summing node follows the input common mode. A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
 
 The bench `switch_ron` sweeps the common mode over the stated range with a small test current and reads each selected switch's on-resistance. Rows switch_tap_ron (at most 1 kohm) and input_short_pass (at most 3% of the source EMF passed by the short) hold it at every corner in CI. The table gives the worst over the range and over both ladders, from `signoff sim benches/crossings.toml switch_ron --corner CORNER` on the schematic (the switches are not drawn).

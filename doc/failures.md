@@ -124,7 +124,7 @@ In batch Magic, `box position` right after `load` stays in the previous cell and
 
 ## Layout: bank finger widths off the grid
 
-The generator draws each finger on a 10 nm grid, so a bank switch of 14.5 um in 3 fingers came out as 3 x 4.83 um and LVS compared sizes that the netlist did not state. Fix: scripts/gen_ccomp.py rounds each finger to 10 nm and writes the total that is drawn (14.49, 17.52 and 28.98 um for branches 1, 2 and 6, under 0.12% from before).
+Magic's device generator draws each finger on a 10 nm grid, so a bank switch of 14.5 um in 3 fingers came out as 3 x 4.83 um and LVS compared sizes that the netlist did not state. Fix: every bank switch finger is a whole multiple of 10 nm, and the netlist states the total that is drawn (14.49, 17.52 and 28.98 um for branches 1, 2 and 6, under 0.12% from before).
 
 ## Layout: long resistors split
 
