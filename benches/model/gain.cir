@@ -1,0 +1,51 @@
+* Tramp model check: the whole amplifier's gain at 2.5 MHz on transistors at every code
+
+.param k1=0 k2=0 trim=32 half=0 short=0
+
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS 10u
+
+* source EMF behind 500 ohm a side
+Vsp emfp 0 dc {vdd/2} ac 0.5
+Vsn emfn 0 dc {vdd/2} ac 0.5 180
+Rsp emfp INP 500
+Rsn emfn INN 500
+
+xpga VDD 0 IBIAS INP INN OUTP OUTN
++ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7
++ SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
++ CC1_0 CC1_1 CC1_2 CC1_3 CC1_4 CC1_5 CC1_6
++ CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP tramp_pga
+
+Cloadp OUTP 0 1p
+Cloadn OUTN 0 1p
+
+.nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
+.nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+let code = 0
+let decoded = 0
+let stage1 = 0
+let stage2 = 0
+let gain = 0
+while code lt 16
+  let decoded = code
+  if decoded gt 14
+    let decoded = 14
+  end
+  let stage1 = decoded
+  if stage1 gt 7
+    let stage1 = 7
+  end
+  let stage2 = decoded - stage1
+  alterparam k1 = $&stage1
+  alterparam k2 = $&stage2
+  reset
+  ac lin 1 2.5meg 2.5meg
+  let gain = db(v(outp) - v(outn))
+  echo "circuit_gain_c{$&code}_db = $&gain"
+  let code = code + 1
+end
+.endc
