@@ -1,4 +1,4 @@
-Tramp offset: untrimmed offset, trim range, LSB and sign, read on stage 1's output at code 14
+Tramp offset: untrimmed offset and trim range, read on stage 1's output at code 14
 .include spice/tramp_pga.spice
 
 .param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0
@@ -36,50 +36,38 @@ Cloadn OUTN 0 1p
 
 .control
 * Every state is one operating point, set with alter on the control and source levels so that
-* the circuit is never reloaded. States 0 to 10 read the untrimmed offset and the trim on stage 1's
-* output, where stage 2 at code 14 would clip, and states 11 and 12 read the trim's sign at the
-* output with stage 2 at 0 dB.
-compose state_short values 1 1 1 1 0 0 0 0 0 0 0 0 0
-compose state_half values 1 0 0 0 1 1 1 0 0 0 1 1 1
-compose state_trim values 32 31 0 63 32 32 32 31 0 63 32 0 63
-let state_vdiff = vector(13) * 0
+* the circuit is never reloaded. The states read the untrimmed offset, the trim's ends, stage 1's
+* gain and a planted 3 mV input on stage 1's output, where stage 2 at code 14 would clip. The
+* trim's step and sign come from the model bench's block simulation of the trim.
+compose state_short values 1 1 1 1 0 0 0
+compose state_half values 1 0 0 0 1 1 1
+compose state_trim values 32 31 0 63 32 32 32
+let state_vdiff = vector(7) * 0
 let state_vdiff[4] = 0.5e-3
 let state_vdiff[5] = -0.5e-3
-let state_vdiff[10] = 3e-3
-let state_vdiff[11] = 3e-3
-let state_vdiff[12] = 3e-3
-compose state_k2 values 7 7 7 7 7 7 7 7 7 7 7 0 0
-let reading = vector(13) * 0
+let state_vdiff[6] = 3e-3
+let reading = vector(7) * 0
 let step = 0
 let short = 1
 let half = 1
 let trim = 32
 let vdiff = 0
-let stage2 = 7
 let bit = 0
-let tap = 0
 let level = 0
 let vdd_level = 0
 let vmid = 0
-let read_mid = 0
 let last_trim = 32
 let last_half = 1
 let last_short = 1
-let last_stage2 = 7
 let last_vdiff = 0
-let read_out = 0
 let largest = 0
 let cal_zero = 0
-let run_zero = 0
 let gain1 = 0
-let readback = 0
-let readback_err = 0
-let trim_sign = 0
 let cal_range = 0
 let raw_per_range = 0
-let raw_mv = 0
-let range_mv = 0
-let lsb_mv = 0
+let cal_range_mv = 0
+let readback = 0
+let readback_err = 0
 let raw_cal_mv = 0
 
 * state 0 is the deck's own
@@ -89,12 +77,11 @@ let vmid = v(emfn)
 let reading[0] = v(xpga.midp) - v(xpga.midn)
 
 let step = 1
-while step lt 13
+while step lt 7
   let short = state_short[step]
   let half = state_half[step]
   let trim = state_trim[step]
   let vdiff = state_vdiff[step]
-  let stage2 = state_k2[step]
 
   * apply what changed, since every alter makes ngspice set the circuit up again
   if trim ne last_trim
@@ -113,22 +100,6 @@ while step lt 13
     let level = short * vdd_level
     alter vshort dc = $&level
   end
-  if stage2 ne last_stage2
-    let tap = 0
-    while tap lt 8
-      if (tap eq stage2) ne (tap eq last_stage2)
-        let level = (tap eq stage2) * vdd_level
-        alter vsel2_{$&tap} dc = $&level
-      end
-      if tap lt 7
-        if (tap lt 7 - stage2) ne (tap lt 7 - last_stage2)
-          let level = (tap lt 7 - stage2) * vdd_level
-          alter vcc2_{$&tap} dc = $&level
-        end
-      end
-      let tap = tap + 1
-    end
-  end
   if vdiff ne last_vdiff
     let level = vmid + vdiff / 2
     alter vsp dc = $&level
@@ -138,18 +109,10 @@ while step lt 13
   let last_trim = trim
   let last_half = half
   let last_short = short
-  let last_stage2 = stage2
   let last_vdiff = vdiff
 
   op
-  let read_mid = v(xpga.midp) - v(xpga.midn)
-  let read_out = v(outp) - v(outn)
-
-  if step lt 11
-    let reading[step] = read_mid
-  else
-    let reading[step] = read_out
-  end
+  let reading[step] = v(xpga.midp) - v(xpga.midn)
   let step = step + 1
 end
 
@@ -157,27 +120,18 @@ end
 * Stage 1 inverts, so dividing by its measured gain refers each reading to the input.
 let largest = max(abs(reading[0]), abs(reading[1]))
 let largest = max(largest, max(abs(reading[2]), abs(reading[3])))
-let largest = max(largest, max(abs(reading[6]), abs(reading[7])))
-let largest = max(largest, max(abs(reading[8]), abs(reading[9])))
-let largest = max(largest, abs(reading[10]))
+let largest = max(largest, abs(reading[6]))
 let cal_zero = (reading[0] + reading[1]) / 2
 let gain1 = (reading[4] - reading[5]) / 1e-3
-let run_zero = (reading[6] + reading[7]) / 2
-let readback = (reading[10] - (reading[4] + reading[5]) / 2) / gain1 * 1e3
-let readback_err = (readback - 3) / 3 * 100
-let trim_sign = (reading[12] - reading[11]) / abs(reading[12] - reading[11])
 let cal_range = (reading[2] - reading[3]) / 2 / gain1
 let raw_per_range = cal_zero / gain1 / cal_range
-let raw_mv = run_zero / gain1 * 1e3
-let range_mv = (reading[8] - reading[9]) / 2 / gain1 * 1e3
-let lsb_mv = range_mv / 31.5
+let cal_range_mv = cal_range * 1e3
+let readback = (reading[6] - (reading[4] + reading[5]) / 2) / gain1 * 1e3
+let readback_err = (readback - 3) / 3 * 100
 let raw_cal_mv = cal_zero / gain1 * 1e3
 echo "gain1 = $&gain1"
-echo "raw_mv = $&raw_mv"
 echo "raw_cal_mv = $&raw_cal_mv"
-echo "range_mv = $&range_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "trim_sign = $&trim_sign"
+echo "cal_range_mv = $&cal_range_mv"
 echo "planted_mv = 3"
 echo "readback_mv = $&readback"
 echo "readback_err_pct = $&readback_err"

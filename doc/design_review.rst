@@ -16,17 +16,17 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The search keeps a bit while OUTP > OUTN, so it ends on the largest level below the offset and leaves 0 to 1 LSB, one-sided. With 3.00 mV and a 0.476 mV LSB it holds code 37 and leaves 0.38 mV; a hot sample reaches 0.6 mV.
      - Blocks offset_residual and function_corners
      - A half-weight cell (HALF) shifts the trim half a step during the search and is released with CAL_DONE, so the held code is the nearest level.
-     - ``tests/ctrl`` plants offsets at 0.05, 0.5 and 0.95 LSB above a level, both signs, and checks each final code. The system bench prints ``trim_code``; rows offset_residual (30 samples at tt) and function_corners.
+     - The logic bench plants offsets at 0.05, 0.5 and 0.95 LSB above a level, both signs, on the model and checks each final code (row logic_bench). The system bench prints ``trim_code``; rows offset_residual (30 samples at tt) and function_corners.
    * - DR-2
      - The trim is I/gm1 at the input and its units come from the fixed IBIAS. gm1 is 1.24 times its 27 C value at -40 C and 0.85 times at 85 C, so the range shrinks when cold and the LSB grows when hot.
      - Blocks the 4-sigma range at -40 C
      - Untrimmed sigma held to 2.5 mV, range 15.75 mV and LSB 0.5 mV at tt.
-     - Offset bench with 30 samples at all five corners (row trim_range), printing ``range_mv`` and ``lsb_mv``.
+     - Offset bench with 30 samples at all five corners (row trim_range), printing ``cal_range_mv``. The model bench prints the trim's step at core 1's input (``trim_lsb_mv``) at every corner.
    * - DR-3
      - A 30-sample sigma has a 13% spread, so a design at 0.233 against 0.25 fails the fixed seeds about one time in four.
      - Blocks trim_range by chance
      - Ratio budget at most 0.16 at tt and 0.20 at -40 C.
-     - Row trim_range at every corner, with the raw offset printed beside it (``raw_mv``).
+     - Row trim_range at every corner, with the raw offset printed beside it (``raw_cal_mv``).
    * - DR-4
      - Read at code 14 with the short on, a full-scale trim asks for 2.25 V differential, beyond the output swing, so the range reads about 9 mV on a correct DAC and large offsets clip.
      - Breaks verification
@@ -36,7 +36,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - With the DAC's IOP on XP, more trim raises OUTP - OUTN after the inverting second stage, the controller keeps every bit and the output rails.
      - Blocks calibration
      - The sign is fixed at the pins: a larger TRIM moves OUTP - OUTN down, and IOP is wired to stage 1's XN.
-     - Offset bench prints ``trim_sign`` (must be -1) at every corner. The controller test covers both offset signs.
+     - The model bench prints ``trim_sign`` at every corner from the trim and core 1 simulated together (+1: a larger TRIM raises core 1's input offset, which moves OUTP - OUTN down through the two inverting stages). The logic bench covers both offset signs.
    * - DR-6
      - With SHORT on, stage 1's noise gain differs from its value in use, so the trim nulls OTA 2's offset at the wrong weight.
      - Erodes the residual budget
@@ -100,8 +100,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - RV-5
      - A slip above the leaves moves no figure of the model, so it cannot show that the model takes its parameters from the block simulations.
      - Model fault untested
-     - Not built yet: the model, its own step figures and the project row on the model's smallest step.
-     - Not built yet (pending items ``tramp:spec:model_gain`` and ``model_fault``).
+     - The model bench prints the model's own smallest and largest step and its trim step, from parameters that come only from the leaves' simulations. The project row model_step_min holds the model's smallest step to 2.6 dB at every corner.
+     - The fault ``tests/faults/ladder_in_segment_model.patch`` (stage 1's segment between taps 6 and 5 drawn too short) fails model_step_min in the fault check.
    * - RV-6
      - A patch to the layout script changes no GDS unless the fault entry rebuilds it, and a broken centroid changes no DRC or LVS result.
      - Breaks the fault check
@@ -115,5 +115,5 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - RV-8
      - A linear model shows nothing in a long spectrum.
      - Records on the model would be empty
-     - Not built yet: an odd-order output nonlinearity per stage, fitted to the core's DC transfer.
-     - Not built yet (pending item ``tramp:spec:model_gain``).
+     - Each stage of the model compresses its core's output as vsat tanh(u / vsat) inside the loop, with vsat fitted to the core's DC transfer under that stage's load at the same corner.
+     - The model bench prints ``model_hd3_dbc`` at 0.6 Vppd at every corner; the long-spectrum record on the model (``make record-spectrum``) is in the datasheet.
