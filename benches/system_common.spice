@@ -55,7 +55,7 @@ Cloadn OUTN 0 1p
 
 .control
 save v(outp) v(outn) v(cal_done) v(short) v(vdd) i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1n 13.4u 0 5n
+tran 1n 13.4u 0 $tran_step
 
 * calibration end, from CAL_DONE crossing half the supply
 meas tran vdd_final find v(vdd) at=13u

@@ -28,7 +28,7 @@ xcap Z OUT sky130_fd_pr__cap_mim_m3_1 w=23.28 l=23.28 $ 1.10 pF, code 7
 
 * branch 0, one side
 .subckt tramp_ccomp_branch0 X OUT CCT CCB VDD VSS
-xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=16.53 $ 12.27 kohm in 3 pieces
+xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=16.53 $ 12.27 kohm by sheet and head resistance (about 2% above the tt model), in 3 pieces
 xnull_b Z_1 Z_2 VSS sky130_fd_pr__res_high_po w=1.41 l=16.53
 xnull_c Z_2 Z VSS sky130_fd_pr__res_high_po w=1.41 l=16.53
 xcap Z B sky130_fd_pr__cap_mim_m3_1 w=14.00 l=14.00 $ 0.40 pF, Cc(6) - Cc(7)
@@ -38,7 +38,7 @@ xswp B CCB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=11.00 l=0.35 nf=2 ad=3.19 as=3.
 
 * branch 1, one side
 .subckt tramp_ccomp_branch1 X OUT CCT CCB VDD VSS
-xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.65 $ 9.59 kohm in 3 pieces
+xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.65 $ 9.59 kohm by sheet and head resistance (about 2% above the tt model), in 3 pieces
 xnull_b Z_1 Z_2 VSS sky130_fd_pr__res_high_po w=1.41 l=12.65
 xnull_c Z_2 Z VSS sky130_fd_pr__res_high_po w=1.41 l=12.65
 xcap Z B sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 $ 0.51 pF, Cc(5) - Cc(6)
@@ -48,7 +48,7 @@ xswp B CCB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=14.49 l=0.35 nf=3 ad=2.80 as=2.
 
 * branch 2, one side
 .subckt tramp_ccomp_branch2 X OUT CCT CCB VDD VSS
-xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=9.97 $ 7.73 kohm in 3 pieces
+xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=9.97 $ 7.73 kohm by sheet and head resistance (about 2% above the tt model), in 3 pieces
 xnull_b Z_1 Z_2 VSS sky130_fd_pr__res_high_po w=1.41 l=9.97
 xnull_c Z_2 Z VSS sky130_fd_pr__res_high_po w=1.41 l=9.97
 xcap Z B sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58 $ 0.63 pF, Cc(4) - Cc(5)
@@ -58,7 +58,7 @@ xswp B CCB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=17.52 l=0.35 nf=4 ad=3.81 as=3.
 
 * branch 3, one side
 .subckt tramp_ccomp_branch3 X OUT CCT CCB VDD VSS
-xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=8.04 $ 6.40 kohm in 3 pieces
+xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=8.04 $ 6.40 kohm by sheet and head resistance (about 2% above the tt model), in 3 pieces
 xnull_b Z_1 Z_2 VSS sky130_fd_pr__res_high_po w=1.41 l=8.04
 xnull_c Z_2 Z VSS sky130_fd_pr__res_high_po w=1.41 l=8.04
 xcap Z B sky130_fd_pr__cap_mim_m3_1 w=19.29 l=19.29 $ 0.76 pF, Cc(3) - Cc(4)
@@ -68,7 +68,7 @@ xswp B CCB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=21.00 l=0.35 nf=4 ad=4.57 as=4.
 
 * branch 4, one side
 .subckt tramp_ccomp_branch4 X OUT CCT CCB VDD VSS
-xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=6.81 $ 5.55 kohm in 3 pieces
+xnull_a X Z_1 VSS sky130_fd_pr__res_high_po w=1.41 l=6.81 $ 5.55 kohm by sheet and head resistance (about 2% above the tt model), in 3 pieces
 xnull_b Z_1 Z_2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.81
 xnull_c Z_2 Z VSS sky130_fd_pr__res_high_po w=1.41 l=6.81
 xcap Z B sky130_fd_pr__cap_mim_m3_1 w=20.67 l=20.67 $ 0.87 pF, Cc(2) - Cc(3)
