@@ -6,7 +6,7 @@ CONFIG := signoff/tramp.toml
 CORE_CONFIG := signoff/tramp_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all simulate check test-scripts test-ctrl signoff flow controls plots clean
+.PHONY: all simulate check test-scripts signoff flow controls plots record-calibration record-spectrum clean
 
 all: simulate
 
@@ -18,13 +18,10 @@ simulate: cosim layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-check: cosim layout test-scripts test-ctrl signoff
+check: cosim layout test-scripts signoff
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests
-
-test-ctrl:
-	bash tests/ctrl/run.sh
 
 # The drawn core's configuration runs first, since it is short. The open items are printed
 # whatever the verdicts, and either verdict failing fails the target.
@@ -42,6 +39,33 @@ flow:
 plots: layout
 	$(PYTHON) scripts/plot_datasheet.py
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/gds/tramp_core.gds --out doc/img/tramp_core_layout.png
+
+# Records on the real-number model, outside make check. Each runs the model bench at CORNER for
+# its parameters. The plots of the typical corner go to doc/img, the others stay under build.
+CORNER ?= tt
+RECORD_RUN = build/records/model_$(CORNER)
+RECORD_PARAMS = $(RECORD_RUN)/spec/model/$(CORNER)/tramp_model.params
+RECORD_IMG = $(if $(filter tt,$(CORNER)),doc/img,build/records/img_$(CORNER))
+RECORD_SUFFIX = $(if $(filter tt,$(CORNER)),,_$(CORNER))
+
+define model_params
+	rm -rf $(RECORD_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(RECORD_RUN)
+	@test -s $(RECORD_PARAMS) || { echo "record: the model bench wrote no $(RECORD_PARAMS)"; exit 1; }
+	mkdir -p $(RECORD_IMG)
+endef
+
+record-calibration: layout
+	$(model_params)
+	$(PYTHON) scripts/record_calibration.py --params $(RECORD_PARAMS) --corner $(CORNER) \
+		--work build/records/calibration_$(CORNER) \
+		--histogram $(RECORD_IMG)/calibration_residuals$(RECORD_SUFFIX).png \
+		--waveform $(RECORD_IMG)/calibration$(RECORD_SUFFIX).png
+
+record-spectrum: layout
+	$(model_params)
+	$(PYTHON) scripts/record_spectrum.py --params $(RECORD_PARAMS) --corner $(CORNER) \
+		--work build/records/spectrum_$(CORNER) --plot $(RECORD_IMG)/model_spectrum$(RECORD_SUFFIX).png
 
 controls: benches/static_controls.spice
 

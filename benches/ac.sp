@@ -33,6 +33,9 @@ Cloadn OUTN 0 1p
 
 .include benches/static_controls.spice
 
+
+* KLU gave the same figures as the default solver, to the printed digits, in less time
+.options klu
 .control
 * Vectors made after an analysis belong to its plot and vanish with the next one,
 * so every loop variable is made here, in the constant plot, before any analysis.

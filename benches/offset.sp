@@ -34,6 +34,9 @@ Cloadn OUTN 0 1p
 
 .include benches/static_controls.spice
 
+
+* KLU gave the same figures as the default solver, to the printed digits, in less time
+.options klu
 .control
 * Every state is one operating point, set with alter on the control and source levels so that
 * the circuit is never reloaded. The states read the untrimmed offset, the trim's ends, stage 1's

@@ -32,6 +32,9 @@ Cloadn OUTN 0 1p
 
 .include benches/static_controls.spice
 
+
+* KLU gave the same figures as the default solver, to the printed digits, in less time
+.options klu
 .control
 * Every state is one operating point, set with alter on the control and source levels so that
 * the circuit is never reloaded. The search runs at code 14 with the input shorted and the half

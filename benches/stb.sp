@@ -87,6 +87,9 @@ ecc2_4 cc2_4 0 high 0 0
 ecc2_5 cc2_5 0 high 0 0
 ecc2_6 cc2_6 0 high 0 0
 
+
+* KLU gave the same figures as the default solver at tt, to five digits, in less time
+.options klu
 .control
 set pm_min = 1000
 set cm_pm_min = 1000

@@ -42,6 +42,9 @@ ishorttest 0 feed_short 10u
 vfeedshort feed_short short_n 0
 vmeter short_out cm 0
 
+
+* KLU gave the same figures as the default solver, to the printed digits, in less time
+.options klu
 .control
 * results live in the constant plot, since each analysis makes a new plot
 let ron1p = vector(8) * 0

@@ -16,7 +16,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The search keeps a bit while OUTP > OUTN, so it ends on the largest level below the offset and leaves 0 to 1 LSB, one-sided. With 3.00 mV and a 0.476 mV LSB it holds code 37 and leaves 0.38 mV; a hot sample reaches 0.6 mV.
      - Blocks offset_residual and function_corners
      - A half-weight cell (HALF) shifts the trim half a step during the search and is released with CAL_DONE, so the held code is the nearest level.
-     - The logic bench plants offsets at 0.05, 0.5 and 0.95 LSB above a level, both signs, on the model and checks each final code (row logic_bench). The system bench prints ``trim_code``; rows offset_residual (30 samples at tt) and function_corners.
+     - The logic bench plants offsets at 0.05, 0.5 and 0.95 LSB above levels across the range, both signs, around the real-number model, and checks each final code and the model's residual (row logic_bench). The system bench prints ``trim_code``; rows offset_residual (30 samples at tt) and function_corners.
    * - DR-2
      - The trim is I/gm1 at the input and its units come from the fixed IBIAS. gm1 is 1.24 times its 27 C value at -40 C and 0.85 times at 85 C, so the range shrinks when cold and the LSB grows when hot.
      - Blocks the 4-sigma range at -40 C
@@ -110,8 +110,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - RV-7
      - The logic bench has no corner, so the model inside it cannot take a corner's block figures.
      - Model parameters typed in
-     - Not built yet: the logic bench drives the model over ranges wider than every corner's figures.
-     - Not built yet (pending items ``tramp:spec:logic_bench`` and ``logic_fault``).
+     - The logic bench drives the model over ranges wider than every corner's figures of the model bench (trim LSB, core 1 offset, comparator offset and delay), prints them, and the datasheet records them.
+     - Command bench ``logic`` (row logic_bench) and the planted fault ``ctrl_comparator_polarity.patch``. The row stays in ``signoff/pending`` while the model's trim has no effect in Icarus.
    * - RV-8
      - A linear model shows nothing in a long spectrum.
      - Records on the model would be empty

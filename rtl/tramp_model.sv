@@ -43,7 +43,7 @@ module tramp_model #(
     real p2_1 [8];
     real p2_2 [8];
     real offset1_v, offset2_v;
-    real trim_lsb_v, trim_sign;
+    real trim_lsb_v, trim_sign, trim_center, trim_half_lsb;
     real comp_offset_v, comp_delay_ns;
     real short_pass;
 
@@ -113,6 +113,8 @@ module tramp_model #(
         required.push_back("offset2_v");
         required.push_back("trim_lsb_v");
         required.push_back("trim_sign");
+        required.push_back("trim_center");
+        required.push_back("trim_half_lsb");
         required.push_back("comp_offset_v");
         required.push_back("comp_delay_ns");
         required.push_back("short_pass");
@@ -144,6 +146,8 @@ module tramp_model #(
         else if (key == "offset2_v") offset2_v = value;
         else if (key == "trim_lsb_v") trim_lsb_v = value;
         else if (key == "trim_sign") trim_sign = value;
+        else if (key == "trim_center") trim_center = value;
+        else if (key == "trim_half_lsb") trim_half_lsb = value;
         else if (key == "comp_offset_v") comp_offset_v = value;
         else if (key == "comp_delay_ns") comp_delay_ns = value;
         else if (key == "short_pass") short_pass = value;
@@ -163,6 +167,8 @@ module tramp_model #(
         if (!(vsat_1 > 0.0 && vsat_2 > 0.0)) fail($sformatf("%s: vsat not positive", file));
         if (!(trim_sign == 1.0 || trim_sign == -1.0)) fail($sformatf("%s: trim_sign is not 1 or -1", file));
         if (!(trim_lsb_v > 0.0)) fail($sformatf("%s: trim_lsb_v not positive", file));
+        if (!(trim_center > 0.0 && trim_center < 63.0)) fail($sformatf("%s: trim_center outside 0 to 63", file));
+        if (!(trim_half_lsb > -1.0 && trim_half_lsb < 1.0)) fail($sformatf("%s: trim_half_lsb outside -1 to 1", file));
         if (!(short_pass >= 0.0 && short_pass < 1.0)) fail($sformatf("%s: short_pass outside 0 to 1", file));
         if (!(comp_delay_ns >= 0.0)) fail($sformatf("%s: comp_delay_ns negative", file));
     endtask
@@ -197,10 +203,11 @@ module tramp_model #(
         return count;
     endfunction
 
-    // Trim offset at core 1's input; HALF adds half a step during the search
+    // Trim offset at core 1's input; HALF moves it by about half a step during the search.
+    // Icarus reads $isunknown of a concatenation of arguments as 1, so each is tested alone.
     function automatic real trim_offset(input logic [5:0] code, input logic half_on);
-        if ($isunknown({code, half_on})) return 0.0;
-        return trim_sign * trim_lsb_v * ($itor(code) - 31.25 - 0.5 * (half_on ? 1.0 : 0.0));
+        if ($isunknown(code) || $isunknown(half_on)) return 0.0;
+        return trim_sign * trim_lsb_v * ($itor(code) - trim_center + trim_half_lsb * (half_on ? 1.0 : 0.0));
     endfunction
 
     // One stage: two poles integrated by the trapezoidal rule, the output

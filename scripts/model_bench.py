@@ -20,6 +20,8 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+FIT_SWING = 0.6
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -111,8 +113,10 @@ def fit_transfer(points):
     a0 = abs(slope)
     sign = 1.0 if slope > 0 else -1.0
 
-    # least squares over the points inside 95 % of the swing, by golden-section search on vsat
-    used = [p for p in points if abs(p[1]) < 0.95 * peak]
+    # Least squares by golden-section search on vsat, over the points within 0.6 V differential:
+    # twice the 0.3 V peak at which HD3 is specified, so the cubic term fits the range in use
+    # rather than the clipping far outside it.
+    used = [p for p in points if abs(p[1]) < min(0.95 * peak, FIT_SWING)]
 
     def error(vsat):
         return sum((sign * vsat * math.tanh(a0 * (p[0] - v0) / vsat) - p[1]) ** 2 for p in used)
@@ -246,12 +250,24 @@ def main():
     high = need(offsets, "core1_t63_h0", "core_offset")
     middle = need(offsets, "core1_t32_h0", "core_offset")
     middle_half = need(offsets, "core1_t32_h1", "core_offset")
+    # Without mismatch both cores have the same offset, so core 2's gives core 1's own and the
+    # trim's centre follows from core 1's reading at code 32.
     trim_step = (high - low) / 63.0
     trim_sign = 1.0 if trim_step > 0 else -1.0
     trim_lsb = abs(trim_step)
-    offset1 = middle - trim_step * (32 - 31.25)
     offset2 = need(offsets, "core2_t32_h0", "core_offset")
+    offset1 = offset2
+    trim_center = 32.0 - (middle - offset1) / trim_step
     half_step = (middle_half - middle) / trim_step
+
+    # comparator: decisions of both signs at 1 mV, and the delay from the clock edge
+    comparator = run_spice(workdir, "comparator", blocks, {}, args.timeout)
+    first_high = need(comparator, "comp_first_high", "comparator")
+    delay_high = need(comparator, "comp_delay_high_ns", "comparator")
+    delay_low = need(comparator, "comp_delay_low_ns", "comparator")
+    if first_high != 1 or not (0.0 < delay_high < 125.0 and 0.0 < delay_low < 125.0):
+        raise BenchError("comparator: Q did not follow 1 mV of each sign within half a clock")
+    comp_delay = max(delay_high, delay_low)
 
     # core: DC transfer under each stage's load
     dc = run_spice(workdir, "core_dc", blocks, {"rload1": load[1], "rload2": load[2]}, args.timeout)
@@ -290,7 +306,8 @@ def main():
         lines.append(f"string{stage}_ohm = {string[stage]:.9g}")
     lines += [f"a0_open = {a0_open:.9g}", f"r_out_ohm = {r_out:.9g}",
               f"offset1_v = {offset1:.9g}", f"offset2_v = {offset2:.9g}", f"trim_lsb_v = {trim_lsb:.9g}",
-              f"trim_sign = {trim_sign:.0f}", "comp_offset_v = 0", "comp_delay_ns = 1",
+              f"trim_sign = {trim_sign:.0f}", f"trim_center = {trim_center:.9g}",
+              f"trim_half_lsb = {half_step:.9g}", "comp_offset_v = 0", f"comp_delay_ns = {comp_delay:.6g}",
               f"short_pass = {short_pass:.9g}"]
     params_path = workdir / "tramp_model.params"
     params_path.write_text("\n".join(lines) + "\n")
@@ -312,6 +329,8 @@ def main():
     out["trim_lsb_mv"] = trim_lsb * 1e3
     out["trim_sign"] = trim_sign
     out["trim_half_step_lsb"] = half_step
+    out["trim_center"] = trim_center
+    out["comp_delay_ns"] = comp_delay
     out["offset1_mv"] = offset1 * 1e3
     out["offset2_mv"] = offset2 * 1e3
     out["short_pass_pct"] = short_pass * 100.0

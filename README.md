@@ -39,7 +39,7 @@ Both stages simulate the drawn tramp_core, extracted by Magic with capacitance o
 | core_phase_margin (drawn core alone) | at least 45 deg | 82.4 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 | model_gain | at most 0.3 dB | not measured | | model | not built |
-| logic_bench, logic_reset | 0 | not measured | | logic | not built as command benches |
+| logic_bench, logic_reset | 0 | 149 failed checks of 1070 / 0 unknown outputs | logic bench | model and Icarus | `signoff sim signoff/tramp.toml logic --corner tt`, not in that run; the failures are the model's, see `signoff/pending` |
 | flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not measured | | layout | not built |
 
 Reported figures, from the same run: the offset before calibration has a sigma of 2.2 mV at every corner, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance.
@@ -54,7 +54,7 @@ Two commands do all the set-up and checking on a fresh machine:
 
 ```
 make          # builds the controller's co-simulation library and the drawn core, then simulates the whole amplifier at tt
-make check    # script and controller tests, then the whole sign-off run of both configurations; prints signoff/pending
+make check    # script tests, then the whole sign-off run of both configurations, the controller's logic bench included; prints signoff/pending
 ```
 
 `.ci/run` installs the Python packages that the checks use, checks that every tool is present and calls `make check`. Other targets:
@@ -63,7 +63,11 @@ make check    # script and controller tests, then the whole sign-off run of both
 make layout   # builds build/gds/tramp_core.gds from the Magic scripts in layout/
 make plots    # redraws the datasheet's plots from the last sign-off run and the built GDS (needs matplotlib)
 make flow     # places and routes the controller with the stock OpenROAD flow under build/flow, prints its violations and slacks
+make record-calibration   # 1,000 seeded calibrations on the model at CORNER (tt unless given), histogram and waveform plots
+make record-spectrum      # long coherent spectrum of the model at code 14, 0.6 Vppd at 2.5 MHz
 ```
+
+The two records are not part of `make check`. Each first runs the model bench at its corner for the model's parameters, which takes about three minutes.
 
 The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with its built-in slang frontend, OpenROAD and OpenROAD-flow-scripts (its flow directory in `$FLOW_HOME`), GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
 
@@ -76,11 +80,11 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | Plain ngspice decks, one a bench, the parts they share, and `crossings.toml`, the configuration of the one-off runs at the crossings of the specification's ranges |
-| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the generator of the benches' static controls and the plot scripts |
+| `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
+| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the command benches (model, logic, flow), the generator of the benches' static controls, the plot scripts and the records on the model |
 | `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
 | `mk/` | Make rules for the co-simulation library and the layout |
-| `tests/` | Tests of the measurement scripts (`cases/` holds their inputs), the controller test in `ctrl/`, and planted faults in `faults/` |
+| `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
 The leaf netlists in `spice/` are written by hand. The one netlist made by a script, `benches/static_controls.spice`, says so in its first line and names its script, `scripts/gen_static_controls.py`.

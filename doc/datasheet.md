@@ -169,6 +169,56 @@ The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock O
 
 The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` printed the same figures.
 
+## Records on the model
+
+The real-number model `rtl/tramp_model.sv` stands for the whole amplifier in Icarus. Each stage is its tap fraction closed around the core's open-loop gain, with two poles and a tanh output compression, and the trim, the input short and the comparator act as in the circuit. The model reads its parameters from a file that the model bench writes from block simulations of the leaves at one corner.
+
+### Logic bench
+
+The command bench `logic` (`scripts/logic_bench.sh` with the testbench `benches/logic_tb.sv`) runs tramp_ctrl around the model, so the controller drives the model and the model's comparator drives COMP, at a model step of 5 ns. It plants offsets whose null lies 0.05, 0.5 and 0.95 LSB above trim levels from 0 to 63, on both sides of mid-scale, and offsets beyond both ends of the range. For each it checks the final code and the residual read from the model's own output, which must lie within half a step inside the range and beyond it outside. Every calibration also checks its 38 clocks and six comparisons, and that GAIN, changed on every clock, is ignored until CAL_DONE. Eleven resets are asserted at points of the search (while waiting, on a trial edge, mid-bit with CMP_EN high, during a decision, on the edge that reads a bit, on the edge of CAL_DONE and after it), each followed by a fresh calibration at another offset, and every GAIN code is decoded after CAL_DONE, code 15 as 14. The reset test drives a second controller whose inputs (CLK, RST_N, GAIN and COMP) are all unknown, asserts reset, and counts the output bits still X or Z, first with the clock stopped and then with it running.
+
+The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
+
+| Parameter | Driven | Model bench, five corners |
+|---|---|---|
+| Trim LSB | 0.25, 0.476 (tt) and 0.90 mV | 0.401 mV (ff_cold) to 0.570 mV (ss_hot) |
+| Core 1 offset | -71.25 to +71.75 LSB about mid-scale, 2.3 times the trim range each way (plus or minus 18 mV at the smallest LSB, 64 mV at the largest) | within 0.016 mV (ff_hot) |
+| Comparator offset, at the output | -20, 0 and +20 mV | 0 mV |
+| Comparator delay | 1 and 200 ns | 1 ns |
+| Trim sign | +1 | +1 |
+
+The block simulations have no mismatch, so the corners' core offsets are near zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input. The model bench does not simulate the comparator and writes 0 mV and 1 ns at every corner, so the comparator's offset is driven to four times the 5 mV sigma of the residual budget instead. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
+
+`signoff sim signoff/tramp.toml logic --corner tt` runs 1,070 checks in about one minute and gives reset_unknowns = 0 and failures = 149. All 149 are calibrations that end at code 0 or 63, because the model's trim has no effect in Icarus 13 (listed in `signoff/pending`). With the trim's unknown-input test in the model written per argument, in a scratch copy, the same bench gives failures = 0, and with the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the comparator's polarity taken the wrong way round) it gives failures = 279.
+
+### Calibration and spectrum
+
+Two records run on the model outside CI, as `make record-calibration` and `make record-spectrum` with `CORNER=tt` unless another corner is given. Each first runs `signoff sim signoff/tramp.toml model --corner CORNER --out build/records/model_CORNER` for the parameters. The figures below come from those commands at tt and ss_hot, run in a scratch copy with the same correction to the model's trim; with the model as committed every calibration ends at code 0 or 63.
+
+The calibration record (`scripts/record_calibration.py`, testbench `benches/record_calibration_tb.sv`) draws 1,000 input offsets from a normal distribution of 2.2 mV sigma with seed 1, plants each at core 1's input as the offset times (1 - tap1_7), lets the controller calibrate, and reads the residual at code 14 as the model's output over its DC gain. It runs at a 10 ns model step, which gave the same codes and residuals as 5 ns over 40 runs. The model has no comparator offset or noise, so the residual is the trim's quantization alone.
+
+| Corner | Runs | Within 0.6 mV | Worst residual, input-referred |
+|---|---|---|---|
+| tt | 1,000 | 100% | 0.259 mV |
+| ss_hot | 1,000 | 100% | 0.309 mV |
+
+The spectrum record (`scripts/record_spectrum.py`, testbench `benches/record_spectrum_tb.sv`) lets the controller calibrate, holds code 14, and drives a 2.5 MHz tone sized for 0.6 Vppd at the output. After 16 periods of settling it takes 2,000 periods at a 1 ns step (800,000 samples, coherent, with no window).
+
+| Corner | Output | HD3 | HD5 | Largest spur |
+|---|---|---|---|---|
+| tt | 0.600 Vppd | -58.5 dBc | -101.2 dBc | -58.5 dBc (HD3) |
+| ss_hot | 0.600 Vppd | -53.0 dBc | -92.5 dBc | -53.0 dBc (HD3) |
+
+The model's third harmonic is far above the transistors' (-73.5 dBc at worst, ss_hot, hd3 bench), so its tanh fit to the core's DC transfer overstates the compression at this swing. HD2 is -71.3 dBc at tt and -64.0 dBc at ss_hot, from the 16 to 19 mV of output offset that the calibration leaves, and no bin off the harmonics rises above -233 dBc.
+
+![One calibration on the model at tt, 3 mV input offset](img/calibration.png)
+
+![Residuals of 1,000 calibrations on the model at tt](img/calibration_residuals.png)
+
+![Spectrum of the model at code 14 at tt, floor clipped at -200 dBc](img/model_spectrum.png)
+
+The plots are drawn by the record scripts from the runs at tt. Those at other corners are written under `build/records/`.
+
 ## Changes from the original design
 
 Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE 802.15.4 Standard" (appended paper of the thesis "Design of a Programmable Gain Amplifier for an IEEE 802.15.4 Receiver in 0.18 um CMOS Technology", Universidad de Las Palmas de Gran Canaria, 2016), sections III and IV and table 1. That design used two cascaded differential op-amps in 0.18 um CMOS at 1.4 V, switched feedback resistors, and a varactor for compensation.
@@ -185,4 +235,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model and the controller's logic bench are not built. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model is a first cut, and the row logic_bench stays open while its trim has no effect in Icarus. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
