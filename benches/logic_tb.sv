@@ -46,37 +46,7 @@ module logic_tb;
     logic       cmp_en;
     logic       cal_done;
 
-    tramp_ctrl controller (
-        .CLK      (clk),
-        .RST_N    (rst_n),
-        .GAIN     (gain),
-        .COMP     (comp),
-        .SEL1     (sel1),
-        .SEL2     (sel2),
-        .CC1      (cc1),
-        .CC2      (cc2),
-        .TRIM     (trim),
-        .HALF     (half),
-        .SHORT    (short_input),
-        .CMP_EN   (cmp_en),
-        .CAL_DONE (cal_done)
-    );
-
-    tramp_model #(.STEP_NS(STEP_NS)) model (
-        .VIN    (vin),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout),
-        .VMID   (vmid),
-        .COMP   (comp)
-    );
+    tramp_system #(.STEP_NS(STEP_NS)) dut (.*);
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -142,18 +112,18 @@ module logic_tb;
         real lsb;
         real first;
         real second;
-        lsb = model.trim_lsb_v;
+        lsb = dut.model.trim_lsb_v;
         rst_n = 1'b0;
-        model.override("offset1_v", 0.0);
+        dut.model.override("offset1_v", 0.0);
         #(SETTLE_NS);
-        first = vout + model.comp_offset_v;
-        model.override("offset1_v", -lsb);
+        first = vout + dut.model.comp_offset_v;
+        dut.model.override("offset1_v", -lsb);
         #(SETTLE_NS);
-        second = vout + model.comp_offset_v;
+        second = vout + dut.model.comp_offset_v;
         slope = (second - first) / lsb;
-        null_offset = (32.0 - model.trim_center + model.trim_half_lsb) * lsb + first / slope;
+        null_offset = (32.0 - dut.model.trim_center + dut.model.trim_half_lsb) * lsb + first / slope;
         $display("group %s: trim LSB %.4f mV, comparator offset %.1f mV, delay %.0f ns, null at %.4f mV, %.1f mV at the output per LSB",
-                 group_label, lsb * 1e3, model.comp_offset_v * 1e3, model.comp_delay_ns, null_offset * 1e3,
+                 group_label, lsb * 1e3, dut.model.comp_offset_v * 1e3, dut.model.comp_delay_ns, null_offset * 1e3,
                  slope * lsb * 1e3);
         check(slope * lsb > 1e-3, {group_label, ": the output falls by more than 1 mV per trim step"});
     endtask
@@ -201,8 +171,8 @@ module logic_tb;
         int other;
         logic [5:0] held;
 
-        lsb = model.trim_lsb_v;
-        offset = null_offset - lsb * (position - model.trim_center);
+        lsb = dut.model.trim_lsb_v;
+        offset = null_offset - lsb * (position - dut.model.trim_center);
         label = $sformatf("%s, p %.2f", group_label, position);
 
         if (position < -0.5) expected = 0;
@@ -213,13 +183,13 @@ module logic_tb;
             other = $rtoi($floor(position));
 
         rst_n = 1'b0;
-        model.override("offset1_v", offset);
+        dut.model.override("offset1_v", offset);
         #(2.0 * PERIOD_NS);
         calibrate(label);
         repeat (SETTLE_CLOCKS) @(negedge clk);
 
-        residual = (vout + model.comp_offset_v) / (slope * lsb);
-        residual_in_mv = 1e3 * vout / (slope * (1.0 - model.tap1[7]));
+        residual = (vout + dut.model.comp_offset_v) / (slope * lsb);
+        residual_in_mv = 1e3 * vout / (slope * (1.0 - dut.model.tap1[7]));
         $display("case %-34s offset %8.3f mV  TRIM %2d  expected %2d  residual %6.3f LSB, %7.4f mV at the input",
                  label, offset * 1e3, trim, expected, residual, residual_in_mv);
         check(trim === expected[5:0] || trim === other[5:0],
@@ -247,9 +217,9 @@ module logic_tb;
     task automatic group(input string label, input real lsb, input real comp_offset, input real comp_delay,
                          input bit full);
         group_label = label;
-        model.override("trim_lsb_v", lsb);
-        model.override("comp_offset_v", comp_offset);
-        model.override("comp_delay_ns", comp_delay);
+        dut.model.override("trim_lsb_v", lsb);
+        dut.model.override("comp_offset_v", comp_offset);
+        dut.model.override("comp_delay_ns", comp_delay);
         measure_null();
         if (full) begin
             foreach (levels[i])
@@ -268,7 +238,7 @@ module logic_tb;
         logic [5:0] trim_then;
         logic done_then;
         rst_n = 1'b0;
-        model.override("offset1_v", null_offset - model.trim_lsb_v * (first - model.trim_center));
+        dut.model.override("offset1_v", null_offset - dut.model.trim_lsb_v * (first - dut.model.trim_center));
         #(2.0 * PERIOD_NS);
         @(negedge clk) rst_n = 1'b1;
         case (moment)
@@ -367,27 +337,27 @@ module logic_tb;
 
         rst_n = 1'b0;
         #(PERIOD_NS);
-        select_faults = model.select_faults;
-        lsb_base = model.trim_lsb_v;
-        offset1_base = model.offset1_v;
-        comp_offset_base = model.comp_offset_v;
-        comp_delay_base = model.comp_delay_ns;
+        select_faults = dut.model.select_faults;
+        lsb_base = dut.model.trim_lsb_v;
+        offset1_base = dut.model.offset1_v;
+        comp_offset_base = dut.model.comp_offset_v;
+        comp_delay_base = dut.model.comp_delay_ns;
 
         $display("base parameters: trim LSB %.4f mV, core 1 offset %.4f mV, trim sign %0.0f, comparator offset %.1f mV, delay %.0f ns",
-                 lsb_base * 1e3, offset1_base * 1e3, model.trim_sign, comp_offset_base * 1e3, comp_delay_base);
+                 lsb_base * 1e3, offset1_base * 1e3, dut.model.trim_sign, comp_offset_base * 1e3, comp_delay_base);
         $display("range: trim LSB %.2f to %.2f mV at core 1's input, corners %.3f mV (%s) to %.3f mV (%s)",
                  LSB_LOW_V * 1e3, LSB_HIGH_V * 1e3, CORNER_LSB_MIN_MV, CORNER_LSB_MIN_AT, CORNER_LSB_MAX_MV,
                  CORNER_LSB_MAX_AT);
         $display("range: core 1 offset %.2f to %+.2f LSB about mid-scale, %.1f times the trim range each way, %.1f to %+.1f mV at the smallest LSB and %.1f to %+.1f mV at the largest, corners within %.4f mV (%s)",
-                 FAR_BELOW - model.trim_center, FAR_ABOVE - model.trim_center, (FAR_ABOVE - model.trim_center) / model.trim_center,
-                 (FAR_BELOW - model.trim_center) * LSB_LOW_V * 1e3, (FAR_ABOVE - model.trim_center) * LSB_LOW_V * 1e3,
-                 (FAR_BELOW - model.trim_center) * LSB_HIGH_V * 1e3, (FAR_ABOVE - model.trim_center) * LSB_HIGH_V * 1e3,
+                 FAR_BELOW - dut.model.trim_center, FAR_ABOVE - dut.model.trim_center, (FAR_ABOVE - dut.model.trim_center) / dut.model.trim_center,
+                 (FAR_BELOW - dut.model.trim_center) * LSB_LOW_V * 1e3, (FAR_ABOVE - dut.model.trim_center) * LSB_LOW_V * 1e3,
+                 (FAR_BELOW - dut.model.trim_center) * LSB_HIGH_V * 1e3, (FAR_ABOVE - dut.model.trim_center) * LSB_HIGH_V * 1e3,
                  CORNER_OFFSET1_MAX_MV, CORNER_OFFSET1_MAX_AT);
         $display("range: comparator offset %+.0f and %+.0f mV at the output, delay up to %.0f ns, where the model bench gives 0 mV (no mismatch) and at most 3.6 ns (ss_cold)",
                  -COMP_OFFSET_V * 1e3, COMP_OFFSET_V * 1e3, COMP_DELAY_SLOW_NS);
         $display("range: trim sign +1 only, as at every corner, since the controller's polarity is fixed by the DAC's wiring");
 
-        check(model.trim_sign == 1.0, "base parameters: trim sign +1, the polarity the controller is built for");
+        check(dut.model.trim_sign == 1.0, "base parameters: trim sign +1, the polarity the controller is built for");
         check(lsb_base > LSB_LOW_V && lsb_base < LSB_HIGH_V, "base parameters: trim LSB inside the driven range");
         check(CORNER_LSB_MIN_MV * 1e-3 > LSB_LOW_V && CORNER_LSB_MAX_MV * 1e-3 < LSB_HIGH_V,
               "corner trim LSBs inside the driven range");
@@ -409,9 +379,9 @@ module logic_tb;
 
         // Reset at points of the search, restarting at another offset
         group_label = "tt";
-        model.override("trim_lsb_v", lsb_base);
-        model.override("comp_offset_v", comp_offset_base);
-        model.override("comp_delay_ns", comp_delay_base);
+        dut.model.override("trim_lsb_v", lsb_base);
+        dut.model.override("comp_offset_v", comp_offset_base);
+        dut.model.override("comp_delay_ns", comp_delay_base);
         measure_null();
         reset_during("while waiting", 3, AT_NEGEDGE, 20.3, 40.05);
         reset_during("on the first trial edge", 8, AT_POSEDGE, 45.2, 12.95);
@@ -432,7 +402,7 @@ module logic_tb;
             check(decodes((c == 15) ? 14 : c),
                   $sformatf("GAIN %0d: SEL1 %b SEL2 %b CC1 %b CC2 %b", c, sel1, sel2, cc1, cc2));
         end
-        check(model.select_faults == select_faults, "the model saw one-hot tap selects after the first reset");
+        check(dut.model.select_faults == select_faults, "the model saw one-hot tap selects after the first reset");
 
         wait (reset_test_done);
         $display("summary: %0d checks, %0d failed, %0d reset unknowns", checks, failures, reset_unknowns);

@@ -28,37 +28,7 @@ module record_calibration_tb #(
     logic       cmp_en;
     logic       cal_done;
 
-    tramp_ctrl controller (
-        .CLK      (clk),
-        .RST_N    (rst_n),
-        .GAIN     (gain),
-        .COMP     (comp),
-        .SEL1     (sel1),
-        .SEL2     (sel2),
-        .CC1      (cc1),
-        .CC2      (cc2),
-        .TRIM     (trim),
-        .HALF     (half),
-        .SHORT    (short_input),
-        .CMP_EN   (cmp_en),
-        .CAL_DONE (cal_done)
-    );
-
-    tramp_model #(.STEP_NS(STEP_NS)) model (
-        .VIN    (vin),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout),
-        .VMID   (vmid),
-        .COMP   (comp)
-    );
+    tramp_system #(.STEP_NS(STEP_NS)) dut (.*);
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -73,7 +43,7 @@ module record_calibration_tb #(
     // Reset, then wait for CAL_DONE; returns the clocks taken, or -1
     task automatic calibrate(input real input_offset_v, input bit record, output int clocks);
         rst_n = 1'b0;
-        model.override("offset1_v", input_offset_v * (1.0 - model.tap1[7]));
+        dut.model.override("offset1_v", input_offset_v * (1.0 - dut.model.tap1[7]));
         #(PERIOD_NS);
         @(negedge clk) rst_n = 1'b1;
         release_ns = $realtime;

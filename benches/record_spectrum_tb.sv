@@ -31,37 +31,7 @@ module record_spectrum_tb #(
     logic       cmp_en;
     logic       cal_done;
 
-    tramp_ctrl controller (
-        .CLK      (clk),
-        .RST_N    (rst_n),
-        .GAIN     (gain),
-        .COMP     (comp),
-        .SEL1     (sel1),
-        .SEL2     (sel2),
-        .CC1      (cc1),
-        .CC2      (cc2),
-        .TRIM     (trim),
-        .HALF     (half),
-        .SHORT    (short_input),
-        .CMP_EN   (cmp_en),
-        .CAL_DONE (cal_done)
-    );
-
-    tramp_model #(.STEP_NS(STEP_NS)) model (
-        .VIN    (vin),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout),
-        .VMID   (vmid),
-        .COMP   (comp)
-    );
+    tramp_system #(.STEP_NS(STEP_NS)) dut (.*);
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, and the review of the first landing (the schematic at five corners) added RV-1 to RV-8. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, and the review of the first landing (the schematic at five corners) added RV-1 to RV-8. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The logic bench has no corner, so the model inside it cannot take a corner's block figures.
      - Model parameters typed in
      - The logic bench drives the model over ranges wider than every corner's figures of the model bench (trim LSB, core 1 offset, comparator offset and delay), prints them, and the datasheet records them.
-     - Command bench ``logic`` (row logic_bench) and the planted fault ``ctrl_comparator_polarity.patch``. The row stays in ``signoff/pending`` while the model's trim has no effect in Icarus.
+     - Command bench ``logic`` (row logic_bench, 1,070 checks) and the planted fault ``ctrl_comparator_polarity.patch``, which the fault check must see fail logic_bench.
    * - RV-8
      - A linear model shows nothing in a long spectrum.
      - Records on the model would be empty

@@ -4,50 +4,23 @@
 import argparse
 import math
 import random
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from model_system import RecordError, run_bench
+
 LIMIT_MV = 0.6
 
 
-class RecordError(Exception):
-    pass
-
-
 def simulate(args, work):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RecordError(f"{tool} is not installed")
-    params = Path(args.params).resolve()
-    if not params.is_file():
-        raise RecordError(f"no parameter file at {params}")
-
     # seeded offsets, input-referred
     draw = random.Random(args.seed)
     offsets = [draw.gauss(0.0, args.sigma_mv * 1e-3) for _ in range(args.runs)]
     (work / "offsets.txt").write_text("".join(f"{value:.9e}\n" for value in offsets))
 
-    build = work / "record_calibration_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(build),
-                               "-s", "record_calibration_tb", f"-Precord_calibration_tb.STEP_NS={args.step_ns}",
-                               str(ROOT / "rtl" / "tramp_ctrl.sv"), str(ROOT / "rtl" / "tramp_model.sv"),
-                               str(ROOT / "benches" / "record_calibration_tb.sv")],
-                              capture_output=True, text=True)
-    (work / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise RecordError(f"the record bench did not compile, see {work / 'compile.log'}")
-
-    result = subprocess.run(["vvp", "-n", str(build), f"+tramp_params={params}",
-                             f"+offsets={work / 'offsets.txt'}", f"+results={work / 'results.txt'}",
-                             f"+waveform={work / 'waveform.txt'}"],
-                            cwd=work, capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    print(result.stdout, end="")
-    if result.returncode != 0 or "summary:" not in result.stdout:
-        raise RecordError(f"the record bench failed, see {work / 'run.log'}")
+    run_bench("record_calibration_tb", args.params, work, {"STEP_NS": args.step_ns},
+              {"offsets": work / "offsets.txt", "results": work / "results.txt",
+               "waveform": work / "waveform.txt"})
     return offsets
 
 

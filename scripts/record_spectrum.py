@@ -2,47 +2,19 @@
 """Spectrum record: a long coherent 2.5 MHz tone through the model at code 14."""
 
 import argparse
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from model_system import RecordError, run_bench
+
 TONE_HZ = 2.5e6
 
 
-class RecordError(Exception):
-    pass
-
-
 def simulate(args, work):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RecordError(f"{tool} is not installed")
-    params = Path(args.params).resolve()
-    if not params.is_file():
-        raise RecordError(f"no parameter file at {params}")
-
-    build = work / "record_spectrum_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(build),
-                               "-s", "record_spectrum_tb", f"-Precord_spectrum_tb.STEP_NS={args.step_ns}",
-                               f"-Precord_spectrum_tb.PERIODS={args.periods}",
-                               str(ROOT / "rtl" / "tramp_ctrl.sv"), str(ROOT / "rtl" / "tramp_model.sv"),
-                               str(ROOT / "benches" / "record_spectrum_tb.sv")],
-                              capture_output=True, text=True)
-    (work / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise RecordError(f"the record bench did not compile, see {work / 'compile.log'}")
-
-    result = subprocess.run(["vvp", "-n", str(build), f"+tramp_params={params}",
-                             f"+samples={work / 'samples.txt'}"],
-                            cwd=work, capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    print(result.stdout, end="")
-    if result.returncode != 0 or "summary:" not in result.stdout:
-        raise RecordError(f"the record bench failed, see {work / 'run.log'}")
+    run_bench("record_spectrum_tb", args.params, work, {"STEP_NS": args.step_ns, "PERIODS": args.periods},
+              {"samples": work / "samples.txt"})
 
 
 def read_samples(work, periods):

@@ -79,11 +79,12 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 |---|---|
 | `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
-| `rtl/` | The calibration controller `tramp_ctrl.sv` and its d_cosim wrapper |
+| `rtl/` | The calibration controller `tramp_ctrl.sv`, its d_cosim wrapper and the real-number model `tramp_model.sv` |
 | `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
 | `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the command benches (model, logic, flow), the generator of the benches' static controls, the plot scripts and the records on the model |
 | `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
 | `mk/` | Make rules for the co-simulation library and the layout |
+| `flow/` | The controller's setup for the stock OpenROAD flow (configuration, SDC, the step after the clock tree) |
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 

@@ -67,6 +67,10 @@ The bench `switch_ron` sweeps the common mode over the stated range with a small
 
 After reset the controller shorts the input, forces code 14, sets TRIM to 32 and raises HALF. It waits 8 clocks, then tries each bit from bit 5 down: the trial bit is set, the amplifier settles for 4 clocks, the comparator decides once, and the bit is kept while OUTP is still above OUTN. HALF shifts the trim by half a step during the search and is released at the end, so the held code is the nearest level and the residual lies within half a step. Calibration ends 38 clocks after reset (9.5 us at 4 MHz, CAL_DONE at 10.35 us in the system bench with reset released at 1 us). GAIN is ignored until CAL_DONE.
 
+![One calibration on the model at tt, 3 mV input offset: output, trim code and CAL_DONE](img/calibration.png)
+
+The waveform is one calibration of the controller around the real-number model at tt, drawn by `scripts/record_calibration.py` in `make record-calibration` (see Records on the model).
+
 ## Performance
 
 Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit c592b4a on a clean clone (`.ci/run`). The signoff report labels these rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.
@@ -169,6 +173,49 @@ The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock O
 
 The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` printed the same figures.
 
+## Model
+
+`rtl/tramp_model.sv` is a real-number model of the whole amplifier for system and logic simulation. It has the amplifier's logic pins, a real differential input (the source EMF) and real outputs at stage 1 (VMID) and at the output (VOUT), and runs at a fixed time step (1 ns by default). Each stage is the inverting ladder amplifier around one core. With tap fraction f, counted from the driving source, the summing node sees (1 - f) of the input and f of the output, so the ideal gain is -(1 - f)/f, and the core's open-loop gain closes the loop through f:
+
+| Quantity | Model |
+|---|---|
+| Core open-loop gain | A(s) = A0 / ((1 + s/p1) (1 + s/p2)) |
+| Gain at DC under load RL | A0 = a0_open RL / (RL + r_out), with RL of stage 1 its own string in parallel with stage 2's input (f2 times stage 2's string) |
+| Dominant pole | p1 = gbw / A0, so that the Miller gain-bandwidth holds whatever the load |
+| Output compression | y = vsat tanh(u / vsat), inside the loop, solved by Newton at every step |
+| Trim, at core 1's input | trim_sign x LSB x (TRIM - trim_center + trim_half_lsb x HALF) |
+| Input short | the input reaches stage 1 times short_pass while SHORT is high |
+| Comparator | takes CMP_EN while CLK is low, decides VOUT + comp_offset > 0 on the rising edge, comp_delay later |
+
+The bank setting (CC lines) picks gbw and p2, and the tap (SEL lines) picks f, so a select that is not one-hot leaves a stage open and is counted. The two poles are integrated by the trapezoidal rule.
+
+Every parameter comes from a block simulation of the leaves at the same corner, never from the whole circuit's gain. The model bench (command bench `model`, `scripts/model_bench.py` with the decks in `benches/model/`) runs them through the extracted tramp_core and the leaves' netlists and writes the parameter file `tramp_model.params` in its run folder:
+
+| Deck | Simulation | Parameters |
+|---|---|---|
+| `ladders.cir` | operating point of both ladders at every tap, stage 1 behind the 500 ohm source, output held at mid-supply; then the input short at tap 7 | tap fractions, string resistances, short_pass |
+| `core_offset.cir` | operating points of core 1 with the trim DAC on its X nodes and of core 2 alone, each in unity feedback by ideal sources, at TRIM 0, 32 and 63 and with HALF | core offsets, trim LSB, sign, centre and half step |
+| `comparator.cir` | transient of three decisions at plus and minus 1 mV | comp_delay (comp_offset is 0, since there is no mismatch) |
+| `core_dc.cir` | DC sweep of both cores in a weak loop (1/50) under stage 1's load at code 14 and stage 2's load | A0 at the two loads, hence a0_open and r_out, and vsat fitted over plus and minus 0.6 V differential |
+| `core_ac.cir` | open loop at every bank setting, closed at DC only through 1 GH, under the same loads | gbw and p2 from the magnitude and phase where the loop gain A f crosses 1 |
+| `gain.cir` | the whole amplifier on transistors at 2.5 MHz, codes 0 to 15 | none, this is the comparison |
+
+The bench then runs the model in Icarus (`benches/model_tb.sv`), reads its gain at 2.5 MHz at every code from a sine with a single-bin DFT, and prints each code's pair, the worst difference (gain_err_db, row model_gain), the model's own smallest and largest step (model_step_min_db, held to 2.6 dB by the project row model_step_min) and its HD3 at 0.6 Vppd and code 14. A stage 1 segment drawn too short (`tests/faults/ladder_in_segment_model.patch`) reaches the model only through the ladder's simulation and takes its smallest step to 2.34 dB at tt while model_gain stays at 0.10 dB.
+
+The core's open loop under a resistive load shows more than 92 degrees of phase margin at every crossover, because the nulling resistor's zero leads, so a fit of two poles to the crossover finds no second pole below it. The bench then places p2 three decades above the crossover, and the model has one pole inside each stage's loop. The closed-loop peaking that the summing node's capacitance gives the circuit is not in the model, so its bandwidth is not quoted. At 2.5 MHz the gain depends on the loop gain's magnitude, and the model follows the transistors within 0.2 dB at every code and corner.
+
+Worst figures at each corner, from the model bench in the sign-off run named in the Performance section:
+
+| Corner | gain_err_db (code) | Model step, smallest to largest (dB) | Model HD3 (dBc) | Trim LSB at core 1 (mV) | a0_open, r_out | Comparator delay (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.105 (0) | 2.910 to 2.994 | -66.7 | 0.476 | 619, 4.28 kohm | 1.7 |
+| ss_cold | 0.179 (14) | 2.927 to 3.003 | -65.0 | 0.453 | 701, 3.75 kohm | 3.6 |
+| ss_hot | 0.194 (14) | 2.900 to 3.002 | -56.5 | 0.570 | 566, 4.46 kohm | 2.7 |
+| ff_cold | 0.076 (0) | 2.874 to 2.991 | -75.2 | 0.401 | 680, 3.91 kohm | 1.1 |
+| ff_hot | 0.129 (0) | 2.862 to 2.984 | -67.0 | 0.491 | 447, 4.52 kohm | 1.2 |
+
+The model's HD3 is above the transistors' (hd3 bench, Performance section) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.8 mV rms over the fitted range (ss_hot), with vsat from 1.6 V (ss_hot) to 3.6 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
+
 ## Records on the model
 
 The real-number model `rtl/tramp_model.sv` stands for the whole amplifier in Icarus. Each stage is its tap fraction closed around the core's open-loop gain, with two poles and a tanh output compression, and the trim, the input short and the comparator act as in the circuit. The model reads its parameters from a file that the model bench writes from block simulations of the leaves at one corner.
@@ -182,14 +229,14 @@ The bench has no corner, so it drives the model over ranges wider than the model
 | Parameter | Driven | Model bench, five corners |
 |---|---|---|
 | Trim LSB | 0.25, 0.476 (tt) and 0.90 mV | 0.401 mV (ff_cold) to 0.570 mV (ss_hot) |
-| Core 1 offset | -71.25 to +71.75 LSB about mid-scale, 2.3 times the trim range each way (plus or minus 18 mV at the smallest LSB, 64 mV at the largest) | within 0.016 mV (ff_hot) |
+| Core 1 offset | -71.3 to +71.7 LSB about the trim's centre, 2.3 times the trim range each way (plus or minus 18 mV at the smallest LSB, 64 mV at the largest) | 0 mV (no mismatch) |
 | Comparator offset, at the output | -20, 0 and +20 mV | 0 mV |
-| Comparator delay | 1 and 200 ns | 1 ns |
+| Comparator delay | 1.7 (tt) and 200 ns | 1.1 ns (ff_cold) to 3.6 ns (ss_cold) |
 | Trim sign | +1 | +1 |
 
-The block simulations have no mismatch, so the corners' core offsets are near zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input. The model bench does not simulate the comparator and writes 0 mV and 1 ns at every corner, so the comparator's offset is driven to four times the 5 mV sigma of the residual budget instead. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
+The block simulations have no mismatch, so the corners' core and comparator offsets are zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input, and the comparator's offset is driven to four times the 5 mV sigma of the residual budget. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
 
-`signoff sim signoff/tramp.toml logic --corner tt` runs 1,070 checks in about one minute and gives reset_unknowns = 0 and failures = 149. All 149 are calibrations that end at code 0 or 63, because the model's trim has no effect in Icarus 13 (listed in `signoff/pending`). With the trim's unknown-input test in the model written per argument, in a scratch copy, the same bench gives failures = 0, and with the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the comparator's polarity taken the wrong way round) it gives failures = 279.
+`signoff sim signoff/tramp.toml logic --corner tt` runs 1,070 checks in under a minute and gives failures = 0 and reset_unknowns = 0. With the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the comparator's polarity taken the wrong way round) the same command gives failures = 263, and the sign-off run's fault check applies it too.
 
 ### Calibration and spectrum
 
@@ -210,8 +257,6 @@ The spectrum record (`scripts/record_spectrum.py`, testbench `benches/record_spe
 | ss_hot | 0.600 Vppd | -53.0 dBc | -92.5 dBc | -53.0 dBc (HD3) |
 
 The model's third harmonic is far above the transistors' (-73.5 dBc at worst, ss_hot, hd3 bench), so its tanh fit to the core's DC transfer overstates the compression at this swing. HD2 is -71.3 dBc at tt and -64.0 dBc at ss_hot, from the 16 to 19 mV of output offset that the calibration leaves, and no bin off the harmonics rises above -233 dBc.
-
-![One calibration on the model at tt, 3 mV input offset](img/calibration.png)
 
 ![Residuals of 1,000 calibrations on the model at tt](img/calibration_residuals.png)
 
@@ -235,4 +280,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The real-number model is a first cut, and the row logic_bench stays open while its trim has no effect in Icarus. These items, and every row that they leave unmeasured, are listed in `signoff/pending`.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. `signoff/pending` lists what remains open.

@@ -137,3 +137,31 @@ Magic's extraction adds about 4.5% of each MIM as extra plate-to-plate capacitan
 ## Sign-off run slower on the extracted cores
 
 Magic's extraction gives every finger its own device, so each core grew from about 150 device lines to 384, and the sky130 models are evaluated per device. A system run went from about 120 s to 320 s of CPU at tt, and the whole sign-off run of tramp.toml went well past the 30-minute aim on 8 cores. Fixes so far: KLU for the transient benches (1.6 times faster on the system bench), ngspice's default trtol of 7 kept in the transients that co-simulate the controller (1.5 times faster, same figures to the printed digits), nodesets on the operating-point benches, and the residual search moved out of the 150 offset runs. Not fixed: the whole `.ci/run` still took 45.7 minutes on 8 cores, and the stability bench still falls back to gmin stepping at ff_cold, where the nodesets do not place Newton close enough.
+
+## Model: one load for the core's gain
+
+The first model took the core's open-loop gain from one DC transfer under the stage's own string. Stage 2's input (about 4.9 kohm at tap 7) also loads stage 1, so the model's gain at code 14 came out 0.25 dB above the transistors' at tt. Fix: the DC transfer is simulated under two loads, which give the core's output resistance (4.3 kohm at tt), and the model lowers each stage's A0 with its load while holding the gain-bandwidth. The worst difference fell to 0.10 dB at tt.
+
+## Model: no second pole at the core's crossover
+
+Fitted at the loop crossover, the core's open loop shows more than 92 degrees of phase margin, because the nulling resistor's zero leads, so two poles with the measured gain have no solution. Fix: the bench puts p2 three decades above the crossover, and the datasheet says that the model's bandwidth is not a figure.
+
+## Model: trim without effect in Icarus
+
+The logic bench's calibrations all ended at code 0 or 63. Icarus 13 reads `$isunknown` of a concatenation of a function's arguments as 1, so the model's trim was always 0. Fix: each argument is tested alone.
+
+## Model: compression fitted to the clipping
+
+The tanh was first fitted over 95% of the core's swing, so its curvature came from the clipping far outside the range in use and left 25 mV rms at tt. The model's HD3 at 0.6 Vppd was -58.5 dBc at tt. Fix: the fit covers plus and minus 0.6 V differential, twice the peak at which HD3 is specified, and leaves at most 0.8 mV rms. Not fixed: the model's HD3 stays above the transistors', because its compression sits after both poles, where the circuit's Miller loop suppresses it.
+
+## Model bench: DC sweep at a tight tolerance
+
+At reltol 1e-6 the weak-loop DC sweep of the cores fell back to gmin stepping at most points at hot corners and took 6.5 minutes at ss_hot. Fix: reltol 1e-5 and vntol 10 nV, which moved the fitted A0 by 0.03% and vsat by 1% and takes 34 s.
+
+## Model bench: the comparator's power-up state
+
+The comparator deck first measured one decision of each sign, and at ss and ff the latch powered up in the state of the first decision, so Q never moved. Fix: a first decision sets the latch, and the delays are read on the next two.
+
+## Sign-off run: time
+
+The offset bench read thirteen operating points in each of its 150 runs. Seven serve trim_range and the read-back of a planted 3 mV offset; the trim's step and sign now come from the model bench, so the other six were dropped, with trim_range unchanged to the last digit. KLU serves the operating-point and AC benches as it did the transients, with the same figures, and the system and sweep benches run at a 10 ns step limit (figures unchanged to the printed digits at tt). The tone variant of the system bench stays at 5 ns, because at 10 ns its residual read 0.160 mV against 0.139 mV. Not fixed: the stability bench at ff_cold still falls back to gmin stepping at every one of its operating points; changing the X nodes' nodeset by 10 mV either way, more Newton iterations, or rshunt did not remove it without moving other corners or the figures.
