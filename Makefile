@@ -23,12 +23,15 @@ check: cosim layout test-scripts signoff
 test-scripts:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration runs first, since it is short. The open items are printed
-# whatever the verdicts, and either verdict failing fails the target.
+# The drawn core's configuration runs beside the whole amplifier's, and its report is printed
+# after it. The open items are printed whatever the verdicts, and either verdict failing fails
+# the target.
 signoff: cosim layout
-	@status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	@status=0; mkdir -p build; \
+	$(SIGNOFF) run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	cat build/signoff_core.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # controller through the stock OpenROAD flow, results under build/flow

@@ -39,6 +39,7 @@ Cloadn OUTN 0 1p
 .control
 * Vectors made after an analysis belong to its plot and vanish with the next one,
 * so every loop variable is made here, in the constant plot, before any analysis.
+* Codes are set with alter on the control sources, which needs no reset and no new parse.
 let gain = vector(16) * 0
 let bandwidth = vector(16) * 0
 let code = 0
@@ -59,6 +60,11 @@ let g1 = 0
 let e1 = 0
 let g2 = 0
 let e2 = 0
+let j = 0
+let level = 0
+let last1 = 0
+let last2 = 0
+let vdd_level = @vdd[dc]
 
 * codes 0 to 15 through the gain law, code 15 decoded as 14
 let code = 0
@@ -72,9 +78,30 @@ while code < 16
     let stage1 = 7
   end
   let stage2 = decoded - stage1
-  alterparam k1 = $&stage1
-  alterparam k2 = $&stage2
-  reset
+  let j = 0
+  while j < 8
+    if (j eq stage1) ne (j eq last1)
+      let level = (j eq stage1) * vdd_level
+      alter vsel1_{$&j} dc = $&level
+    end
+    if (j eq stage2) ne (j eq last2)
+      let level = (j eq stage2) * vdd_level
+      alter vsel2_{$&j} dc = $&level
+    end
+    if j < 7
+      if (j lt 7 - stage1) ne (j lt 7 - last1)
+        let level = (j lt 7 - stage1) * vdd_level
+        alter vcc1_{$&j} dc = $&level
+      end
+      if (j lt 7 - stage2) ne (j lt 7 - last2)
+        let level = (j lt 7 - stage2) * vdd_level
+        alter vcc2_{$&j} dc = $&level
+      end
+    end
+    let j = j + 1
+  end
+  let last1 = stage1
+  let last2 = stage2
   ac dec 40 10k 200meg
   let gdb = db(v(outp) - v(outn))
   meas ac g_if find gdb at=2.5meg
@@ -116,17 +143,63 @@ end
 
 * each stage alone per tap at 100 kHz, the other at 0 dB
 while tap < 8
-  alterparam k1 = $&tap
-  alterparam k2 = 0
-  reset
+  let stage1 = tap
+  let stage2 = 0
+  let j = 0
+  while j < 8
+    if (j eq stage1) ne (j eq last1)
+      let level = (j eq stage1) * vdd_level
+      alter vsel1_{$&j} dc = $&level
+    end
+    if (j eq stage2) ne (j eq last2)
+      let level = (j eq stage2) * vdd_level
+      alter vsel2_{$&j} dc = $&level
+    end
+    if j < 7
+      if (j lt 7 - stage1) ne (j lt 7 - last1)
+        let level = (j lt 7 - stage1) * vdd_level
+        alter vcc1_{$&j} dc = $&level
+      end
+      if (j lt 7 - stage2) ne (j lt 7 - last2)
+        let level = (j lt 7 - stage2) * vdd_level
+        alter vcc2_{$&j} dc = $&level
+      end
+    end
+    let j = j + 1
+  end
+  let last1 = stage1
+  let last2 = stage2
   ac lin 1 100k 100k
   let g1 = db(v(xpga.midp) - v(xpga.midn))
   let e1 = g1 - 3 * tap
   echo "tap1_k{$&tap}_db = $&g1"
   echo "tap1_k{$&tap}_err_db = $&e1"
-  alterparam k1 = 0
-  alterparam k2 = $&tap
-  reset
+  let stage1 = 0
+  let stage2 = tap
+  let j = 0
+  while j < 8
+    if (j eq stage1) ne (j eq last1)
+      let level = (j eq stage1) * vdd_level
+      alter vsel1_{$&j} dc = $&level
+    end
+    if (j eq stage2) ne (j eq last2)
+      let level = (j eq stage2) * vdd_level
+      alter vsel2_{$&j} dc = $&level
+    end
+    if j < 7
+      if (j lt 7 - stage1) ne (j lt 7 - last1)
+        let level = (j lt 7 - stage1) * vdd_level
+        alter vcc1_{$&j} dc = $&level
+      end
+      if (j lt 7 - stage2) ne (j lt 7 - last2)
+        let level = (j lt 7 - stage2) * vdd_level
+        alter vcc2_{$&j} dc = $&level
+      end
+    end
+    let j = j + 1
+  end
+  let last1 = stage1
+  let last2 = stage2
   ac lin 1 100k 100k
   let g2 = db(v(outp) - v(outn)) - db(v(xpga.midp) - v(xpga.midn))
   let e2 = g2 - 3 * tap

@@ -36,15 +36,23 @@ Cloadn OUTN 0 1p
 let trim_found = 0
 let trim_bit = 0
 let trial = 0
+let bit = 0
+let level = 0
+let vdd_level = @vdd[dc]
 let gain_if = 0
 let emf_vppd = 0
 
-* trim search by operating points, as the controller does it
+* trim search by operating points, as the controller does it, with alter on the trim sources
+* so that the circuit is not parsed again
 let trim_bit = 5
 while trim_bit >= 0
   let trial = trim_found + 2 ^ trim_bit
-  alterparam trim = $&trial
-  reset
+  let bit = 0
+  while bit lt 6
+    let level = (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1))) * vdd_level
+    alter vtrim{$&bit} dc = $&level
+    let bit = bit + 1
+  end
   op
   if v(outp) > v(outn)
     let trim_found = trial

@@ -36,28 +36,40 @@ Cloadn OUTN 0 1p
 let trim_found = 0
 let trim_bit = 0
 let trial = 0
+let bit = 0
+let level = 0
+let vdd_level = @vdd[dc]
 let gain_if = 0
 let vn_nv = 0
 
-* trim search by operating points, as the controller does it
+* trim search by operating points, as the controller does it, with alter on the trim sources
+* so that the circuit is not parsed again
 let trim_bit = 5
 while trim_bit >= 0
   let trial = trim_found + 2 ^ trim_bit
-  alterparam trim = $&trial
-  reset
+  let bit = 0
+  while bit lt 6
+    let level = (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1))) * vdd_level
+    alter vtrim{$&bit} dc = $&level
+    let bit = bit + 1
+  end
   op
   if v(outp) > v(outn)
     let trim_found = trial
   end
   let trim_bit = trim_bit - 1
 end
-alterparam trim = $&trim_found
 echo "trim_code = $&trim_found"
 
-* calibrated state: short and half step released
-alterparam half = 0
-alterparam short = 0
-reset
+* calibrated state: trim held, short and half step released
+let bit = 0
+while bit lt 6
+  let level = (floor(trim_found / 2^bit) - 2 * floor(trim_found / 2^(bit + 1))) * vdd_level
+  alter vtrim{$&bit} dc = $&level
+  let bit = bit + 1
+end
+alter vhalf dc = 0
+alter vshort dc = 0
 ac lin 1 2.5meg 2.5meg
 let gain_if = abs(v(outp) - v(outn))
 noise v(outp, outn) vsp lin 1 2.5meg 2.5meg 1

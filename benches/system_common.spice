@@ -3,7 +3,11 @@
 .include benches/tramp_ctrl_cosim.spice
 
 * KLU solves the extracted cores' split fingers about 1.6 times faster than the default solver
-.options klu
+* Device bypass skips the model evaluation of devices whose terminals moved less than the
+* tolerances. Against full evaluation the residual moved by at most 0.001 mV (tt sample 1, ss_cold,
+* ff_cold; 0.0016 mV with the tone at tt) and the supply current in the fifth digit, for a third less
+* time. The sweep's sine amplitudes move by 0.01 dB with it, so only these benches use it.
+.options klu bypass=1
 
 * Timeline (s): supply ramp, reset release, then a DC input step after calibration that gives the gain
 .param t_reset=1u t_step=12u step_vdiff=0.5m

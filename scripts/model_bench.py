@@ -21,6 +21,7 @@ set ngbehavior=hsa
 """
 
 FIT_SWING = 0.6
+SLOPE_SWING = 0.15
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
@@ -103,7 +104,7 @@ def fit_transfer(points):
         raise BenchError("the core's DC transfer does not cross zero in the swept range")
 
     peak = max(abs(p[1]) for p in points)
-    near = [p for p in points if abs(p[1]) < 0.1 * peak]
+    near = [p for p in points if abs(p[1]) < SLOPE_SWING]
     if len(near) < 3:
         raise BenchError("too few DC points near the crossing for the slope")
     mean_v = sum(p[0] for p in near) / len(near)

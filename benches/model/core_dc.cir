@@ -1,6 +1,6 @@
 * Tramp model block: DC transfer of the core under each stage's ladder load
 * A weak loop (beta = 1/50, ideal sources) holds each core in its linear range while the drive
-* sweeps the output across its swing; the open-loop transfer is read as vod against vid.
+* sweeps the output over about plus and minus 1 V; the open-loop transfer is read as vod against vid.
 
 .param vcm={vdd/2} beta=0.02
 
@@ -30,7 +30,7 @@ Rload2n out2n cm {rload2}
 
 .control
 save v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n)
-dc vdrive -40m 40m 1m
+dc vdrive -20m 20m 1m
 let vid1 = v(in1p) - v(in1n)
 let vod1 = v(out1p) - v(out1n)
 let vid2 = v(in2p) - v(in2n)

@@ -24,12 +24,20 @@ Cloadn OUTN 0 1p
 .nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
 .nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
+* codes are set with alter on the control sources, with no new parse
+.options klu
+
 .control
 let code = 0
 let decoded = 0
 let stage1 = 0
 let stage2 = 0
 let gain = 0
+let j = 0
+let level = 0
+let last1 = 0
+let last2 = 0
+let vdd_level = @vdd[dc]
 while code lt 16
   let decoded = code
   if decoded gt 14
@@ -40,9 +48,30 @@ while code lt 16
     let stage1 = 7
   end
   let stage2 = decoded - stage1
-  alterparam k1 = $&stage1
-  alterparam k2 = $&stage2
-  reset
+  let j = 0
+  while j < 8
+    if (j eq stage1) ne (j eq last1)
+      let level = (j eq stage1) * vdd_level
+      alter vsel1_{$&j} dc = $&level
+    end
+    if (j eq stage2) ne (j eq last2)
+      let level = (j eq stage2) * vdd_level
+      alter vsel2_{$&j} dc = $&level
+    end
+    if j < 7
+      if (j lt 7 - stage1) ne (j lt 7 - last1)
+        let level = (j lt 7 - stage1) * vdd_level
+        alter vcc1_{$&j} dc = $&level
+      end
+      if (j lt 7 - stage2) ne (j lt 7 - last2)
+        let level = (j lt 7 - stage2) * vdd_level
+        alter vcc2_{$&j} dc = $&level
+      end
+    end
+    let j = j + 1
+  end
+  let last1 = stage1
+  let last2 = stage2
   ac lin 1 2.5meg 2.5meg
   let gain = db(v(outp) - v(outn))
   echo "circuit_gain_c{$&code}_db = $&gain"
