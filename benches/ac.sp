@@ -117,6 +117,25 @@ while code < 16
   echo "gain_c{$&code}_db = $&g_if"
   let bw_now = bandwidth[code]
   echo "bw_c{$&code}_mhz = $&bw_now"
+
+  * each stage's own gain at 100 kHz: stage 1 at codes 0 to 7 (stage 2 at 0 dB), stage 2 at
+  * codes 7 to 14 (stage 1 at 21 dB)
+  let gmid = db(v(xpga.midp) - v(xpga.midn))
+  meas ac g_mid find gmid at=100k
+  if code < 8
+    let tap = code
+    let g1 = g_mid
+    let e1 = g1 - 3 * tap
+    echo "tap1_k{$&tap}_db = $&g1"
+    echo "tap1_k{$&tap}_err_db = $&e1"
+  end
+  if code > 6 & code < 15
+    let tap = code - 7
+    let g2 = g_low - g_mid
+    let e2 = g2 - 3 * tap
+    echo "tap2_k{$&tap}_db = $&g2"
+    echo "tap2_k{$&tap}_err_db = $&e2"
+  end
   let code = code + 1
 end
 
@@ -141,71 +160,5 @@ else
   echo "bw_min_mhz = $&bw_min"
 end
 
-* each stage alone per tap at 100 kHz, the other at 0 dB
-while tap < 8
-  let stage1 = tap
-  let stage2 = 0
-  let j = 0
-  while j < 8
-    if (j eq stage1) ne (j eq last1)
-      let level = (j eq stage1) * vdd_level
-      alter vsel1_{$&j} dc = $&level
-    end
-    if (j eq stage2) ne (j eq last2)
-      let level = (j eq stage2) * vdd_level
-      alter vsel2_{$&j} dc = $&level
-    end
-    if j < 7
-      if (j lt 7 - stage1) ne (j lt 7 - last1)
-        let level = (j lt 7 - stage1) * vdd_level
-        alter vcc1_{$&j} dc = $&level
-      end
-      if (j lt 7 - stage2) ne (j lt 7 - last2)
-        let level = (j lt 7 - stage2) * vdd_level
-        alter vcc2_{$&j} dc = $&level
-      end
-    end
-    let j = j + 1
-  end
-  let last1 = stage1
-  let last2 = stage2
-  ac lin 1 100k 100k
-  let g1 = db(v(xpga.midp) - v(xpga.midn))
-  let e1 = g1 - 3 * tap
-  echo "tap1_k{$&tap}_db = $&g1"
-  echo "tap1_k{$&tap}_err_db = $&e1"
-  let stage1 = 0
-  let stage2 = tap
-  let j = 0
-  while j < 8
-    if (j eq stage1) ne (j eq last1)
-      let level = (j eq stage1) * vdd_level
-      alter vsel1_{$&j} dc = $&level
-    end
-    if (j eq stage2) ne (j eq last2)
-      let level = (j eq stage2) * vdd_level
-      alter vsel2_{$&j} dc = $&level
-    end
-    if j < 7
-      if (j lt 7 - stage1) ne (j lt 7 - last1)
-        let level = (j lt 7 - stage1) * vdd_level
-        alter vcc1_{$&j} dc = $&level
-      end
-      if (j lt 7 - stage2) ne (j lt 7 - last2)
-        let level = (j lt 7 - stage2) * vdd_level
-        alter vcc2_{$&j} dc = $&level
-      end
-    end
-    let j = j + 1
-  end
-  let last1 = stage1
-  let last2 = stage2
-  ac lin 1 100k 100k
-  let g2 = db(v(outp) - v(outn)) - db(v(xpga.midp) - v(xpga.midn))
-  let e2 = g2 - 3 * tap
-  echo "tap2_k{$&tap}_db = $&g2"
-  echo "tap2_k{$&tap}_err_db = $&e2"
-  let tap = tap + 1
-end
 .endc
 .end
