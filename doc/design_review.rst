@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Stage 1's taps must count the 500 ohm source and stage 2's must not. One set of taps in both stages puts a step at 3.26 dB or 2.76 dB.
      - Erodes gain-step margin
      - Two ladder leaves, ``tramp_ladder_in`` (corrected taps and the short) and ``tramp_ladder`` (plain taps).
-     - AC bench prints ``tap1_kK_err_db`` and ``tap2_kK_err_db`` for each tap with the other stage at 0 dB.
+     - AC bench prints ``tap1_kK_err_db`` and ``tap2_kK_err_db`` for each tap at 100 kHz, stage 1's with stage 2 at 0 dB and stage 2's with stage 1 at 21 dB.
    * - DR-8
      - A fixed capacitor and three binary branches cannot follow beta, spreading the crossover by plus or minus 12% with a 26% jump between codes 6 and 7.
      - Erodes step and phase margin

@@ -15,7 +15,7 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
 
 ## Results
 
-Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit c592b4a: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. The report of tramp.toml labels its rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which no longer include tramp_core. Figures on the schematic core, from other runs, are in the datasheet beside these.
+Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 72e034c: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core. Figures on the schematic core, from other runs, are in the datasheet beside these.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
@@ -31,22 +31,27 @@ Both stages simulate the drawn tramp_core, extracted by Magic with capacitance o
 | supply_current | at most 4.5 mA | 2.13 mA | tt | extracted | system bench, tt |
 | function_corners | at most 0.6 mV | 0.22 mV | ss_hot | extracted | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
-| code15_repeat | at most 0.1 dB | 0.000001 dB | tt | extracted | sweep bench, tt |
+| code15_repeat | at most 0.1 dB | 0.000004 dB | tt | extracted | sweep bench, tt |
+| model_gain | at most 0.3 dB | 0.19 dB | ss_hot, code 14 | model against extracted | model bench, 5 corners |
+| logic_bench | 0 failures | 0 of 1,070 checks | | model and RTL in Icarus | logic bench |
+| logic_reset | 0 unknown outputs | 0 of 40 bits | | RTL in Icarus | logic bench |
+| flow_routing | 0 violations | 0 | slow and fast | layout (sky130hd) | flow bench |
+| flow_setup, flow_hold | slack at least 0 | 197.2 ns / 0.23 ns | slow / fast | layout (sky130hd) | flow bench |
 | offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | extracted | system_tone bench, tt and ss_cold |
 | switch_tap_ron (project row) | at most 1 kohm | 876 ohm | ss_cold | schematic (ladders) | switch_ron bench, 5 corners |
 | input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
 | residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.31 mV (tt), 0.22 mV (other corners) | tt sample 24, ss_hot | extracted | residual bench, 30 samples at tt, 3 elsewhere |
+| model_step_min (project row) | at least 2.6 dB | 2.86 dB | ff_hot | model | model bench, 5 corners |
 | core_phase_margin (drawn core alone) | at least 45 deg | 82.4 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
-| model_gain | at most 0.3 dB | not measured | | model | not built |
-| logic_bench, logic_reset | 0 | 149 failed checks of 1070 / 0 unknown outputs | logic bench | model and Icarus | `signoff sim signoff/tramp.toml logic --corner tt`, not in that run; the failures are the model's, see `signoff/pending` |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not measured | | layout | not built |
 
-Reported figures, from the same run: the offset before calibration has a sigma of 2.2 mV at every corner, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance.
+The fault check of the same run caught all four planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), and a missing via2 on the core's XN (LVS of tramp_core.toml).
 
-The whole `.ci/run` of that commit took 45.7 minutes on 8 cores (318 minutes of CPU), over the 30-minute aim. The extracted cores make every simulation slower, because each finger is a device of its own; doc/failures.md says what was done about it.
+Reported figures, from the same run: the offset before calibration has a sigma of 2.6 mV at every corner as read with the input short on, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
 
-The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
+The whole `.ci/run` of that commit took 31.8 minutes on 8 cores (208 minutes of CPU), over the 30-minute aim; doc/failures.md says what was done about it.
+
+What remains open is listed in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver. It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
 
-The core tramp_core is drawn, both stages use it, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
+The core tramp_core is drawn, both stages use it, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own, and a figure marked model comes from the real-number model, whose parameters come from block simulations at the same corner. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
 
 ## Pins
 
@@ -73,7 +73,7 @@ The waveform is one calibration of the controller around the real-number model a
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit c592b4a on a clean clone (`.ci/run`). The signoff report labels these rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 72e034c on a clean clone (`.ci/run`), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.
 
 | Figure | Specification | Worst, extracted | Where | Schematic core |
 |---|---|---|---|---|
@@ -90,21 +90,25 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.5 dBc | ss_hot | - |
 | Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt | - |
 | Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt | - |
-| Gain of code 15 against code 14 | at most 0.1 dB | 0.000001 dB | tt | - |
+| Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt | - |
 | Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold | 876 ohm |
 | Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold | 2.7% |
+| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.19 dB | ss_hot, code 14 | - |
+| Model's own smallest step | at least 2.6 dB (project row) | 2.86 dB | ff_hot | - |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,070 checks, 0 of 40 bits | Icarus | - |
+| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.23 ns | slow, fast | - |
 
 Further figures printed by the benches at each corner, extracted, from the same run:
 
-| Corner | Trim range (mV, one-sided) | LSB (mV) | Untrimmed sigma (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) | Crossover, both stages (MHz) |
+| Corner | Trim range at calibration (mV, one-sided) | Trim LSB at core 1 (mV) | Untrimmed sigma at calibration (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) | Crossover, both stages (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 16.8 | 0.532 | 2.19 | 12.1 | 7.1 / 1.6 | 9.5 | 15.6 to 17.4 |
-| ss_cold | 15.9 | 0.506 | 2.19 | 11.2 | | | 15.3 to 16.9 |
-| ss_hot | 20.0 | 0.635 | 2.22 | 14.7 | 8.7 / 1.7 | 11.5 | 11.4 to 13.1 |
-| ff_cold | 14.2 | 0.451 | 2.17 | 9.6 | | | 20.5 to 23.3 |
-| ff_hot | 17.3 | 0.550 | 2.20 | 12.9 | | | 15.8 to 18.0 |
+| tt | 20.1 | 0.476 | 2.61 | 12.1 | 7.1 / 1.6 | 9.5 | 15.6 to 17.4 |
+| ss_cold | 18.8 | 0.453 | 2.57 | 11.2 | 5.9 / 1.5 | 9.3 | 15.3 to 16.9 |
+| ss_hot | 23.4 | 0.570 | 2.58 | 14.7 | 8.7 / 1.7 | 11.5 | 11.4 to 13.1 |
+| ff_cold | 17.5 | 0.401 | 2.67 | 9.6 | 5.4 / 1.4 | 7.6 | 20.5 to 23.3 |
+| ff_hot | 21.1 | 0.491 | 2.66 | 12.9 | 8.1 / 1.6 | 9.8 | 15.8 to 18.0 |
 
-Trim range, LSB and sigma are means and sigma over the 30 mismatch samples of the offset bench, referred to the input through stage 1's measured gain. The noise breakdown is printed by the noise bench's post script at every corner; the table gives tt and the worst corner.
+The trim range and the untrimmed sigma are the mean and the sigma over the 30 mismatch samples of the offset bench. Both are read with the input short on, as the controller sees them, and referred to the input through stage 1's gain with the input open, so they sit about 20% above the same figures read with the short off, where the 500 ohm source is in stage 1's taps (design review DR-6). Read that way, in the offset bench of commit c592b4a, the sigma was 2.2 mV at every corner. Their ratio is the row trim_range. The trim LSB is the model bench's, at core 1's input, from the trim DAC and core 1 simulated together without mismatch. The noise breakdown is printed by the noise bench's post script at every corner.
 
 ### Residual at every code
 
@@ -114,7 +118,7 @@ The controller trims at code 14, where stage 2's offset is divided by stage 1's 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Residual (mV, input) | 6.52 | 4.55 | 3.20 | 2.23 | 1.57 | 1.11 | 0.76 | 0.55 | 0.47 | 0.41 | 0.38 | 0.35 | 0.33 | 0.32 | 0.31 |
 
-All of them come from tt, where 30 samples are run. Before calibration the input-referred offset has a sigma of 2.2 mV at every corner (offset bench, 30 samples). At code 0 a 6.5 mV input residual is 6.5 mV at the output, well inside the swing. The specification limits only code 14.
+All of them come from tt, where 30 samples are run. Before calibration the input-referred offset has a sigma of 2.6 mV at every corner as the offset bench reads it with the short on (30 samples), and 2.2 mV read with the short off in the offset bench of commit c592b4a. At code 0 a 6.5 mV input residual is 6.5 mV at the output, well inside the swing. The specification limits only code 14.
 
 ![Gain per code and steps at every corner](img/gain_steps.png)
 
@@ -171,7 +175,7 @@ The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock O
 | Worst hold slack | 0.23 ns (timer register at fast) |
 | Violations after routing | 0 |
 
-The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` printed the same figures.
+The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` and the sign-off run of commit 72e034c printed the same figures.
 
 ## Model
 
@@ -214,7 +218,7 @@ Worst figures at each corner, from the model bench in the sign-off run named in 
 | ff_cold | 0.076 (0) | 2.874 to 2.991 | -75.2 | 0.401 | 680, 3.91 kohm | 1.1 |
 | ff_hot | 0.129 (0) | 2.862 to 2.984 | -67.0 | 0.491 | 447, 4.52 kohm | 1.2 |
 
-The model's HD3 is above the transistors' (hd3 bench, Performance section) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.8 mV rms over the fitted range (ss_hot), with vsat from 1.6 V (ss_hot) to 3.6 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
+The model's HD3 is 17 to 18 dB above the transistors' at every corner (hd3 bench at 0.63 Vppd, -92.8 to -73.5 dBc) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.8 mV rms over the fitted range (ss_hot), with vsat from 1.6 V (ss_hot) to 3.6 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
 
 ## Records on the model
 
@@ -240,23 +244,23 @@ The block simulations have no mismatch, so the corners' core and comparator offs
 
 ### Calibration and spectrum
 
-Two records run on the model outside CI, as `make record-calibration` and `make record-spectrum` with `CORNER=tt` unless another corner is given. Each first runs `signoff sim signoff/tramp.toml model --corner CORNER --out build/records/model_CORNER` for the parameters. The figures below come from those commands at tt and ss_hot, run in a scratch copy with the same correction to the model's trim; with the model as committed every calibration ends at code 0 or 63.
+Two records run on the model outside CI, as `make record-calibration` and `make record-spectrum` with `CORNER=tt` unless another corner is given. Each first runs `signoff sim signoff/tramp.toml model --corner CORNER --out build/records/model_CORNER` for the parameters. The figures below come from those commands at tt and ss_hot on commit 8069b3e, whose model and model bench are those of the sign-off run.
 
 The calibration record (`scripts/record_calibration.py`, testbench `benches/record_calibration_tb.sv`) draws 1,000 input offsets from a normal distribution of 2.2 mV sigma with seed 1, plants each at core 1's input as the offset times (1 - tap1_7), lets the controller calibrate, and reads the residual at code 14 as the model's output over its DC gain. It runs at a 10 ns model step, which gave the same codes and residuals as 5 ns over 40 runs. The model has no comparator offset or noise, so the residual is the trim's quantization alone.
 
 | Corner | Runs | Within 0.6 mV | Worst residual, input-referred |
 |---|---|---|---|
-| tt | 1,000 | 100% | 0.259 mV |
-| ss_hot | 1,000 | 100% | 0.309 mV |
+| tt | 1,000 | 100% | 0.266 mV |
+| ss_hot | 1,000 | 100% | 0.318 mV |
 
 The spectrum record (`scripts/record_spectrum.py`, testbench `benches/record_spectrum_tb.sv`) lets the controller calibrate, holds code 14, and drives a 2.5 MHz tone sized for 0.6 Vppd at the output. After 16 periods of settling it takes 2,000 periods at a 1 ns step (800,000 samples, coherent, with no window).
 
 | Corner | Output | HD3 | HD5 | Largest spur |
 |---|---|---|---|---|
-| tt | 0.600 Vppd | -58.5 dBc | -101.2 dBc | -58.5 dBc (HD3) |
-| ss_hot | 0.600 Vppd | -53.0 dBc | -92.5 dBc | -53.0 dBc (HD3) |
+| tt | 0.600 Vppd | -66.7 dBc | -117.5 dBc | -66.7 dBc (HD3) |
+| ss_hot | 0.600 Vppd | -56.5 dBc | -99.6 dBc | -56.5 dBc (HD3) |
 
-The model's third harmonic is far above the transistors' (-73.5 dBc at worst, ss_hot, hd3 bench), so its tanh fit to the core's DC transfer overstates the compression at this swing. HD2 is -71.3 dBc at tt and -64.0 dBc at ss_hot, from the 16 to 19 mV of output offset that the calibration leaves, and no bin off the harmonics rises above -233 dBc.
+The model's third harmonic lies 17 to 18 dB above the transistors' at the same corner (hd3 bench at 0.63 Vppd: -84.5 dBc at tt, -73.5 dBc at ss_hot), for the reason given under Model, so the record bounds the circuit's distortion from above. HD3 is the largest spur at both corners.
 
 ![Residuals of 1,000 calibrations on the model at tt](img/calibration_residuals.png)
 

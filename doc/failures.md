@@ -164,4 +164,14 @@ The comparator deck first measured one decision of each sign, and at ss and ff t
 
 ## Sign-off run: time
 
-The offset bench read thirteen operating points in each of its 150 runs. Seven serve trim_range and the read-back of a planted 3 mV offset; the trim's step and sign now come from the model bench, so the other six were dropped, with trim_range unchanged to the last digit. KLU serves the operating-point and AC benches as it did the transients, with the same figures, and the system and sweep benches run at a 10 ns step limit (figures unchanged to the printed digits at tt). The tone variant of the system bench stays at 5 ns, because at 10 ns its residual read 0.160 mV against 0.139 mV. Not fixed: the stability bench at ff_cold still falls back to gmin stepping at every one of its operating points; changing the X nodes' nodeset by 10 mV either way, more Newton iterations, or rshunt did not remove it without moving other corners or the figures.
+After the core was drawn the whole `.ci/run` took 45.7 minutes on 8 cores (318 minutes of CPU), and with the model, logic and flow benches added it would have taken more. The changes, each checked against the figures it could move:
+
+- The offset bench read thirteen operating points in each of its 150 runs. Seven serve trim_range and the read-back of a planted 3 mV offset; the trim's step and sign now come from the model bench, so the other six were dropped, with trim_range unchanged to the last digit.
+- KLU serves the operating-point and AC benches as it did the transients, with the same figures (the stability bench to five digits).
+- The ac, noise, hd3 and model benches set codes and trims with `alter` on the control sources instead of `alterparam` and `reset`, which parsed the whole circuit again each time (same figures). The ac bench reads each stage's own gain from its code sweep instead of sixteen more analyses.
+- The system and sweep benches run at a 10 ns step limit (same figures to the printed digits at tt). The tone variant of the system bench stays at 5 ns, because at 10 ns its residual read 0.160 mV against 0.139 mV.
+- Device bypass in the system benches saves a third of their time and moves the residual by at most 0.001 mV (0.0016 mV with the tone). In the sweep it moved code 15 against code 14 from 0.000001 to 0.01 dB, so the sweep runs without it.
+- The model bench's DC sweep covers only the range its fit uses, and its tolerance is 1e-5 (see above).
+- Both sign-off configurations run side by side.
+
+`.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), still over the 30-minute aim. Not fixed: every operating point at ff_cold falls back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) takes ten minutes, and the ac and model benches at ff_cold set the length of the fault check. Changing the X nodes' nodeset by 10 mV either way, more Newton iterations or rshunt did not remove it without moving other corners or the figures, and device bypass found a wrong operating point there.
