@@ -49,7 +49,7 @@ The fault check of the same run caught all four planted faults: a stage 2 ladder
 
 Reported figures, from the same run: the offset before calibration has a sigma of 2.6 mV at every corner as read with the input short on, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
 
-The whole `.ci/run` of that commit took 31.8 minutes on 8 cores (208 minutes of CPU), over the 30-minute aim; doc/failures.md says what was done about it.
+The whole `.ci/run` of that commit took 31.8 minutes on 8 cores (208 minutes of CPU). The next commit, 8069b3e, reads the ac bench's per-stage gains from its code sweep instead of sixteen more analyses; `.ci/run` of commit 0dcfa8b, which holds it, took 29.0 minutes (193 minutes of CPU) and gave tables identical to those of 72e034c. doc/failures.md says what was done to the run time.
 
 What remains open is listed in `signoff/pending`, which CI prints.
 

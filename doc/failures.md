@@ -174,4 +174,4 @@ After the core was drawn the whole `.ci/run` took 45.7 minutes on 8 cores (318 m
 - The model bench's DC sweep covers only the range its fit uses, and its tolerance is 1e-5 (see above).
 - Both sign-off configurations run side by side.
 
-`.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), still over the 30-minute aim. Not fixed: every operating point at ff_cold falls back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) takes ten minutes, and the ac and model benches at ff_cold set the length of the fault check. Changing the X nodes' nodeset by 10 mV either way, more Newton iterations or rshunt did not remove it without moving other corners or the figures, and device bypass found a wrong operating point there.
+`.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), and with the ac bench's per-stage gains read from its code sweep, `.ci/run` of commit 0dcfa8b took 29.0 minutes (193 minutes of CPU), close under the 30-minute aim. Not fixed: every operating point at ff_cold falls back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) takes ten minutes, and the ac and model benches at ff_cold set the length of the fault check. Changing the X nodes' nodeset by 10 mV either way, more Newton iterations or rshunt did not remove it without moving other corners or the figures, and device bypass found a wrong operating point there.
