@@ -1,15 +1,15 @@
 Tramp ac: gain from the source EMF at every code, steps and bandwidth
 .include spice/tramp_pga.spice
 
-.param k1=0 k2=0 trim=32 half=0 short=0
+.param k1=0 k2=0 trim=32 half=0 short=0 vcm_shift=0
 
 * supply and bench bias
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS 10u
 
-* source EMF behind 500 ohm a side
-Vsp emfp 0 dc {vdd/2} ac 0.5
-Vsn emfn 0 dc {vdd/2} ac 0.5 180
+* source EMF behind 500 ohm a side, its common mode moved by vcm_shift over the stated input range
+Vsp emfp 0 dc {vdd/2 + vcm_shift} ac 0.5
+Vsn emfn 0 dc {vdd/2 + vcm_shift} ac 0.5 180
 Rsp emfp INP 500
 Rsn emfn INN 500
 

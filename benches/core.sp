@@ -5,20 +5,24 @@ vsupply vdd 0 {vdd}
 vhigh high 0 {vdd}
 vtest test 0 dc 0 ac 1
 
-* stage input at mid-supply
-vsource source 0 {vdd/2}
+* stage input at mid-supply, with a differential test signal for the closed-loop gain
+vsourcep sourcep 0 dc {vdd/2} ac 0.5
+vsourcen sourcen 0 dc {vdd/2} ac 0.5 180
 
 * Each copy sits in a 60 kohm string a side, as stage 2 does. Code 0 taps the string at half
 * (0 dB, beta 0.5) with every bank branch on; code 7 taps it at 0.082 (21 dB) with the fixed
-* branch alone. The sense ports sit on the far side of the probe with the string, so one probe
-* pair breaks the differential and the common-mode loop (Middlebrook double injection).
+* branch alone. The lengths count the kit's contact heads. The sense ports sit on the far side
+* of the probe with the string, so one probe pair breaks the differential and the common-mode
+* loop (Middlebrook double injection).
 
 * code 0
 ibias0 vdd ib0 10u
-xrin0p source sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=94
-xrf0p ret0p sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=94
-xrin0n source sum0n 0 sky130_fd_pr__res_high_po w=1.41 l=94
-xrf0n ret0n sum0n 0 sky130_fd_pr__res_high_po w=1.41 l=94
+vstring0p sourcep feed0p 0
+xrin0p feed0p sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
+xrf0p ret0p sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
+vstring0n sourcen feed0n 0
+xrin0n feed0n sum0n 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
+xrf0n ret0n sum0n 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
 xcore0 vdd 0 ib0 sum0n sum0p out0p out0n ret0p ret0n xp0 xn0
 + high high high high high high high tramp_core
 vmeter0p out0p mid0p 0
@@ -32,10 +36,12 @@ cload0n ret0n 0 1p
 
 * code 7
 ibias7 vdd ib7 10u
-xrin7p source sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=15.4
-xrf7p ret7p sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=172.6
-xrin7n source sum7n 0 sky130_fd_pr__res_high_po w=1.41 l=15.4
-xrf7n ret7n sum7n 0 sky130_fd_pr__res_high_po w=1.41 l=172.6
+vstring7p sourcep feed7p 0
+xrin7p feed7p sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=20.16
+xrf7p ret7p sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=238.1
+vstring7n sourcen feed7n 0
+xrin7n feed7n sum7n 0 sky130_fd_pr__res_high_po w=1.41 l=20.16
+xrf7n ret7n sum7n 0 sky130_fd_pr__res_high_po w=1.41 l=238.1
 xcore7 vdd 0 ib7 sum7n sum7p out7p out7n ret7p ret7n xp7 xn7
 + 0 0 0 0 0 0 0 tramp_core
 vmeter7p out7p mid7p 0
@@ -53,13 +59,24 @@ set failed = 0
 * operating point, both outputs near mid-supply
 op
 foreach code 0 7
-  let cm = (v(ret{$code}p) + v(ret{$code}n)) / 2 - v(source)
+  let cm = (v(ret{$code}p) + v(ret{$code}n)) / 2 - v(sourcep)
   let dm = v(ret{$code}p) - v(ret{$code}n)
   if abs(cm) gt 0.1 | abs(dm) gt 0.05
     echo "ERROR: operating point out of range at code $code"
     set failed = 1
   end
 end
+
+* closed-loop gain and string resistance a side, with the probes idle
+ac lin 1 1k 1k
+foreach code 0 7
+  let gain = db((v(ret{$code}p) - v(ret{$code}n)) / (v(sourcep) - v(sourcen)))
+  let string = real((v(sourcep) - v(ret{$code}p)) / i(vstring{$code}p)) / 1e3
+  echo "gain_c{$code}_db = $&gain"
+  echo "string_c{$code}_kohm = $&string"
+end
+alter vsourcep acmag = 0
+alter vsourcen acmag = 0
 
 * differential voltage injection, then differential current injection, in both copies
 foreach code 0 7

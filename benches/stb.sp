@@ -11,8 +11,9 @@ vtest test 0 dc 0 ac 1
 vclock clock 0 0
 venable enable 0 0
 
-* source, 500 ohm per side at mid-supply
-vsource source 0 {vdd/2}
+* source, 500 ohm per side, its common mode moved by vcm_shift over the stated input range
+.param vcm_shift=0
+vsource source 0 {vdd/2 + vcm_shift}
 rsourcep source inp 500
 rsourcen source inn 500
 
@@ -118,10 +119,10 @@ while $code lt 16
     set j = "$&tmp"
   end
 
-  * operating point check, both outputs near mid-supply
+  * operating point check, both outputs near mid-supply whatever the input common mode
   op
-  let cm1 = (v(ret1p) + v(ret1n)) / 2 - v(source)
-  let cm2 = (v(ret2p) + v(ret2n)) / 2 - v(source)
+  let cm1 = (v(ret1p) + v(ret1n)) / 2 - v(high) / 2
+  let cm2 = (v(ret2p) + v(ret2n)) / 2 - v(high) / 2
   let dm1 = v(ret1p) - v(ret1n)
   let dm2 = v(ret2p) - v(ret2n)
   if abs(cm1) gt 0.1 | abs(cm2) gt 0.1 | abs(dm1) gt 0.1 | abs(dm2) gt 0.2

@@ -56,6 +56,15 @@ proc ota_stack {x y {top 3}} {
     }
 }
 
+# ring height and width of a device from the kit's generator, ring centre line to centre line
+proc ota_height {model w} {
+    return [expr {[string match *pfet* $model] ? $w + 1.66 : $w + 1.57}]
+}
+
+proc ota_width {l nf} {
+    return [expr {1.14 + $nf * ($l + 0.29)}]
+}
+
 # MOSFET from the kit's generator, placed by the lower left corner of its guard ring
 # centre line (x0, y0). A device drawn without a ring keeps the same frame.
 proc ota_mos {name model x0 y0 w l nf {guard 1}} {
@@ -77,15 +86,13 @@ proc ota_mos {name model x0 y0 w l nf {guard 1}} {
     if {$pmos} {
         set diff0 [expr {$y0 + 0.83}]
         set topbar [expr {$diff0 + $w + 0.32}]
-        set height [expr {$w + 1.66}]
     } else {
         set diff0 [expr {$y0 + 0.785}]
         set topbar [expr {$diff0 + $w + 0.275}]
-        set height [expr {$w + 1.57}]
     }
     set ota_dev($name) [dict create x0 $x0 y0 $y0 w $w l $l nf $nf pitch $pitch \
         diff0 $diff0 diff1 [expr {$diff0 + $w}] botbar [expr {$y0 + 0.51}] topbar $topbar \
-        width [expr {1.14 + $nf * $pitch}] height $height]
+        width [ota_width $l $nf] height [ota_height $model $w]]
 }
 
 proc ota_get {name key} {
@@ -214,21 +221,39 @@ proc draw_tramp_ota {} {
     set x_vss 34.0
     set x_vdd 35.4
     set edge 36.2
-    set top 83.0
+
+    # Rows from the bottom up, each placed by the lower edge of its ring. Every height
+    # below is relative to its row, and each row starts from the top of the one under it.
+    # output sinks: 40 fingers of 4 um a side, in two rows of 20
+    set sink_w 4
+    set sink_h [ota_height $nfet $sink_w]
+    set sink_rows [list 2.0 [expr {2.0 + $sink_h + 0.83}]]
+    # second-stage drivers and the start-up pull-up
+    set yd [expr {[lindex $sink_rows end] + $sink_h + 2.23}]
+    # first-stage NMOS row: tail, start-up clamps, CMFB tails, bias diode, start-up detector
+    set tail_w 4
+    set y0 [expr {$yd + 8.4}]
+    set row_top [expr {$y0 + [ota_height $nfet $tail_w]}]
+    # input pair, loads, CMFB pair, sense and reference resistors, top edge
+    set yg [expr {$row_top + 2.23}]
+    set yl [expr {$yg + 8.8}]
+    set yc [expr {$yl + 8.8}]
+    set yr [expr {$yc + 11.0}]
+    set top [expr {$yr + 28.0}]
 
     foreach s {-1 1} side {p n} {
 
         # output sinks, 40 fingers in two rows
-        foreach row {a b} y0 {2.0 6.4} {
+        foreach row {a b} ys $sink_rows {
             set name xsink${side}_$row
-            ota_mos $name $nfet [expr {$s > 0 ? 5.6 : -32.54}] $y0 2 1 20
-            ota_strap $name [ota_even 20] [expr {$y0 + 1.1}] [expr {$s * $x_vss}]
-            ota_via2 [expr {$s * $x_vss}] [expr {$y0 + 1.1}]
-            ota_strap $name [ota_odd 20] [expr {$y0 + 2.45}] [expr {$s * $x_out}]
-            ota_via2 [expr {$s * $x_out}] [expr {$y0 + 2.45}]
-            ota_gatetap $name bot [expr {$s > 0 ? 0 : 19}] [expr {$y0 - 0.75}] 0
-            ota_via2 0 [expr {$y0 - 0.75}]
-            set ring [expr {$y0 + [ota_get $name height]}]
+            ota_mos $name $nfet [expr {$s > 0 ? 5.6 : -32.54}] $ys $sink_w 1 20
+            ota_strap $name [ota_even 20] [expr {$ys + 1.1}] [expr {$s * $x_vss}]
+            ota_via2 [expr {$s * $x_vss}] [expr {$ys + 1.1}]
+            ota_strap $name [ota_odd 20] [expr {$ys + $sink_w + 0.45}] [expr {$s * $x_out}]
+            ota_via2 [expr {$s * $x_out}] [expr {$ys + $sink_w + 0.45}]
+            ota_gatetap $name bot [expr {$s > 0 ? 0 : 19}] [expr {$ys - 0.75}] 0
+            ota_via2 0 [expr {$ys - 0.75}]
+            set ring [expr {$ys + [ota_get $name height]}]
             ota_via1 [expr {$s * 32.1}] $ring
             ota_hwire m2 $ring [expr {$s * 32.1}] [expr {$s * $x_vss}]
             ota_via2 [expr {$s * $x_vss}] $ring
@@ -236,61 +261,67 @@ proc draw_tramp_ota {} {
 
         # second-stage drivers, ring tied at the top
         set name xdrive$side
-        ota_mos $name $plvt [expr {$s > 0 ? 5.6 : -14.42}] 12.2 5 0.35 12
-        ota_strap $name [ota_odd 12] 13.43 [expr {$s * $x_out}]
-        ota_via2 [expr {$s * $x_out}] 13.43
-        ota_strap $name [ota_even 12] 17.63 [expr {$s * $x_vdd}]
-        ota_via2 [expr {$s * $x_vdd}] 17.63
-        ota_gatetap $name bot [expr {$s > 0 ? 0 : 11}] 11.45 [expr {$s * $x_x}]
+        ota_mos $name $plvt [expr {$s > 0 ? 5.6 : -14.42}] $yd 5 0.35 12
+        ota_strap $name [ota_odd 12] [expr {$yd + 1.23}] [expr {$s * $x_out}]
+        ota_via2 [expr {$s * $x_out}] [expr {$yd + 1.23}]
+        ota_strap $name [ota_even 12] [expr {$yd + 5.43}] [expr {$s * $x_vdd}]
+        ota_via2 [expr {$s * $x_vdd}] [expr {$yd + 5.43}]
+        ota_gatetap $name bot [expr {$s > 0 ? 0 : 11}] [expr {$yd - 0.75}] [expr {$s * $x_x}]
         ota_gatebar $name top
-        ota_via2 [expr {$s * $x_x}] 11.45
-        set ring [expr {12.2 + [ota_get $name height]}]
+        ota_via2 [expr {$s * $x_x}] [expr {$yd - 0.75}]
+        set ring [expr {$yd + [ota_get $name height]}]
         set xr [expr {$s * 14.12}]
         ota_via1 $xr $ring
         ota_hwire m2 $ring $xr [expr {$s * $x_vdd}]
         ota_via2 [expr {$s * $x_vdd}] $ring
 
         # metal3 columns from the bottom edge
-        ota_vwire m3 [expr {$s * $x_out}] 0.2 13.43
-        ota_vwire m3 [expr {$s * $x_x}] 0.2 38.53
-        ota_vwire m3 [expr {$s * $x_tail}] 23.05 27.685
-        ota_via2 [expr {$s * $x_tail}] 23.05
-        ota_via2 [expr {$s * $x_tail}] 27.685
+        ota_vwire m3 [expr {$s * $x_out}] 0.2 [expr {$yd + 1.23}]
+        ota_vwire m3 [expr {$s * $x_x}] 0.2 [expr {$yl + 3.33}]
     }
 
     # one well over each driver, the P side's with the start-up pull-up
-    ota_rect nwell -24.9 11.9 -5.3 19.2
-    ota_rect nwell 5.3 11.9 14.8 19.2
+    ota_rect nwell -24.9 [expr {$yd - 0.3}] -5.3 [expr {$yd + 7.0}]
+    ota_rect nwell 5.3 [expr {$yd - 0.3}] 14.8 [expr {$yd + 7.0}]
 
     # start-up pull-up, gate at VSS, inner column START
     set name xstart_pullup
-    ota_mos $name $pfet -24.6 12.2 0.42 8 1
-    ota_via1 [ota_col $name 0] 13.24
-    ota_vwire m2 [ota_col $name 0] 13.24 17.63 0.3
-    ota_via1 [ota_col $name 1] 13.24
-    ota_hwire m2 13.24 [ota_col $name 1] -16.545
-    ota_via2 -16.545 13.24
-    ota_gatetap $name bot 0 11.45 -$x_vss
-    ota_via2 -$x_vss 11.45
+    set y_pullup [expr {$yd + 1.04}]
+    ota_mos $name $pfet -24.6 $yd 0.42 8 1
+    ota_via1 [ota_col $name 0] $y_pullup
+    ota_vwire m2 [ota_col $name 0] $y_pullup [expr {$yd + 5.43}] 0.3
+    ota_via1 [ota_col $name 1] $y_pullup
+    ota_hwire m2 $y_pullup [ota_col $name 1] -16.545
+    ota_via2 -16.545 $y_pullup
+    ota_gatetap $name bot 0 [expr {$yd - 0.75}] -$x_vss
+    ota_via2 -$x_vss [expr {$yd - 0.75}]
 
-    # first-stage NMOS row: tail, start-up clamps, CMFB tails, bias diode, start-up detector
-    set y0 20.6
+    # first-stage NMOS row, the tail in the middle and the small devices outward from it,
+    # 0.57 um between rings
     set vss_bus [expr {$y0 + 1.135}]
     set ib_bus [expr {$y0 - 0.75}]
-    ota_mos xtail $nfet -14.76 $y0 2 1 22
-    ota_strap xtail [ota_odd 22] 23.05
+    set tail_strap [expr {$y0 + $tail_w + 0.45}]
+    set half [expr {[ota_width 1 22] / 2.0}]
+    ota_mos xtail $nfet -$half $y0 $tail_w 1 22
+    ota_strap xtail [ota_odd 22] $tail_strap
     ota_gatetap xtail bot 10 $ib_bus 0
     ota_via2 0 $ib_bus
 
-    ota_mos xstartp $nfet -17.76 $y0 1 1 1
-    ota_mos xstartn $nfet 15.33 $y0 1 1 1
-    ota_mos xcmtail_sense $nfet -20.76 $y0 4 1 1
-    ota_mos xcmtail_ref $nfet 18.33 $y0 4 1 1
-    ota_mos xbias_diode $nfet -23.76 $y0 2 1 1
-    ota_mos xstart_detect $nlvt -26.26 $y0 1 0.5 1
+    set x -$half
+    foreach {name model w l nf} [list xstartp $nfet 1 1 1 xcmtail_sense $nfet 4 1 2 \
+            xbias_diode $nfet 4 1 1 xstart_detect $nlvt 1 0.5 1] {
+        set x [expr {$x - 0.57 - [ota_width $l $nf]}]
+        ota_mos $name $model $x $y0 $w $l $nf
+    }
+    set x $half
+    foreach {name model w l nf} [list xstartn $nfet 1 1 1 xcmtail_ref $nfet 4 1 2] {
+        ota_mos $name $model [expr {$x + 0.57}] $y0 $w $l $nf
+        set x [expr {$x + 0.57 + [ota_width $l $nf]}]
+    }
 
-    # common VSS bus through every source of the row
-    foreach {name k} {xstartp 0 xstartn 1 xcmtail_sense 0 xcmtail_ref 1 xbias_diode 0 xstart_detect 0} {
+    # common VSS bus through every source of the row; the CMFB tails' drains are their middle columns
+    foreach {name k} {xstartp 0 xstartn 1 xcmtail_sense 0 xcmtail_sense 2 xcmtail_ref 0 xcmtail_ref 2 \
+            xbias_diode 0 xstart_detect 0} {
         ota_via1 [ota_col $name $k] $vss_bus
     }
     foreach k [ota_even 22] {
@@ -308,51 +339,56 @@ proc draw_tramp_ota {} {
     ota_via2 -$x_vss $vss_bus
     ota_via2 $x_vss $vss_bus
 
-    # IB bus under the row
-    foreach name {xcmtail_sense xcmtail_ref xbias_diode} {
-        ota_gatetap $name bot 0 $ib_bus
+    # IB bus under the row, the CMFB tails tapped on their outer gate
+    foreach name {xcmtail_sense xcmtail_ref xbias_diode} k {0 1 0} {
+        ota_gatetap $name bot $k $ib_bus
     }
-    ota_hwire m2 $ib_bus [ota_pad xbias_diode 0] [ota_pad xcmtail_ref 0]
-    ota_stack [ota_col xbias_diode 1] 22.7
-    ota_vwire m3 [ota_col xbias_diode 1] $ib_bus 22.7
-    ota_via2 [ota_col xbias_diode 1] $ib_bus
+    ota_hwire m2 $ib_bus [ota_pad xbias_diode 0] [ota_pad xcmtail_ref 1]
+    set x_diode [ota_col xbias_diode 1]
+    ota_stack $x_diode [expr {$y0 + 2.1}]
+    ota_vwire m3 $x_diode $ib_bus [expr {$y0 + 2.1}]
+    ota_via2 $x_diode $ib_bus
 
     # start-up clamps onto X, gates on START
+    set clamp_track [expr {$row_top + 0.43}]
     foreach name {xstartp xstartn} k {1 0} s {-1 1} {
         set x [ota_col $name $k]
-        ota_via1 $x 22.24
-        ota_vwire m2 $x 22.24 24.6 0.3
-        ota_hwire m2 24.6 $x [expr {$s * $x_x}]
-        ota_via2 [expr {$s * $x_x}] 24.6
+        ota_via1 $x [expr {$y0 + 1.64}]
+        ota_vwire m2 $x [expr {$y0 + 1.64}] $clamp_track 0.3
+        ota_hwire m2 $clamp_track $x [expr {$s * $x_x}]
+        ota_via2 [expr {$s * $x_x}] $clamp_track
         set bar [ota_gatebar $name top]
         ota_stack [ota_pad $name 0] $bar
     }
-    ota_vwire m3 -16.545 13.24 22.66
-    ota_vwire m3 16.545 15.0 22.66
+    # START: the pull-up's drain, both clamps' gates and the detector's drain, across on metal4
+    set start_bus [expr {$yd + 2.8}]
+    set x_start [expr {[ota_get xbias_diode x0] - 0.24}]
+    ota_vwire m3 -16.545 $y_pullup [ota_get xstartp topbar]
+    ota_vwire m3 16.545 $start_bus [ota_get xstartn topbar]
 
     # start-up detector, drain to START, gate on CMSENSE
-    ota_via1 [ota_col xstart_detect 1] 22.27
-    ota_hwire m2 22.27 [ota_col xstart_detect 1] -24.0 0.3
-    ota_via2 -24.0 22.27
-    ota_vwire m3 -24.0 15.0 22.27
+    set y_detect [expr {$y0 + 1.67}]
+    ota_via1 [ota_col xstart_detect 1] $y_detect
+    ota_hwire m2 $y_detect [ota_col xstart_detect 1] $x_start 0.3
+    ota_via2 $x_start $y_detect
+    ota_vwire m3 $x_start $start_bus $y_detect
     set bar [ota_gatebar xstart_detect bot]
-    ota_stack [ota_pad xstart_detect 0] $bar
-    ota_vwire m3 [ota_pad xstart_detect 0] $bar 53.6
+    set x_detect [ota_pad xstart_detect 0]
+    ota_stack $x_detect $bar
 
-    # START across the amplifier on metal4
-    foreach x {-24.0 -16.545 16.545} {
-        ota_via3 $x 15.0
+    foreach x [list $x_start -16.545 16.545] {
+        ota_via3 $x $start_bus
     }
-    ota_hwire m4 15.0 -24.0 16.545
+    ota_hwire m4 $start_bus $x_start 16.545
 
-    # CMFB tails up to the source tracks
-    ota_stack [ota_col xcmtail_sense 1] 25.085
-    ota_vwire m3 [ota_col xcmtail_sense 1] 25.085 42.2
-    ota_stack [ota_col xcmtail_ref 0] 25.085
-    ota_vwire m3 [ota_col xcmtail_ref 0] 25.085 43.2
+    # CMFB tails' drains up to the source tracks
+    set x_cmsource [ota_col xcmtail_sense 1]
+    set x_cmrefsource [ota_col xcmtail_ref 1]
+    set y_cmtail [expr {[ota_get xcmtail_sense diff1] - 0.3}]
+    ota_stack $x_cmsource $y_cmtail
+    ota_stack $x_cmrefsource $y_cmtail
 
     # input pair, common centroid A B B A with a dummy at each end
-    set yg 26.4
     set cells {xdummy_l 2 xinp_a 4 xinn_a 4 xinn_b 4 xinp_b 4 xdummy_r 2}
     set x -10.27
     foreach {name nf} $cells {
@@ -379,6 +415,13 @@ proc draw_tramp_ota {} {
     ota_via2 -$x_x $xp_track
     ota_via2 $x_x $xn_track
 
+    # tail from the row below up to the pair's source track on metal3
+    foreach s {-1 1} {
+        ota_vwire m3 [expr {$s * $x_tail}] $tail_strap $tail_track
+        ota_via2 [expr {$s * $x_tail}] $tail_strap
+        ota_via2 [expr {$s * $x_tail}] $tail_track
+    }
+
     # INP under the group, INN over it
     set inp_bus [expr {$yg - 0.8}]
     set inn_bus [expr {$yg + 6.57 + 0.8}]
@@ -386,12 +429,10 @@ proc draw_tramp_ota {} {
     ota_gatetap xinp_b bot 2 $inp_bus
     ota_hwire m2 $inp_bus [ota_pad xinp_a 1] [ota_pad xinp_b 2]
     ota_via2 -$x_in $inp_bus
-    ota_vwire m3 -$x_in $inp_bus 49.6
     ota_gatetap xinn_a top 1 $inn_bus
     ota_gatetap xinn_b top 2 $inn_bus
     ota_hwire m2 $inn_bus [ota_pad xinn_a 1] $x_in
     ota_via2 $x_in $inn_bus
-    ota_vwire m3 $x_in $inn_bus 50.4
 
     # dummies: gate, source and drain on the ring, which goes to the VSS columns on metal4
     set ring_top [expr {$yg + 6.57}]
@@ -408,17 +449,19 @@ proc draw_tramp_ota {} {
     }
 
     # first-stage loads, interdigitated A B B A, with the CMFB diode and its dump beside them
-    set yl 35.2
     set x -4.64
     foreach name {xloadp_a xloadn_a xloadn_b xloadp_b} {
         ota_mos $name $pfet [expr {$x - 0.425}] $yl 5.5 0.5 2 0
         set x [expr {$x + 1.87 + 0.6}]
     }
     ota_ring -5.065 $yl 5.065 [expr {$yl + 7.16}] n
-    ota_rect nwell -7.9 34.935 7.9 42.625
+    ota_rect nwell -7.9 [expr {$yl - 0.265}] 7.9 [expr {$yl + 7.425}]
     ota_mos xcmdiode $pfet -7.565 $yl 4 0.5 1
     ota_mos xcmdump $pfet 5.635 $yl 4 0.5 1
-    set vdd_track 36.53
+    set vdd_track [expr {$yl + 1.33}]
+    set xp_load [expr {$yl + 3.33}]
+    set xn_load [expr {$yl + 5.33}]
+    set cm_stack [expr {$yl + 4.3}]
     foreach name {xloadp_a xloadn_a xloadn_b xloadp_b} {
         foreach k {0 2} {ota_via1 [ota_col $name $k] $vdd_track}
     }
@@ -427,15 +470,15 @@ proc draw_tramp_ota {} {
     ota_hwire m2 $vdd_track -$x_vdd $x_vdd
     ota_via2 -$x_vdd $vdd_track
     ota_via2 $x_vdd $vdd_track
-    ota_strap xloadp_a {1} 38.53
-    ota_strap xloadp_b {1} 38.53
-    ota_hwire m2 38.53 [ota_col xloadp_a 1] [ota_col xloadp_b 1]
-    ota_via2 -$x_x 38.53
-    ota_hwire m2 40.53 [ota_col xloadn_a 1] $x_x
-    ota_via1 [ota_col xloadn_a 1] 40.53
-    ota_via1 [ota_col xloadn_b 1] 40.53
-    ota_via2 $x_x 40.53
-    ota_vwire m3 $x_x 38.53 40.53
+    ota_strap xloadp_a {1} $xp_load
+    ota_strap xloadp_b {1} $xp_load
+    ota_hwire m2 $xp_load [ota_col xloadp_a 1] [ota_col xloadp_b 1]
+    ota_via2 -$x_x $xp_load
+    ota_hwire m2 $xn_load [ota_col xloadn_a 1] $x_x
+    ota_via1 [ota_col xloadn_a 1] $xn_load
+    ota_via1 [ota_col xloadn_b 1] $xn_load
+    ota_via2 $x_x $xn_load
+    ota_vwire m3 $x_x $xp_load $xn_load
 
     # CMCTRL under the loads
     set cm_bus [expr {$yl - 0.8}]
@@ -443,13 +486,11 @@ proc draw_tramp_ota {} {
         ota_gatetap $name bot $k $cm_bus
     }
     ota_hwire m2 $cm_bus [ota_pad xcmdiode 0] [ota_pad xloadp_b 1]
-    ota_stack [ota_col xcmdiode 1] 39.5
+    ota_stack [ota_col xcmdiode 1] $cm_stack
     ota_via2 [ota_col xcmdiode 1] $cm_bus
-    ota_vwire m3 [ota_col xcmdiode 1] $cm_bus 51.2
     ota_gatetap xcmdump bot 0 $cm_bus [ota_col xcmdump 0]
-    ota_stack [ota_col xcmdump 0] 39.5
+    ota_stack [ota_col xcmdump 0] $cm_stack
     ota_via2 [ota_col xcmdump 0] $cm_bus
-    ota_vwire m3 [ota_col xcmdump 0] $cm_bus 52.0
 
     # loads ring to the VDD columns
     set ring [expr {$yl + 7.16}]
@@ -460,7 +501,6 @@ proc draw_tramp_ota {} {
     }
 
     # CMFB pair, interdigitated A B B A (A is the sense side)
-    set yc 44.0
     set x 9.0
     foreach name {xcmsense_a xcmref_a xcmref_b xcmsense_b} {
         ota_mos $name $nlvt [expr {$x - 0.425}] $yc 2 1 1 0
@@ -474,12 +514,13 @@ proc draw_tramp_ota {} {
     ota_via3 $x_vss $ring
     set s_via [expr {$yc + 0.785 + 0.5}]
     set d_via [expr {$yc + 0.785 + 1.5}]
-    set cmsource 42.2
-    set cmrefsource 43.2
-    set cmctrl 51.2
-    set cmdump 52.0
-    set cmref 52.8
-    set cmsense 53.6
+    # CMFB tracks on metal4, below and above the pair
+    set cmsource [expr {$yc - 1.8}]
+    set cmrefsource [expr {$yc - 0.8}]
+    set cmctrl [expr {$yc + 7.2}]
+    set cmdump [expr {$yc + 8.0}]
+    set cmref [expr {$yc + 8.8}]
+    set cmsense [expr {$yc + 9.6}]
     foreach {name k y track} [list xcmsense_a 0 $s_via $cmsource xcmsense_a 1 $d_via $cmctrl \
             xcmref_a 0 $d_via $cmdump xcmref_a 1 $s_via $cmrefsource \
             xcmref_b 0 $s_via $cmrefsource xcmref_b 1 $d_via $cmdump \
@@ -489,19 +530,28 @@ proc draw_tramp_ota {} {
         ota_vwire m3 $xc $y $track
         ota_via3 $xc $track
     }
-    ota_gatetap xcmsense_a bot 0 43.2
-    ota_gatetap xcmsense_b bot 0 43.2
-    ota_hwire m2 43.2 8.0 [ota_pad xcmsense_b 0]
-    ota_via2 8.0 43.2
-    ota_vwire m3 8.0 43.2 $cmsense
-    ota_gatetap xcmref_a top 0 48.4
-    ota_gatetap xcmref_b top 0 48.4
-    ota_hwire m2 48.4 [ota_pad xcmref_a 0] 18.2
-    ota_via2 18.2 48.4
-    ota_vwire m3 18.2 48.4 $cmref
+    set cmsense_bus [expr {$yc - 0.8}]
+    set cmref_bus [expr {$yc + 4.4}]
+    ota_gatetap xcmsense_a bot 0 $cmsense_bus
+    ota_gatetap xcmsense_b bot 0 $cmsense_bus
+    ota_hwire m2 $cmsense_bus 8.0 [ota_pad xcmsense_b 0]
+    ota_via2 8.0 $cmsense_bus
+    ota_vwire m3 8.0 $cmsense_bus $cmsense
+    ota_gatetap xcmref_a top 0 $cmref_bus
+    ota_gatetap xcmref_b top 0 $cmref_bus
+    ota_hwire m2 $cmref_bus [ota_pad xcmref_a 0] 18.2
+    ota_via2 18.2 $cmref_bus
+    ota_vwire m3 18.2 $cmref_bus $cmref
 
-    # degeneration resistor between the split tails
-    ota_res xcmdegen 19.0 36.0 8 1
+    # metal3 columns from the first-stage row and the loads up to the CMFB tracks
+    ota_vwire m3 $x_cmsource $y_cmtail $cmsource
+    ota_vwire m3 $x_cmrefsource $y_cmtail $cmrefsource
+    ota_vwire m3 $x_detect [ota_get xstart_detect botbar] $cmsense
+    ota_vwire m3 [ota_col xcmdiode 1] $cm_bus $cmctrl
+    ota_vwire m3 [ota_col xcmdump 0] $cm_bus $cmdump
+
+    # degeneration resistor between the split tails, clear of the reference tail's column
+    ota_res xcmdegen 20.5 [expr {$yc - 8.0}] 8 1
     set xd [ota_piece xcmdegen 0]
     ota_stack $xd [ota_get xcmdegen bottom]
     ota_vwire m3 $xd [ota_get xcmdegen bottom] $cmsource
@@ -509,9 +559,9 @@ proc draw_tramp_ota {} {
     ota_vwire m3 $xd [ota_get xcmdegen top] $cmrefsource
 
     # metal4 tracks of the CMFB
-    foreach x [list [ota_col xcmtail_sense 1] $xd] {ota_via3 $x $cmsource}
-    foreach x [list [ota_col xcmtail_ref 0] $xd] {ota_via3 $x $cmrefsource}
-    ota_hwire m4 $cmsource [ota_col xcmtail_sense 1] $xd
+    foreach x [list $x_cmsource $xd] {ota_via3 $x $cmsource}
+    foreach x [list $x_cmrefsource $xd] {ota_via3 $x $cmrefsource}
+    ota_hwire m4 $cmsource $x_cmsource $xd
     ota_hwire m4 $cmrefsource [ota_col xcmref_a 1] $xd
     ota_via3 [ota_col xcmdiode 1] $cmctrl
     ota_hwire m4 $cmctrl [ota_col xcmdiode 1] [ota_col xcmsense_b 0]
@@ -521,26 +571,30 @@ proc draw_tramp_ota {} {
     ota_via3 0 $cmref
     ota_hwire m4 $cmref 0 18.2
     ota_via3 8.0 $cmsense
-    ota_via3 [ota_pad xstart_detect 0] $cmsense
+    ota_via3 $x_detect $cmsense
 
     # IB, INP and INN step out to clear the resistor array
-    ota_vwire m3 0 1.25 48.8
-    ota_via3 0 48.8
-    ota_hwire m4 48.8 0 -11.0
-    ota_via3 -11.0 48.8
-    ota_vwire m3 -11.0 48.8 [expr {$top - 0.2}]
-    ota_via3 -$x_in 49.6
-    ota_hwire m4 49.6 -$x_in -13.0
-    ota_via3 -13.0 49.6
-    ota_vwire m3 -13.0 49.6 [expr {$top - 0.2}]
-    ota_via3 $x_in 50.4
-    ota_hwire m4 50.4 $x_in 13.0
-    ota_via3 13.0 50.4
-    ota_vwire m3 13.0 50.4 [expr {$top - 0.2}]
+    set ib_step [expr {$yc + 4.8}]
+    set inp_step [expr {$yc + 5.6}]
+    set inn_step [expr {$yc + 6.4}]
+    ota_vwire m3 0 [expr {[lindex $sink_rows 0] - 0.75}] $ib_step
+    ota_via3 0 $ib_step
+    ota_hwire m4 $ib_step 0 -11.0
+    ota_via3 -11.0 $ib_step
+    ota_vwire m3 -11.0 $ib_step [expr {$top - 0.2}]
+    ota_vwire m3 -$x_in $inp_bus $inp_step
+    ota_via3 -$x_in $inp_step
+    ota_hwire m4 $inp_step -$x_in -13.0
+    ota_via3 -13.0 $inp_step
+    ota_vwire m3 -13.0 $inp_step [expr {$top - 0.2}]
+    ota_vwire m3 $x_in $inn_bus $inn_step
+    ota_via3 $x_in $inn_step
+    ota_hwire m4 $inn_step $x_in 13.0
+    ota_via3 13.0 $inn_step
+    ota_vwire m3 13.0 $inn_step [expr {$top - 0.2}]
 
     # sense and reference resistors, five series pieces each:
     # SENSEP 0-4, VDD 5-9, CMREF 9-10, VSS 10-14, SENSEN 15-19
-    set yr 55.0
     ota_res xres -8.625 $yr 20 20
     set bottom_links {0 2 5 7 9 11 13 16 18}
     set top_links {1 3 6 8 10 12 15 17}
@@ -553,35 +607,38 @@ proc draw_tramp_ota {} {
         ota_vwire m3 [ota_piece xres $i] $cmsense $yb
         ota_via3 [ota_piece xres $i] $cmsense
     }
-    ota_hwire m4 $cmsense [ota_pad xstart_detect 0] 8.0
+    ota_hwire m4 $cmsense $x_detect 8.0
     set xm [expr {([ota_piece xres 9] + [ota_piece xres 10]) / 2.0}]
     ota_stack $xm $yb
     ota_vwire m3 $xm $cmref $yb
+    # supply rails along the top edge: VDD on metal4 from top - 1.0 to the top, VSS below it
+    set vdd_rail [expr {$top - 0.5}]
+    set vss_rail [expr {$top - 1.7}]
     foreach i {0 5 14 19} {
         ota_stack [ota_piece xres $i] $yt
     }
     ota_vwire m3 [ota_piece xres 0] $yt [expr {$top - 0.2}]
     ota_vwire m3 [ota_piece xres 19] $yt [expr {$top - 0.2}]
-    ota_vwire m3 [ota_piece xres 5] $yt 82.5
-    ota_via3 [ota_piece xres 5] 82.5
-    ota_vwire m3 [ota_piece xres 14] $yt 81.3
-    ota_via3 [ota_piece xres 14] 81.3
+    ota_vwire m3 [ota_piece xres 5] $yt $vdd_rail
+    ota_via3 [ota_piece xres 5] $vdd_rail
+    ota_vwire m3 [ota_piece xres 14] $yt $vss_rail
+    ota_via3 [ota_piece xres 14] $vss_rail
     # the array's ring joins the VSS end on its way up
     ota_stack [ota_piece xres 14] [expr {$yr + [ota_get xres height]}]
 
     # supply columns and rails
     foreach s {-1 1} {
-        ota_rect m3 [expr {$s * $x_vss - 0.5}] 0 [expr {$s * $x_vss + 0.5}] 81.6
+        ota_rect m3 [expr {$s * $x_vss - 0.5}] 0 [expr {$s * $x_vss + 0.5}] [expr {$vss_rail + 0.3}]
         ota_rect m3 [expr {$s * $x_vdd - 0.5}] 0 [expr {$s * $x_vdd + 0.5}] $top
         ota_via3 [expr {$s * $x_vss}] 0.5
-        ota_via3 [expr {$s * $x_vss}] 81.3
-        ota_via3 [expr {$s * $x_vdd}] 82.5
+        ota_via3 [expr {$s * $x_vss}] $vss_rail
+        ota_via3 [expr {$s * $x_vdd}] $vdd_rail
     }
-    ota_rect m4 -$edge 81.0 $edge 81.6
+    ota_rect m4 -$edge [expr {$vss_rail - 0.3}] $edge [expr {$vss_rail + 0.3}]
     ota_rect m4 -$edge 0 $edge 1.0
 
     # ports
-    ota_label VDD m4 -$edge 82.0 $edge $top
+    ota_label VDD m4 -$edge [expr {$top - 1.0}] $edge $top
     ota_label VSS m4 -$edge 0 $edge 1.0
     foreach {name x} [list XP -$x_x OUTP -$x_out OUTN $x_out XN $x_x] {
         ota_label $name m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5

@@ -3,12 +3,12 @@
 .subckt tramp_ota VDD VSS IB INP INN OUTP OUTN XP XN SENSEP SENSEN
 
 * bias input
-xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA unit of every NMOS mirror
+xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit of every NMOS mirror, 4 um wide to halve the current density
 
 * input pair and tail
-xtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=1 nf=22 ad=6.38 as=6.96 pd=54.9 ps=60.9 $ 22 units, 0.2 mA
+xtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96 $ 22 units, 220 uA, 4 um fingers for headroom with the input common mode low
 xinp XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ gm/ID 16, 1.67 mS, 20 um2 for offset
-xinn XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ lvt leaves the tail 0.2 V at ss_cold
+xinn XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ lvt leaves the tail 0.14 V at ss_cold
 
 * first-stage loads, all of them under CMFB control
 xloadp XP CMCTRL VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.99 pd=26.3 ps=33.0 $ 5.5 x the CMFB diode, 0.1 mA, gm 0.74 mS
@@ -25,8 +25,8 @@ xstartn XN START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 * second stage
 xdrivep OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.86 pd=71.0 ps=81.5 $ 0.4 mA, gm 2.6 mS, lvt keeps X near 1 V at ss_cold
 xdriven OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.86 pd=71.0 ps=81.5
-xsinkp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=99.4 ps=102.6 $ 40 units, 0.4 mA
-xsinkn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=99.4 ps=102.6
+xsinkp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.2 as=25.52 pd=171.6 ps=188.76 $ 40 units, 0.4 mA, drawn as two rows of 20 fingers
+xsinkn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.2 as=25.52 pd=171.6 ps=188.76
 
 * common-mode sense and mid-supply reference
 * Each 100 um resistor is drawn as five 20 um pieces in series, side by side in one array,
@@ -55,8 +55,8 @@ xreflo_4 REFLO_4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * CMFB error amplifier
 * Degeneration between split tails sets the common-mode loop gain without a DC drop,
 * so that the loop at the smallest bank setting crosses near 30 MHz.
-xcmtail_sense CMSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, 20 uA
-xcmtail_ref CMREFSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmtail_sense CMSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 20 uA
+xcmtail_ref CMREFSOURCE IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcmdegen CMSOURCE CMREFSOURCE VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 9 kohm
 xcmsense CMCTRL CMSENSE CMSOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.19 mS before degeneration
 xcmref CMDUMP CMREF CMREFSOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

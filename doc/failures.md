@@ -90,6 +90,10 @@ Four traps of the control language broke first cuts of the benches. `c` is a bui
 
 With 17.25 pF per unit of beta in the bank, both stages crossed over near 13 MHz at tt and the amplifier's -3 dB bandwidth was 5.42 MHz at ss_hot and code 14, below the 6 MHz stretch row. The phase margin was 68 degrees or more everywhere, so the crossover had room to rise. Fix: the bank is scaled to 13 pF per unit of beta, which gave 6.92 MHz at ss_hot on the schematic and 69.1 degrees at ff_hot before the transmission-gate switches.
 
+## OTA tail out of saturation at the low end of the input range
+
+The datasheet states an input common mode of VDD/2 plus or minus 0.1 V, but only the switch bench moved the source. Stage 1's summing node follows the source, so with the source 0.1 V low at ss the tail of OTA 1 (44/1 um from a 2/1 um diode) lost its saturation. At ss_cold it kept 0.075 V against a saturation voltage of 0.145 V and carried 128 uA instead of about 180 uA, and gm1 and the crossover fell with it. The ac bench on the extracted core read 6.03 MHz at ss_hot and 6.93 MHz at ss_cold (6.76 and 8.33 MHz at VDD/2), at the edge of the 6 MHz stretch row. Even at VDD/2 the tail sat at the edge of saturation at both slow corners. Fix: every NMOS mirror of the OTA runs at half its current density, so the diode is 4/1 um, the tail 88/1 um, the sinks 160/1 um and the CMFB tails 8/1 um, with the same currents. The tail's saturation voltage falls to 0.104 V at ss_cold and it keeps 148 uA with the input 0.1 V low. The bandwidth is then 6.64 and 7.71 MHz (ss_hot, ss_cold) at the low end and 7.10 and 8.71 MHz at VDD/2, and the OTA is 6 um taller. The stability bench also judged the output common mode against the source, so it gave no figures when the source moved; it now judges it against VDD/2.
+
 ## Offset bench slower with the search and the per-code residual
 
 Adding the trim search and the residual at every code to the offset bench, by `alterparam` and `reset`, made one run take 60 s instead of 25 s, and the offset bench runs 150 times in CI (30 samples at every corner). Every `reset` reloads the circuit, and every operating point needed dynamic gmin stepping, about 1 s each, from any starting point, even between the two points of a DC sweep. On the extracted cores a run then took about 90 s under CI's load. Fixes: each state is set with `alter` on the control and source levels and only what changed is altered, so the circuit is loaded once; nodesets on the OTAs' X nodes and the stage outputs let Newton converge directly at most corners; and the search with the per-code residual moved to its own bench, `residual`, which runs 30 samples at tt and 3 at every other corner, as the system bench does, instead of 150 times.
@@ -108,7 +112,7 @@ The metal3 island under each MIM's top-plate via sat 0.6 um from the bottom plat
 
 ## Layout: floating device bodies
 
-The first LVS put every NMOS body on a floating substrate net, because the generators' guard rings are local interconnect only. Fix: the rings are tied to the VSS columns by metal. The input pair's tail ring is the exception, since the X jogs pass right above it, and it reaches VSS through the substrate.
+The first LVS put every NMOS body on a floating substrate net, because the generators' guard rings are local interconnect only. Fix: the rings are tied to the VSS columns by metal. The X jogs pass right above the input pair's ring, so that ring is tied from its top edge, where the dummies' gates, sources and drains join it, by metal4 to the VSS columns.
 
 ## Layout: ring spacing and small strips
 
