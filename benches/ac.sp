@@ -37,6 +37,10 @@ Cloadn OUTN 0 1p
 * KLU gave the same figures as the default solver, to the printed digits, in less time
 .options klu
 .control
+* Only the outputs and stage 1's output are read, and every plot would otherwise hold all
+* nodes. Same figures at tt and ff_cold in less time.
+save v(outp) v(outn) v(xpga.midp) v(xpga.midn)
+
 * Vectors made after an analysis belong to its plot and vanish with the next one,
 * so every loop variable is made here, in the constant plot, before any analysis.
 * Codes are set with alter on the control sources, which needs no reset and no new parse.

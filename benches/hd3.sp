@@ -24,6 +24,12 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
+* starting point
+* Without these, each of the eight operating points fell back to gmin stepping, about 1 s each.
+* With them none does except at ff_cold, and the figures stayed the same at tt, ss_cold and ff_hot.
+.nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
+.nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .include benches/static_controls.spice
 
 * Tight tolerances keep the integration error well below a -60 dBc harmonic.
@@ -33,6 +39,9 @@ Cloadn OUTN 0 1p
 .options klu
 
 .control
+* Only the outputs are read, and every node of the transient would otherwise be kept.
+save v(outp) v(outn)
+
 let trim_found = 0
 let trim_bit = 0
 let trial = 0
@@ -63,9 +72,18 @@ alterparam trim = $&trim_found
 echo "trim_code = $&trim_found"
 
 * EMF sized from the measured gain for 0.63 Vppd at the output
+* The calibrated state is set with alter for the AC run and with alterparam for the reset before
+* the transient, which is still needed for the amplitude. One reset fewer gave the same figures.
 alterparam half = 0
 alterparam short = 0
-reset
+let bit = 0
+while bit lt 6
+  let level = (floor(trim_found / 2^bit) - 2 * floor(trim_found / 2^(bit + 1))) * vdd_level
+  alter vtrim{$&bit} dc = $&level
+  let bit = bit + 1
+end
+alter vhalf dc = 0
+alter vshort dc = 0
 ac lin 1 2.5meg 2.5meg
 let gain_if = abs(v(outp) - v(outn))
 let emf_vppd = 0.63 / gain_if
@@ -73,8 +91,9 @@ echo "emf_vppd = $&emf_vppd"
 alterparam amplitude = $&emf_vppd
 reset
 
-* 12 periods: the first four settle, the last eight are analysed by the post script
-tran 1n 4.8u 0 1n
+* 10 periods: the first two settle, the last eight are analysed by the post script
+* Two settling periods gave the same figures as four at tt, ss_cold and ff_hot.
+tran 1n 4.0u 0 1n
 linearize v(outp) v(outn)
 wrdata hd3_output.dat v(outp) - v(outn)
 .endc

@@ -38,6 +38,10 @@ Cloadn OUTN 0 1p
 * KLU gave the same figures as the default solver, to the printed digits, in less time
 .options klu
 .control
+* Each op's plot would otherwise hold all 5500 nodes. Saving only the nodes read here took tt
+* sample 1 from 3.3 s to 2.6 s, with every figure the same.
+save v(vdd) v(emfn) v(xpga.midp) v(xpga.midn)
+
 * Every state is one operating point, set with alter on the control and source levels so that
 * the circuit is never reloaded. The states read the untrimmed offset, the trim's ends, stage 1's
 * gain and a planted 3 mV input on stage 1's output, where stage 2 at code 14 would clip. The

@@ -36,6 +36,11 @@ Cloadn OUTN 0 1p
 * KLU gave the same figures as the default solver, to the printed digits, in less time
 .options klu
 .control
+* Each op's plot would otherwise hold all 5500 nodes, and the loops below slow down with every
+* plot kept. Saving only the nodes read here took tt sample 1 from 13.4 s to 8.2 s, with every
+* figure the same.
+save v(vdd) v(emfn) v(outp) v(outn)
+
 * Every state is one operating point, set with alter on the control and source levels so that
 * the circuit is never reloaded. The search runs at code 14 with the input shorted and the half
 * step on, as the controller does it. Then the short and the half step are released, and each

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, and the review of the first landing (the schematic at five corners) added RV-1 to RV-8. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, the review of the first landing (the schematic at five corners) added RV-1 to RV-8, and the review of the first sign-off added RV-9, RV-10 and Q-2. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Records on the model would be empty
      - Each stage of the model compresses its core's output as vsat tanh(u / vsat) inside the loop, with vsat fitted to the core's DC transfer under that stage's load at the same corner.
      - The model bench prints ``model_hd3_dbc`` at 0.6 Vppd at every corner; the long-spectrum record on the model (``make record-spectrum``) is in the datasheet.
+   * - RV-9
+     - The datasheet states an input common mode of VDD/2 plus or minus 0.1 V, but only the switch bench moved the source. With the source 0.1 V low, stage 1's summing node follows it and OTA 1's tail leaves saturation at ss, so the bandwidth fell from 6.76 to 6.03 MHz at ss_hot and from 8.33 to 6.93 MHz at ss_cold, and the common-mode margin to 55.5 degrees at ss_cold. The stability bench judged the output common mode against the source, so it gave no figures once the source moved.
+     - Erodes bandwidth, trim LSB and common-mode margin at ss
+     - Every NMOS mirror of the OTA runs at half its current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um), so the tail needs about 30% less headroom. The core is redrawn. The stability bench judges the output common mode against VDD/2.
+     - Project rows bandwidth_input_range, bandwidth_input_range_stretch (6 MHz, printed only), phase_margin_input_range and cm_phase_margin_input_range run the ac and stb benches with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot in CI. The crossings were run the same way once, outside CI (datasheet, Crossings).
+   * - RV-10
+     - The core bench's comments and the datasheet said that its strings are 60 kohm a side and that bank code 7 is 21 dB, but its resistor lengths ignored the contact heads and gave 43.9 kohm at code 0 and 20.4 dB at code 7.
+     - Wrong figures in the datasheet
+     - The strings are drawn to what the text says, counting the heads: 129.1 um a piece at code 0, and 20.16 and 238.1 um at code 7 (tap at 0.082 of the string).
+     - The core bench prints each copy's string resistance and closed-loop gain (``string_c0_kohm``, ``string_c7_kohm``, ``gain_c0_db``, ``gain_c7_db``) at every corner of ``signoff/tramp_core.toml``.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Breaks the noise bench's output noise at 2.5 MHz into input-referred parts by block and kind."""
 import argparse
+import bisect
 import math
 import os
 import pathlib
@@ -54,12 +55,17 @@ def read_ascii_raw(path):
 def leaf_generators(table):
     """Output-noise densities of single generators, leaving out per-device totals."""
     names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
-    leaves = {}
-    for name in names:
-        if any(other != name and (other.startswith(name + ".") or other.startswith(name + "_")) for other in names):
-            continue
-        leaves[name] = table[name]
-    return leaves
+
+    # A device's total is a name that another name extends. Comparing every pair of the 15000
+    # names took 50 s, so the search runs on a sorted copy. The leaves keep the raw file's order,
+    # so that the sums below add up in the same order as before.
+    ordered = sorted(names)
+
+    def extended(prefix):
+        index = bisect.bisect_left(ordered, prefix)
+        return index < len(ordered) and ordered[index].startswith(prefix)
+
+    return {name: table[name] for name in names if not (extended(name + ".") or extended(name + "_"))}
 
 
 def parts(table):

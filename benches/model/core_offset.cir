@@ -40,6 +40,9 @@ Vhalf half 0 0
 .nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(out2p)={vdd/2} v(out2n)={vdd/2}
 
 .control
+* only the nodes read here
+save v(vdd) v(out1p) v(out1n) v(out2p) v(out2n)
+
 let supply = 0
 let bit = 0
 let level = 0

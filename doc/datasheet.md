@@ -52,7 +52,7 @@ For tap k, selected when the stage takes k steps, the table gives the tap's frac
 | 7 | 21 dB (11.22) | 0.0679 | 2 x 1121 | 0.0818 | 2 x 2455 |
 | Tap 0 to output | | | 15 x 1116 | | 13 x 2308 |
 
-Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the limit is the OTA, whose tail keeps only 0.2 V at ss_cold while stage 1's summing node follows the input common mode. A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
+Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the limit is the OTA, whose tail loses its headroom at ss while stage 1's summing node follows the input common mode (see Input common-mode range). A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
 
 The bench `switch_ron` sweeps the common mode over the stated range with a small test current and reads each selected switch's on-resistance. Rows switch_tap_ron (at most 1 kohm) and input_short_pass (at most 3% of the source EMF passed by the short) hold it at every corner in CI. The table gives the worst over the range and over both ladders, from `signoff sim benches/crossings.toml switch_ron --corner CORNER` on the schematic (the switches are not drawn).
 
@@ -128,18 +128,18 @@ The plots are drawn by `scripts/plot_datasheet.py` from the logs of the same sig
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at the low supply, and the passives against the transistors. The corners are those of `benches/crossings.toml`, which adds them to the sign-off configuration, and each run was `signoff sim benches/crossings.toml BENCH --corner CORNER`, with `--samples 0` for offset and system. The runs were made on the schematic of this design before the core was drawn (its wire loads removed), without mismatch. No block stopped working and no limit was missed, so no corner was added to CI.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at the low supply, and the passives against the transistors. The corners are those of `benches/crossings.toml`, which adds them to the sign-off configuration, and each run was `signoff sim benches/crossings.toml BENCH --corner CORNER`, with `--samples 0` for offset and system, on the extracted core of commit 4a3c74a and without mismatch. The ac and stb benches also ran with the source common mode 0.1 V below and above VDD/2, as the input-range rows do. No block stopped working and no limit was missed, so no corner was added to CI.
 
-| Corner | Steps (dB) | Bandwidth (MHz) | Phase margin, CM margin (deg) | Trim range, LSB (mV) | Residual at code 14, system bench (mV) | Supply (mA) | Tap switch, short (ohm) |
+| Corner | Steps (dB) | Bandwidth at VDD/2, at the low end of the input range (MHz) | Phase margin, CM margin, worst over the input range (deg) | Trim range, LSB (mV) | Residual at code 14, system bench (mV) | Supply (mA) | Tap switch, short (ohm) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss, 1.62 V, -40 C, res and cap high) | 2.92 to 2.99 | 8.99 | 75.6, 60.4 | 15.74, 0.500 | 0.128 | 2.03 | 876, 27.6 |
-| ff_hot_low_supply (ff, 1.62 V, 85 C, res and cap low) | 2.84 to 2.97 | 10.23 | 63.4, 82.1 | 18.71, 0.594 | 0.128 | 2.06 | 347, 10.8 |
-| ss_rc_low_cold (ss, 1.62 V, -40 C, res and cap low) | 2.87 to 2.99 | 12.63 | 68.7, 68.7 | 15.81, 0.502 | 0.128 | 2.04 | 876, 27.6 |
-| ss_rc_low_hot (ss, 1.62 V, 85 C, res and cap low) | 2.87 to 2.98 | 10.11 | 65.0, 74.4 | 19.92, 0.632 | 0.160 | 2.10 | 544, 16.7 |
-| ff_rc_high_cold (ff, 1.98 V, -40 C, res and cap high) | 2.92 to 2.99 | 9.78 | 70.7, 90.9 | 14.53, 0.461 | 0.114 | 2.12 | 169, 5.5 |
-| ff_rc_high_hot (ff, 1.98 V, 85 C, res and cap high) | 2.86 to 2.98 | 7.87 | 69.6, 89.7 | 17.57, 0.558 | 0.124 | 2.17 | 209, 6.7 |
+| ss_cold (ss, 1.62 V, -40 C, res and cap high) | 2.91 to 2.99 | 8.71, 7.71 | 74.5, 65.6 | 18.03, 0.572 | 0.123 | 2.02 | 876, 27.6 |
+| ff_hot_low_supply (ff, 1.62 V, 85 C, res and cap low) | 2.84 to 2.97 | 9.82, 9.54 | 62.5, 72.2 | 21.81, 0.692 | 0.123 | 2.13 | 347, 10.8 |
+| ss_rc_low_cold (ss, 1.62 V, -40 C, res and cap low) | 2.87 to 2.99 | 11.98, 10.54 | 67.7, 64.6 | 18.97, 0.602 | 0.124 | 2.02 | 876, 27.6 |
+| ss_rc_low_hot (ss, 1.62 V, 85 C, res and cap low) | 2.87 to 2.98 | 9.63, 8.98 | 64.0, 65.9 | 23.47, 0.745 | 0.153 | 2.10 | 544, 16.7 |
+| ff_rc_high_cold (ff, 1.98 V, -40 C, res and cap high) | 2.91 to 2.99 | 9.49, 9.41 | 70.0, 85.1 | 16.61, 0.527 | 0.110 | 2.19 | 169, 5.5 |
+| ff_rc_high_hot (ff, 1.98 V, 85 C, res and cap high) | 2.85 to 2.98 | 7.60, 7.55 | 68.8, 86.9 | 19.99, 0.635 | 0.121 | 2.23 | 209, 6.7 |
 
-The thinnest margins are the switches at slow and cold (the tap at 876 ohm against 1 kohm, the short at 27.6 ohm against 30 ohm), set by the transistors alone, and the largest LSB, 0.632 mV at slow transistors with low resistors and 85 C, where the residual is still about a quarter of an LSB without mismatch.
+The trim range is read with the input short on, as the controller sees it, and the LSB is that range over 31.5 steps. The thinnest margins are the switches at slow and cold (the tap at 876 ohm against 1 kohm, the short at 27.6 ohm against 30 ohm), set by the transistors alone, and the largest LSB, 0.745 mV at slow transistors with low resistors and 85 C, where the residual is about a fifth of an LSB without mismatch. The earlier run of the same corners on the schematic core, before it was drawn, read LSBs about 15% smaller. The cause of that difference was not looked into, and the offset bench of the sign-off run reads the extracted core at the five corners.
 
 ## Drawn core
 
