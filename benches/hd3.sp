@@ -26,11 +26,12 @@ Cloadn OUTN 0 1p
 
 * starting point
 * Without these, each of the eight operating points fell back to gmin stepping, about 1 s each.
-* With them none does except at ff_cold, and the figures stayed the same at tt, ss_cold and ff_hot.
+* With them none does, and the figures stayed the same at tt, ss_cold and ff_hot.
 .nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
 .nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .include benches/static_controls.spice
+.include benches/code14_start.spice
 
 * Tight tolerances keep the integration error well below a -60 dBc harmonic.
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

@@ -31,6 +31,7 @@ Cloadn OUTN 0 1p
 .nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .include benches/static_controls.spice
+.include benches/code14_start.spice
 
 .control
 let trim_found = 0

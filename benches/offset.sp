@@ -33,6 +33,7 @@ Cloadn OUTN 0 1p
 * with mismatch at the slow and fast corners.
 
 .include benches/static_controls.spice
+.include benches/code14_start.spice
 
 
 * KLU gave the same figures as the default solver, to the printed digits, in less time

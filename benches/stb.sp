@@ -55,38 +55,43 @@ xcomparator vdd 0 clock enable ret2p ret2n decision tramp_comp
 .nodeset v(xp1)={vdd-0.6} v(xn1)={vdd-0.6} v(xp2)={vdd-0.6} v(xn2)={vdd-0.6}
 .nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(out2p)={vdd/2} v(out2n)={vdd/2}
 
-* control lines, gains set per code in the control block
-eshort short 0 high 0 0
-esel1_0 sel1_0 0 high 0 0
-esel1_1 sel1_1 0 high 0 0
-esel1_2 sel1_2 0 high 0 0
-esel1_3 sel1_3 0 high 0 0
-esel1_4 sel1_4 0 high 0 0
-esel1_5 sel1_5 0 high 0 0
-esel1_6 sel1_6 0 high 0 0
-esel1_7 sel1_7 0 high 0 0
-esel2_0 sel2_0 0 high 0 0
-esel2_1 sel2_1 0 high 0 0
-esel2_2 sel2_2 0 high 0 0
-esel2_3 sel2_3 0 high 0 0
-esel2_4 sel2_4 0 high 0 0
-esel2_5 sel2_5 0 high 0 0
-esel2_6 sel2_6 0 high 0 0
-esel2_7 sel2_7 0 high 0 0
-ecc1_0 cc1_0 0 high 0 0
-ecc1_1 cc1_1 0 high 0 0
-ecc1_2 cc1_2 0 high 0 0
-ecc1_3 cc1_3 0 high 0 0
-ecc1_4 cc1_4 0 high 0 0
-ecc1_5 cc1_5 0 high 0 0
-ecc1_6 cc1_6 0 high 0 0
-ecc2_0 cc2_0 0 high 0 0
-ecc2_1 cc2_1 0 high 0 0
-ecc2_2 cc2_2 0 high 0 0
-ecc2_3 cc2_3 0 high 0 0
-ecc2_4 cc2_4 0 high 0 0
-ecc2_5 cc2_5 0 high 0 0
-ecc2_6 cc2_6 0 high 0 0
+* The logic needs its own start at ff_cold, which follows the code params. Each code is
+* therefore set with alterparam and reset, once for its nine operating points.
+.param k1=0 k2=0 short=0
+.include benches/stb_nodesets.spice
+
+* control lines, from the code params that the control block steps
+eshort short 0 high 0 {short}
+esel1_0 sel1_0 0 high 0 {k1 == 0 ? 1 : 0}
+esel1_1 sel1_1 0 high 0 {k1 == 1 ? 1 : 0}
+esel1_2 sel1_2 0 high 0 {k1 == 2 ? 1 : 0}
+esel1_3 sel1_3 0 high 0 {k1 == 3 ? 1 : 0}
+esel1_4 sel1_4 0 high 0 {k1 == 4 ? 1 : 0}
+esel1_5 sel1_5 0 high 0 {k1 == 5 ? 1 : 0}
+esel1_6 sel1_6 0 high 0 {k1 == 6 ? 1 : 0}
+esel1_7 sel1_7 0 high 0 {k1 == 7 ? 1 : 0}
+esel2_0 sel2_0 0 high 0 {k2 == 0 ? 1 : 0}
+esel2_1 sel2_1 0 high 0 {k2 == 1 ? 1 : 0}
+esel2_2 sel2_2 0 high 0 {k2 == 2 ? 1 : 0}
+esel2_3 sel2_3 0 high 0 {k2 == 3 ? 1 : 0}
+esel2_4 sel2_4 0 high 0 {k2 == 4 ? 1 : 0}
+esel2_5 sel2_5 0 high 0 {k2 == 5 ? 1 : 0}
+esel2_6 sel2_6 0 high 0 {k2 == 6 ? 1 : 0}
+esel2_7 sel2_7 0 high 0 {k2 == 7 ? 1 : 0}
+ecc1_0 cc1_0 0 high 0 {k1 < 7 ? 1 : 0}
+ecc1_1 cc1_1 0 high 0 {k1 < 6 ? 1 : 0}
+ecc1_2 cc1_2 0 high 0 {k1 < 5 ? 1 : 0}
+ecc1_3 cc1_3 0 high 0 {k1 < 4 ? 1 : 0}
+ecc1_4 cc1_4 0 high 0 {k1 < 3 ? 1 : 0}
+ecc1_5 cc1_5 0 high 0 {k1 < 2 ? 1 : 0}
+ecc1_6 cc1_6 0 high 0 {k1 < 1 ? 1 : 0}
+ecc2_0 cc2_0 0 high 0 {k2 < 7 ? 1 : 0}
+ecc2_1 cc2_1 0 high 0 {k2 < 6 ? 1 : 0}
+ecc2_2 cc2_2 0 high 0 {k2 < 5 ? 1 : 0}
+ecc2_3 cc2_3 0 high 0 {k2 < 4 ? 1 : 0}
+ecc2_4 cc2_4 0 high 0 {k2 < 3 ? 1 : 0}
+ecc2_5 cc2_5 0 high 0 {k2 < 2 ? 1 : 0}
+ecc2_6 cc2_6 0 high 0 {k2 < 1 ? 1 : 0}
 
 
 * KLU gave the same figures as the default solver at tt, to five digits, in less time
@@ -96,6 +101,8 @@ set pm_min = 1000
 set cm_pm_min = 1000
 set failed = 0
 set code = 0
+set k1_parsed = 0
+set k2_parsed = 0
 while $code lt 16
 
   * decode the gain code
@@ -103,20 +110,12 @@ while $code lt 16
   set k1 = "$&tmp"
   let tmp = min($code, 14) - $k1
   set k2 = "$&tmp"
-  set j = 0
-  while $j lt 8
-    let on1 = ($j = $k1)
-    let on2 = ($j = $k2)
-    alter esel1_{$j} gain = $&on1
-    alter esel2_{$j} gain = $&on2
-    if $j lt 7
-      let on1 = ($j lt 7 - $k1)
-      let on2 = ($j lt 7 - $k2)
-      alter ecc1_{$j} gain = $&on1
-      alter ecc2_{$j} gain = $&on2
-    end
-    let tmp = $j + 1
-    set j = "$&tmp"
+  if $k1 ne $k1_parsed | $k2 ne $k2_parsed
+    alterparam k1 = $k1
+    alterparam k2 = $k2
+    reset
+    set k1_parsed = $k1
+    set k2_parsed = $k2
   end
 
   * operating point check, both outputs near mid-supply whatever the input common mode

@@ -71,6 +71,20 @@ After reset the controller shorts the input, forces code 14, sets TRIM to 32 and
 
 The waveform is one calibration of the controller around the real-number model at tt, drawn by `scripts/record_calibration.py` in `make record-calibration` (see Records on the model).
 
+## Start-up
+
+The bench `startup` powers the whole amplifier up in the state that reset sets (code 14, TRIM 32, HALF and SHORT high, comparator idle). The supply, the 10 uA bench bias and the source EMF at VDD/2 ramp up together from 0 in 3 us, and a 40 us transient starts with every node at 0 V. An output has settled once it stays within 0.1 V of VDD/2, and startup_pass is 1 when MIDP, MIDN, OUTP and OUTN have all settled before 30 us. No row of the specification judges it yet.
+
+| Corner | Stage 1 common mode (V) | Stage 1 differential (mV) | Stage 2 common mode (V) | Stage 2 differential (mV) | Settled at (us) | startup_pass |
+|---|---|---|---|---|---|---|
+| tt (VDD/2 = 0.90 V) | 0.884 | 1.72 | 0.927 | -18.9 | 2.61 | 1 |
+| ss_cold (0.81 V) | 0.814 | 1.69 | 0.849 | -18.6 | 2.58 | 1 |
+| ss_hot (0.81 V) | 0.820 | 2.08 | 0.864 | -22.8 | 2.51 | 1 |
+| ff_cold (0.99 V) | 0.980 | 1.44 | 1.024 | -15.9 | 2.70 | 1 |
+| ff_hot (0.99 V) | 0.984 | 1.53 | 1.035 | -16.7 | 2.67 | 1 |
+
+The figures are from `signoff sim signoff/tramp.toml startup --corner CORNER` on the extracted core, without mismatch. The outputs settle while the supply is still ramping, and at tt, ss_cold and ff_cold their end values equal the operating point of the same state to the printed digits, so the amplifier powers up into its one operating point.
+
 ## Performance
 
 Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 72e034c on a clean clone (`.ci/run`), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.

@@ -179,3 +179,22 @@ After the core was drawn the whole `.ci/run` took 45.7 minutes on 8 cores (318 m
 - Both sign-off configurations run side by side.
 
 `.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), and with the ac bench's per-stage gains read from its code sweep, `.ci/run` of commit 0dcfa8b took 29.0 minutes (193 minutes of CPU), close under the 30-minute aim. Not fixed: every operating point at ff_cold falls back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) takes ten minutes, and the ac and model benches at ff_cold set the length of the fault check. Changing the X nodes' nodeset by 10 mV either way, more Newton iterations or rshunt did not remove it without moving other corners or the figures, and device bypass found a wrong operating point there.
+
+## Operating points at ff_cold: logic gates in a Newton two-cycle
+
+Every operating point of the whole amplifier at ff_cold fell back to dynamic gmin stepping, with the schematic core as with the extracted one, and also with the comparator or the trim DAC taken out. The gmin-stepped solution is a true operating point: plain Newton started there converges at once. A probe written in Verilog-A (OpenVAF), which prints its node's voltage at every load, showed where plain Newton goes. While the nodesets still hold X and the outputs, the logic gates that an on nfet_01v8 of L = 0.15 um pulls low lock into a two-cycle from the third iteration to the limit, for example:
+
+| Node at code 14 | Odd iterations | Even iterations |
+|---|---|---|
+| stage 1 tap 7 select_b | 0.399 V | -1.095 V |
+| core 1 bank gate CCT0 | -1.543 V | 0.427 V |
+| input short gate short_on | -1.690 V | 0.436 V |
+
+A lone inverter with its input high does the same at ff, -40 C and 1.98 V at finger widths of 0.84 to 3.36 um, also with itl1 = 10000 and with reltol, abstol, vntol or gmin changed. It converges at 0.42 um, at L = 0.18 um, at -30 C, at tt and -40 C, and at ff and 27 C. A nodeset near 0 V on its output makes it converge, and one at VDD/2 or VDD does not.
+
+Fix: every logic gate is started at the rail that its control drives it to. `scripts/gen_static_controls.py` writes these nodesets from the same params as the control lines, into `benches/static_controls.spice` for the benches built on tramp_pga and into `benches/stb_nodesets.spice` for the stability bench. The comparator's SR latch, which sat at its metastable point (0.889 V on both sides at ff_cold), is now started holding a low decision. The stability bench sets each code with `alterparam` and `reset`, once for its nine operating points, and none of its operating points falls back at any corner (144 did at ff_cold, 9 at tt and 9 at ss_hot). In back-to-back runs of `signoff sim signoff/tramp.toml stb` it took 83 and 101 s of CPU at ff_cold against 347 and 408 s before, and 94 and 111 s at tt against 92 and 116 s. One pair at each other corner gave 103, 93 and 104 s against 98, 110 and 108 s (ss_cold, ss_hot, ff_hot). At ff_cold 108 of its 130 figures moved in the last printed digit (phase margins by at most 0.0005 degrees), at tt and ss_hot two and four did, and at ss_cold and ff_hot none. The hd3 bench had no nodesets at all and fell back at every operating point at tt and ff_cold; with those of the other benches it converges directly, with the same figures.
+
+Not fixed:
+
+- signoff maps a drawn cell's inner nets to their extracted names only where the deck places the cell itself, and the benches built on tramp_pga reach the cores through the included tramp_stage. `benches/core_start_c14.spice` therefore names the cores' bank gates in both spellings, with literal values because ngspice stops on an expression for a missing node, for code 14 only. The view that lacks a name warns.
+- A state set with `alter` keeps the start of the state the deck was parsed in, and a `reset` costs about as much as one fallback. At ff_cold the ac bench still falls back at all 16 codes, the offset bench at its three states with the short off (112 fallbacks in 30 samples, from 210), the residual bench in its code sweep (30 of 37 operating points, from 36) and the noise bench twice (from 8).
