@@ -196,5 +196,5 @@ Fix: every logic gate is started at the rail that its control drives it to. `scr
 
 Not fixed:
 
-- signoff maps a drawn cell's inner nets to their extracted names only where the deck places the cell itself, and the benches built on tramp_pga reach the cores through the included tramp_stage. `benches/core_start_c14.spice` therefore names the cores' bank gates in both spellings, with literal values because ngspice stops on an expression for a missing node, for code 14 only. The view that lacks a name warns.
+- signoff maps a drawn cell's inner nets to their extracted names only where the deck places the cell itself, and the benches built on tramp_pga reach the cores through the included tramp_stage. `benches/code14_start.spice` therefore names the cores' bank gates in both spellings, with literal values because ngspice stops on an expression for a missing node, for code 14 only. The view that lacks a name warns.
 - A state set with `alter` keeps the start of the state the deck was parsed in, and a `reset` costs about as much as one fallback. At ff_cold the ac bench still falls back at all 16 codes, the offset bench at its three states with the short off (112 fallbacks in 30 samples, from 210), the residual bench in its code sweep (30 of 37 operating points, from 36) and the noise bench twice (from 8).
