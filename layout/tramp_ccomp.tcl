@@ -90,7 +90,8 @@ proc draw_tramp_ccomp {} {
     set y_nmos 2.6
     set y_pmos [expr {$y_nmos + 3.735}]
     set y_input [expr {$y_nmos + 1.6}]
-    set nmos_inverter [ccomp_device sky130_fd_pr__nfet_01v8 inverter_n w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100]
+    # NMOS 0.18 um long, as in the netlist, for ngspice's convergence at ff_cold
+    set nmos_inverter [ccomp_device sky130_fd_pr__nfet_01v8 inverter_n w 1 l 0.18 nf 1 topc 1 botc 0 viagb 100]
     set pmos_inverter [ccomp_device sky130_fd_pr__pfet_01v8 inverter_p w 2 l 0.15 nf 1 topc 0 botc 1 viagt 100]
 
     # switch channel: CCB(j) and CCT(j) go up on lines 2j and 2j + 1

@@ -12,11 +12,13 @@
 * Switch fingers are whole multiples of 10 nm, because Magic centres each finger on the 5 nm
 * grid and LVS compares the total that is drawn.
 
+* Logic NMOS are 0.18 um long. At 0.15 um, ff and -40 C, Newton locks into a two-cycle
+* on a gate pulled low and the operating point falls back to gmin stepping.
 * gate drive of one branch
 .subckt tramp_ccomp_drive CC CCB CCT VDD VSS
-xinv_b_n CCB CC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter, gate of the PMOS switch
+xinv_b_n CCB CC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter, gate of the PMOS switch
 xinv_b_p CCB CC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv_t_n CCT CCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, gate of the NMOS switch
+xinv_t_n CCT CCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, gate of the NMOS switch
 xinv_t_p CCT CCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tramp_ccomp_drive
 

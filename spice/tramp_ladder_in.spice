@@ -44,11 +44,13 @@ xn SUM ON TAP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 p
 xp SUM ON_B TAP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt, upper common mode, sized against the summing-node load
 .ends tramp_ladder_in_switch
 
+* Logic NMOS are 0.18 um long. At 0.15 um, ff and -40 C, Newton locks into a two-cycle
+* on a gate pulled low and the operating point falls back to gmin stepping.
 * one tap of both strings with its gate inverters
 .subckt tramp_ladder_in_tap SEL TAPP TAPN SUMP SUMN VDD VSS
-xinva_n select_b SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates
+xinva_n select_b SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates
 xinva_p select_b SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xinvb_n select select_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xinvb_n select select_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xinvb_p select select_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitchp TAPP SUMP select select_b VDD VSS tramp_ladder_in_switch
 xswitchn TAPN SUMN select select_b VDD VSS tramp_ladder_in_switch
@@ -71,9 +73,9 @@ xtap6 SEL6 tapp6 tapn6 SUMP SUMN VDD VSS tramp_ladder_in_tap
 xtap7 SEL7 tapp7 tapn7 SUMP SUMN VDD VSS tramp_ladder_in_tap
 
 * calibration short
-xshorta_n short_b SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the short's PMOS gate
+xshorta_n short_b SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the short's PMOS gate
 xshorta_p short_b SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xshortb_n short_on short_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the short's NMOS gate
+xshortb_n short_on short_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the short's NMOS gate
 xshortb_p short_on short_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xshort_n INP short_on INN VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.35 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ lvt, under 30 ohm at ss_cold with the PMOS
 xshort_p INP short_b INN VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ lvt, carries the short above VDD/2

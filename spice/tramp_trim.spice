@@ -5,11 +5,13 @@
 xp D G S VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tramp_trim_unit
 
+* Logic NMOS are 0.18 um long. At 0.15 um, ff and -40 C, Newton locks into a two-cycle
+* on a gate pulled low and the operating point falls back to gmin stepping.
 * gate drive of one steering pair, from VDD down to the low level
 .subckt tramp_trim_drive IN OUT_B OUT VDD LOW VSS
-xinva_n OUT_B IN LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xinva_n OUT_B IN LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xinva_p OUT_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvb_n OUT OUT_B LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xinvb_n OUT OUT_B LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xinvb_p OUT OUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends tramp_trim_drive
 
