@@ -127,3 +127,8 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Wrong figures in the datasheet
      - The strings are drawn to what the text says, counting the heads: 129.1 um a piece at code 0, and 20.16 and 238.1 um at code 7 (tap at 0.082 of the string).
      - The core bench prints each copy's string resistance and closed-loop gain (``string_c0_kohm``, ``string_c7_kohm``, ``gain_c0_db``, ``gain_c7_db``) at every corner of ``signoff/tramp_core.toml``.
+   * - Q-2
+     - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
+     - Blocks CI on a 2-core machine
+     - Logic gates are started at their rails, and the NMOS of every static logic gate is 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C; no operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
+     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 CPU-minutes for commit e54553f on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``) shows the power-up at ff_cold from a supply ramp.

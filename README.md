@@ -15,24 +15,24 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
 
 ## Results
 
-Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 72e034c: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core. Figures on the schematic core, from other runs, are in the datasheet beside these.
+Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit e54553f with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
 | gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.85 / 2.99 dB | ff_hot / ss_cold | extracted | ac bench, 5 corners |
-| bandwidth | at least 4 MHz | 6.76 MHz | ss_hot | extracted | ac bench, 5 corners |
-| bandwidth_stretch (printed only) | at least 6 MHz | 6.76 MHz, met | ss_hot | extracted | ac bench, 5 corners |
-| phase_margin | at least 45 deg | 62.2 deg | ff_hot | extracted | stb bench, 5 corners |
-| cm_phase_margin | at least 45 deg | 57.1 deg | ss_cold | extracted | stb bench, 5 corners |
-| offset_residual | at most 0.6 mV | 0.31 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
-| trim_range | at most 0.25 | 0.151 | ff_cold | extracted | offset bench, 30 samples at each corner |
-| noise | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
-| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.5 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
-| supply_current | at most 4.5 mA | 2.13 mA | tt | extracted | system bench, tt |
-| function_corners | at most 0.6 mV | 0.22 mV | ss_hot | extracted | system bench, 3 samples at each corner |
+| bandwidth | at least 4 MHz | 7.10 MHz | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 7.10 MHz, met | ss_hot | extracted | ac bench, 5 corners |
+| phase_margin | at least 45 deg | 61.9 deg | ff_hot | extracted | stb bench, 5 corners |
+| cm_phase_margin | at least 45 deg | 68.8 deg | ss_cold | extracted | stb bench, 5 corners |
+| offset_residual | at most 0.6 mV | 0.26 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
+| trim_range | at most 0.25 | 0.147 | ff_cold | extracted | offset bench, 30 samples at each corner |
+| noise | at most 25 nV/rtHz | 14.6 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
+| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.6 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
+| supply_current | at most 4.5 mA | 2.15 mA | tt | extracted | system bench, tt |
+| function_corners | at most 0.6 mV | 0.38 mV | ff_hot sample 1 | extracted | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
 | code15_repeat | at most 0.1 dB | 0.000004 dB | tt | extracted | sweep bench, tt |
-| model_gain | at most 0.3 dB | 0.19 dB | ss_hot, code 14 | model against extracted | model bench, 5 corners |
+| model_gain | at most 0.3 dB | 0.17 dB | ss_hot | model against extracted | model bench, 5 corners |
 | logic_bench | 0 failures | 0 of 1,070 checks | | model and RTL in Icarus | logic bench |
 | logic_reset | 0 unknown outputs | 0 of 40 bits | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | 0 | slow and fast | layout (sky130hd) | flow bench |
@@ -40,16 +40,20 @@ Both stages simulate the drawn tramp_core, extracted by Magic with capacitance o
 | offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | extracted | system_tone bench, tt and ss_cold |
 | switch_tap_ron (project row) | at most 1 kohm | 876 ohm | ss_cold | schematic (ladders) | switch_ron bench, 5 corners |
 | input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
-| residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.31 mV (tt), 0.22 mV (other corners) | tt sample 24, ss_hot | extracted | residual bench, 30 samples at tt, 3 elsewhere |
+| bandwidth_input_range (project row) | at least 4 MHz | 6.64 MHz | ss_hot, source 0.1 V low | extracted | ac bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| bandwidth_input_range_stretch (project row, printed only) | at least 6 MHz | 6.64 MHz, met | ss_hot, source 0.1 V low | extracted | the same runs |
+| phase_margin_input_range (project row) | at least 45 deg | 70.3 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| cm_phase_margin_input_range (project row) | at least 45 deg | 65.6 deg | ss_cold, source 0.1 V low | extracted | the same runs |
+| residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
 | model_step_min (project row) | at least 2.6 dB | 2.86 dB | ff_hot | model | model bench, 5 corners |
-| core_phase_margin (drawn core alone) | at least 45 deg | 82.4 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
+| core_phase_margin (drawn core alone) | at least 45 deg | 78.5 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 
 The fault check of the same run caught all four planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), and a missing via2 on the core's XN (LVS of tramp_core.toml).
 
-Reported figures, from the same run: the offset before calibration has a sigma of 2.6 mV at every corner as read with the input short on, and the residual with the trim held is worst at code 0 (6.5 mV, input-referred) and falls to 0.31 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 280.9 um (29,238 um2) with 1,948 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
+Reported figures, from the same run: the offset before calibration has a sigma of 2.5 to 2.6 mV over the corners as read with the input short on, and the residual with the trim held is worst at code 0 (10.0 mV, input-referred) and falls to 0.38 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,989 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
 
-The whole `.ci/run` of that commit took 31.8 minutes on 8 cores (208 minutes of CPU). The next commit, 8069b3e, reads the ac bench's per-stage gains from its code sweep instead of sixteen more analyses; `.ci/run` of commit 0dcfa8b, which holds it, took 29.0 minutes (193 minutes of CPU) and gave tables identical to those of 72e034c. doc/failures.md says what was done to the run time.
+The whole `.ci/run` of commit e54553f took 8.9 minutes on 8 cores, with 59.2 minutes of user and 2.6 minutes of system CPU time (61.8 CPU-minutes). The same machine ran `.ci/run` of commit fd548c7, the previous landing, in 76.0 CPU-minutes, which the machine of that landing had measured at 159 to 208 (by that ratio, 129 to 169 there). doc/failures.md says what was done to the run time.
 
 What remains open is listed in `signoff/pending`, which CI prints.
 

@@ -32,7 +32,7 @@ A code c from 0 to 14 sets stage 1 to k1 = min(c, 7) steps and stage 2 to k2 = c
 | k1, k2 | 0, 0 | 1, 0 | | 7, 0 | 7, 1 | | 7, 7 | 7, 7 |
 | Nominal gain (dB) | 0 | 3 | | 21 | 24 | | 42 | 42 |
 
-Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over between 15.6 and 17.4 MHz at tt (13 pF of Miller capacitance per unit of feedback factor). The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
+Each stage's Miller capacitance follows its code through seven switched MIM branches, so that Cc stays proportional to the feedback factor and every code crosses over between 15.8 and 17.7 MHz at tt (13 pF of Miller capacitance per unit of feedback factor). The droop at 2.5 MHz is then nearly the same at every code and cancels in the steps.
 
 ## Gain network
 
@@ -77,52 +77,76 @@ The bench `startup` powers the whole amplifier up in the state that reset sets (
 
 | Corner | Stage 1 common mode (V) | Stage 1 differential (mV) | Stage 2 common mode (V) | Stage 2 differential (mV) | Settled at (us) | startup_pass |
 |---|---|---|---|---|---|---|
-| tt (VDD/2 = 0.90 V) | 0.884 | 1.72 | 0.927 | -18.9 | 2.61 | 1 |
-| ss_cold (0.81 V) | 0.814 | 1.69 | 0.849 | -18.6 | 2.58 | 1 |
-| ss_hot (0.81 V) | 0.820 | 2.08 | 0.864 | -22.8 | 2.51 | 1 |
-| ff_cold (0.99 V) | 0.980 | 1.44 | 1.024 | -15.9 | 2.70 | 1 |
-| ff_hot (0.99 V) | 0.984 | 1.53 | 1.035 | -16.7 | 2.67 | 1 |
+| tt (VDD/2 = 0.90 V) | 0.894 | 1.69 | 0.943 | -18.6 | 2.60 | 1 |
+| ss_cold (0.81 V) | 0.821 | 1.62 | 0.863 | -17.8 | 2.60 | 1 |
+| ss_hot (0.81 V) | 0.825 | 1.98 | 0.872 | -21.8 | 2.46 | 1 |
+| ff_cold (0.99 V) | 0.988 | 1.43 | 1.032 | -15.8 | 2.67 | 1 |
+| ff_hot (0.99 V) | 0.991 | 1.52 | 1.042 | -16.6 | 2.65 | 1 |
 
-The figures are from `signoff sim signoff/tramp.toml startup --corner CORNER` on the extracted core, without mismatch. The outputs settle while the supply is still ramping, and at tt, ss_cold and ff_cold their end values equal the operating point of the same state to the printed digits, so the amplifier powers up into its one operating point.
+The figures are from `signoff sim signoff/tramp.toml startup --corner CORNER` on the extracted core of commit e54553f, without mismatch. One run takes about 40 s of CPU. The outputs settle while the supply is still ramping. In the same runs of commit 92e41bd, before the change below, the end values at tt, ss_cold and ff_cold equalled the operating point of the same state to the printed digits, so the amplifier powers up into its one operating point.
+
+Every operating point of the whole amplifier once fell back to gmin stepping at ff_cold. This came from the simulator and not from a second state of the circuit: on a logic gate pulled low by an nfet_01v8 of 0.15 um length, at ff and -40 C, Newton's iterations alternate between two points and never settle. The logic NMOS of the ladders' tap and short drivers, of the trim DAC's gate drive and of the bank's gate drive are therefore 0.18 um long, and the benches start every logic gate at the rail that its control drives it to. The gates hold static levels, and no figure without mismatch moved by more than 0.02%, except the residual with the tone during calibration (see Performance). In the sign-off run of commit e54553f the operating points that still fall back are those of the offset bench that drive stage 2 to a rail (TRIM 0 or 63 with HALF low, and the planted 3 mV at ss_cold), 294 in its 150 runs, four in the switch bench at ff_cold and two in each system bench at ss_cold.
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 72e034c on a clean clone (`.ci/run`), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists; its notes list those leaves, and tramp_core is not among them. The last column gives the same figure on the schematic core (no wire loads), from runs of commit a14c6c3 that were stopped before they ended, so a dash marks a row that those runs did not reach.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit e54553f on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
 
-| Figure | Specification | Worst, extracted | Where | Schematic core |
-|---|---|---|---|---|
-| Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold | 2.85 to 2.99 dB |
-| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 6.76 MHz | ss_hot, codes 14 and 15 | 7.29 MHz |
-| Loop phase margin, both stages, every code | at least 45 deg | 62.2 deg | ff_hot | 62.6 deg |
-| Common-mode loop phase margin | at least 45 deg | 57.1 deg | ss_cold | 60.4 deg |
-| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.31 mV | tt, sample 24 | 0.27 mV |
-| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.22 mV | ss_hot | - |
-| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt | - |
-| Residual offset at code 14, search by operating points | at most 0.6 mV | 0.31 mV | tt, sample 24 | - |
-| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.151 | ff_cold | 0.10 (tt, ss_cold only) |
-| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot | - |
-| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.5 dBc | ss_hot | - |
-| Supply current after calibration | at most 4.5 mA at tt | 2.13 mA | tt | - |
-| Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt | - |
-| Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt | - |
-| Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold | 876 ohm |
-| Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold | 2.7% |
-| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.19 dB | ss_hot, code 14 | - |
-| Model's own smallest step | at least 2.6 dB (project row) | 2.86 dB | ff_hot | - |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,070 checks, 0 of 40 bits | Icarus | - |
-| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.23 ns | slow, fast | - |
+| Figure | Specification | Worst, extracted | Where |
+|---|---|---|---|
+| Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.10 MHz | ss_hot, codes 14 and 15 |
+| -3 dB bandwidth, source common mode at VDD/2 +- 0.1 V | at least 4 MHz (stretch 6, project rows) | 6.64 MHz | ss_hot, 0.1 V low |
+| Loop phase margin, both stages, every code | at least 45 deg | 61.9 deg | ff_hot |
+| Loop phase margin over the input range | at least 45 deg (project row) | 70.3 deg | ss_hot, 0.1 V high |
+| Common-mode loop phase margin | at least 45 deg | 68.8 deg | ss_cold |
+| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 65.6 deg | ss_cold, 0.1 V low |
+| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.26 mV | tt, sample 16 |
+| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.38 mV | ff_hot, sample 1 |
+| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt |
+| Residual offset at code 14, search by operating points | at most 0.6 mV | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 |
+| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.147 | ff_cold |
+| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.6 nV/rtHz | ss_hot |
+| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.6 dBc | ss_hot |
+| Supply current after calibration | at most 4.5 mA at tt | 2.15 mA | tt |
+| Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
+| Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt |
+| Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold |
+| Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold |
+| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.17 dB | ss_hot |
+| Model's own smallest step | at least 2.6 dB (project row) | 2.86 dB | ff_hot |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,070 checks, 0 of 40 bits | Icarus |
+| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.23 ns | slow, fast |
+
+The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples are new ones: the worst residual at tt went from 0.30 to 0.26 mV, at the other corners from 0.22 to 0.38 mV, and trim_range from 0.127 to 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt).
 
 Further figures printed by the benches at each corner, extracted, from the same run:
 
 | Corner | Trim range at calibration (mV, one-sided) | Trim LSB at core 1 (mV) | Untrimmed sigma at calibration (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) | Crossover, both stages (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 20.1 | 0.476 | 2.61 | 12.1 | 7.1 / 1.6 | 9.5 | 15.6 to 17.4 |
-| ss_cold | 18.8 | 0.453 | 2.57 | 11.2 | 5.9 / 1.5 | 9.3 | 15.3 to 16.9 |
-| ss_hot | 23.4 | 0.570 | 2.58 | 14.7 | 8.7 / 1.7 | 11.5 | 11.4 to 13.1 |
-| ff_cold | 17.5 | 0.401 | 2.67 | 9.6 | 5.4 / 1.4 | 7.6 | 20.5 to 23.3 |
-| ff_hot | 21.1 | 0.491 | 2.66 | 12.9 | 8.1 / 1.6 | 9.8 | 15.8 to 18.0 |
+| tt | 19.8 | 0.468 | 2.52 | 12.1 | 7.0 / 1.6 | 9.5 | 15.8 to 17.7 |
+| ss_cold | 18.0 | 0.432 | 2.47 | 11.2 | 5.8 / 1.5 | 9.3 | 15.8 to 17.8 |
+| ss_hot | 22.3 | 0.542 | 2.47 | 14.6 | 8.5 / 1.7 | 11.5 | 12.1 to 13.8 |
+| ff_cold | 17.4 | 0.398 | 2.57 | 9.6 | 5.4 / 1.4 | 7.6 | 20.6 to 23.5 |
+| ff_hot | 20.9 | 0.487 | 2.57 | 12.9 | 8.1 / 1.6 | 9.8 | 16.0 to 18.2 |
 
 The trim range and the untrimmed sigma are the mean and the sigma over the 30 mismatch samples of the offset bench. Both are read with the input short on, as the controller sees them, and referred to the input through stage 1's gain with the input open, so they sit about 20% above the same figures read with the short off, where the 500 ohm source is in stage 1's taps (design review DR-6). Read that way, in the offset bench of commit c592b4a, the sigma was 2.2 mV at every corner. Their ratio is the row trim_range. The trim LSB is the model bench's, at core 1's input, from the trim DAC and core 1 simulated together without mismatch. The noise breakdown is printed by the noise bench's post script at every corner.
+
+### Input common-mode range
+
+The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.070 V, near the edge of triode, but it carries 148 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
+
+The ac and stb benches take the source common mode as the parameter vcm_shift, and the stability bench judges both stages' output common mode against VDD/2, whatever the input. The project rows bandwidth_input_range, bandwidth_input_range_stretch, phase_margin_input_range and cm_phase_margin_input_range run both benches with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot in CI. The table gives the lowest figure over the sixteen codes and both stages, before the change (extracted core of commit fd548c7, `signoff sim signoff/tramp.toml BENCH --corner CORNER --at vcm_shift=...`) and after it (sign-off run of commit e54553f).
+
+| Corner, source common mode | Bandwidth before (MHz) | Bandwidth after (MHz) | Phase margin before, after (deg) | CM phase margin before, after (deg) |
+|---|---|---|---|---|
+| ss_cold, VDD/2 - 0.1 V | 6.93 | 7.71 | 75.6, 74.9 | 55.5, 65.6 |
+| ss_cold, VDD/2 | 8.33 | 8.71 | -, 74.6 | 57.1, 68.8 |
+| ss_cold, VDD/2 + 0.1 V | 8.73 | 8.95 | 74.8, 74.5 | 57.6, 70.3 |
+| ss_hot, VDD/2 - 0.1 V | 6.03 | 6.64 | 71.1, 70.4 | 65.3, 73.5 |
+| ss_hot, VDD/2 | 6.76 | 7.10 | -, 70.3 | -, 74.2 |
+| ss_hot, VDD/2 + 0.1 V | 7.02 | 7.23 | 70.7, 70.3 | 65.1, 74.3 |
+
+A dash marks a figure that was not taken before the change. The common-mode margin before at ss_cold and VDD/2 is that of the sign-off run of commit 72e034c, which has the same core. The mirrors at half density are twice as wide, so the OTA grew by 6 um in height (see Drawn core).
 
 ### Residual at every code
 
@@ -130,9 +154,9 @@ The controller trims at code 14, where stage 2's offset is divided by stage 1's 
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Residual (mV, input) | 6.52 | 4.55 | 3.20 | 2.23 | 1.57 | 1.11 | 0.76 | 0.55 | 0.47 | 0.41 | 0.38 | 0.35 | 0.33 | 0.32 | 0.31 |
+| Residual (mV, input) | 10.04 | 7.08 | 5.00 | 3.52 | 2.46 | 1.73 | 1.20 | 0.82 | 0.68 | 0.59 | 0.51 | 0.46 | 0.42 | 0.39 | 0.38 |
 
-All of them come from tt, where 30 samples are run. Before calibration the input-referred offset has a sigma of 2.6 mV at every corner as the offset bench reads it with the short on (30 samples), and 2.2 mV read with the short off in the offset bench of commit c592b4a. At code 0 a 6.5 mV input residual is 6.5 mV at the output, well inside the swing. The specification limits only code 14.
+All of them come from ff_hot sample 1. Before calibration the input-referred offset has a sigma of 2.5 to 2.6 mV over the corners as the offset bench reads it with the short on (30 samples), and 2.2 mV read with the short off in the offset bench of commit c592b4a. At code 0 a 10 mV input residual is 10 mV at the output, well inside the swing. The specification limits only code 14.
 
 ![Gain per code and steps at every corner](img/gain_steps.png)
 
@@ -142,7 +166,7 @@ The plots are drawn by `scripts/plot_datasheet.py` from the logs of the same sig
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at the low supply, and the passives against the transistors. The corners are those of `benches/crossings.toml`, which adds them to the sign-off configuration, and each run was `signoff sim benches/crossings.toml BENCH --corner CORNER`, with `--samples 0` for offset and system, on the extracted core of commit 4a3c74a and without mismatch. The ac and stb benches also ran with the source common mode 0.1 V below and above VDD/2, as the input-range rows do. No block stopped working and no limit was missed, so no corner was added to CI.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at the low supply, and the passives against the transistors. The corners are those of `benches/crossings.toml`, which adds them to the sign-off configuration, and each run was `signoff sim benches/crossings.toml BENCH --corner CORNER`, with `--samples 0` for offset and system, on the extracted core of commit 4a3c74a and without mismatch. The ac and stb benches also ran with the source common mode 0.1 V below and above VDD/2, as the input-range rows do. No block stopped working and no limit was missed, so no corner was added to CI. The later commit e54553f changed only the length of the logic NMOS, which moved the sign-off run's figures without mismatch by at most 0.02% apart from the tone residual, so the crossings were not run again.
 
 | Corner | Steps (dB) | Bandwidth at VDD/2, at the low end of the input range (MHz) | Phase margin, CM margin, worst over the input range (deg) | Trim range, LSB (mV) | Residual at code 14, system bench (mV) | Supply (mA) | Tap switch, short (ohm) |
 |---|---|---|---|---|---|---|---|
@@ -157,19 +181,19 @@ The trim range is read with the input short on, as the controller sees it, and t
 
 ## Drawn core
 
-One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 280.9 um tall (29,238 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch and the MIM with its nulling resistor under it (in three pieces where it is long), and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match.
+One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 286.9 um tall (29,863 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch and the MIM with its nulling resistor under it (in three pieces where it is long), and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match. The NMOS mirrors run at half the current density of the first drawing (see Input common-mode range), and the two 160/1 um sinks, 40 fingers each, fill the two lowest rows of the OTA.
 
-The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings at bank code 0 (0 dB) and code 7 (21 dB) with 1 pF a side. Magic's extraction with capacitance only gives 1,948 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance. The table is from `signoff run signoff/tramp_core.toml` in the same CI run as the Performance section.
+The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings with 1 pF a side, at bank code 0 (0 dB) and code 7 (21 dB). Each string is 60 kohm a side with the contact heads counted (129.1 um a piece at code 0, 20.16 and 238.1 um at code 7), and the bench prints each string's resistance and the closed-loop gain at 1 kHz. At tt the strings read 60.02 and 60.03 kohm and the gains -0.03 and 20.80 dB, where the ratio of the drawn pieces gives 0 and 20.98 dB. Magic's extraction with capacitance only gives 1,989 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance. The table is from `signoff run signoff/tramp_core.toml` in the same CI run as the Performance section.
 
-| Corner | Phase margin, code 0 (deg) | Crossover, code 0 (MHz) | Phase margin, code 7 (deg) | Crossover, code 7 (MHz) |
-|---|---|---|---|---|
-| tt | 89.1 | 18.3 | 106.9 | 18.6 |
-| ss_cold | 99.2 | 19.1 | 113.2 | 19.2 |
-| ss_hot | 93.0 | 14.1 | 108.2 | 13.9 |
-| ff_cold | 85.6 | 24.3 | 105.0 | 24.8 |
-| ff_hot | 82.4 | 18.5 | 101.4 | 18.0 |
+| Corner | String (kohm) | Gain, code 0 and code 7 (dB) | Phase margin, code 0 (deg) | Crossover, code 0 (MHz) | Phase margin, code 7 (deg) | Crossover, code 7 (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 60.0 | -0.03, 20.80 | 84.6 | 18.3 | 104.9 | 17.5 |
+| ss_cold | 65.9 | -0.03, 20.82 | 94.1 | 19.4 | 111.1 | 18.6 |
+| ss_hot | 70.1 | -0.04, 20.80 | 88.7 | 14.5 | 106.7 | 13.6 |
+| ff_cold | 50.1 | -0.03, 20.79 | 80.9 | 23.9 | 102.9 | 23.1 |
+| ff_hot | 53.3 | -0.05, 20.73 | 78.5 | 18.4 | 99.8 | 17.0 |
 
-The margins of the core alone are higher than in the amplifier, because the bench's strings put no switch capacitance on the summing node and the comparator and the next stage do not load the output.
+The margins of the core alone are higher than in the amplifier, because the bench's strings put no switch capacitance on the summing node and the comparator and the next stage do not load the output. They fell by 4 to 5 degrees at code 0 when the strings were drawn from 43.9 to 60 kohm, the only change to the bench, because a larger string resistance with the same summing-node capacitance lowers the feedback pole.
 
 ![Layout of tramp_core, OTA above the compensation bank](img/tramp_core_layout.png)
 
@@ -189,7 +213,7 @@ The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock O
 | Worst hold slack | 0.23 ns (timer register at fast) |
 | Violations after routing | 0 |
 
-The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` and the sign-off run of commit 72e034c printed the same figures.
+The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` and the sign-off runs of commits 72e034c and e54553f printed the same figures.
 
 ## Model
 
@@ -218,7 +242,7 @@ Every parameter comes from a block simulation of the leaves at the same corner, 
 | `core_ac.cir` | open loop at every bank setting, closed at DC only through 1 GH, under the same loads | gbw and p2 from the magnitude and phase where the loop gain A f crosses 1 |
 | `gain.cir` | the whole amplifier on transistors at 2.5 MHz, codes 0 to 15 | none, this is the comparison |
 
-The bench then runs the model in Icarus (`benches/model_tb.sv`), reads its gain at 2.5 MHz at every code from a sine with a single-bin DFT, and prints each code's pair, the worst difference (gain_err_db, row model_gain), the model's own smallest and largest step (model_step_min_db, held to 2.6 dB by the project row model_step_min) and its HD3 at 0.6 Vppd and code 14. A stage 1 segment drawn too short (`tests/faults/ladder_in_segment_model.patch`) reaches the model only through the ladder's simulation and takes its smallest step to 2.34 dB at tt while model_gain stays at 0.10 dB.
+The bench then runs the model in Icarus (`benches/model_tb.sv`), reads its gain at 2.5 MHz at every code from a sine with a single-bin DFT, and prints each code's pair, the worst difference (gain_err_db, row model_gain), the model's own smallest and largest step (model_step_min_db, held to 2.6 dB by the project row model_step_min) and its HD3 at 0.6 Vppd and code 14. A stage 1 segment drawn too short (`tests/faults/ladder_in_segment_model.patch`) reaches the model only through the ladder's simulation and takes its smallest step to 2.34 dB at tt while model_gain stays at 0.10 dB (fault check of the sign-off run).
 
 The core's open loop under a resistive load shows more than 92 degrees of phase margin at every crossover, because the nulling resistor's zero leads, so a fit of two poles to the crossover finds no second pole below it. The bench then places p2 three decades above the crossover, and the model has one pole inside each stage's loop. The closed-loop peaking that the summing node's capacitance gives the circuit is not in the model, so its bandwidth is not quoted. At 2.5 MHz the gain depends on the loop gain's magnitude, and the model follows the transistors within 0.2 dB at every code and corner.
 
@@ -226,13 +250,13 @@ Worst figures at each corner, from the model bench in the sign-off run named in 
 
 | Corner | gain_err_db (code) | Model step, smallest to largest (dB) | Model HD3 (dBc) | Trim LSB at core 1 (mV) | a0_open, r_out | Comparator delay (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0.105 (0) | 2.910 to 2.994 | -66.7 | 0.476 | 619, 4.28 kohm | 1.7 |
-| ss_cold | 0.179 (14) | 2.927 to 3.003 | -65.0 | 0.453 | 701, 3.75 kohm | 3.6 |
-| ss_hot | 0.194 (14) | 2.900 to 3.002 | -56.5 | 0.570 | 566, 4.46 kohm | 2.7 |
-| ff_cold | 0.076 (0) | 2.874 to 2.991 | -75.2 | 0.401 | 680, 3.91 kohm | 1.1 |
-| ff_hot | 0.129 (0) | 2.862 to 2.984 | -67.0 | 0.491 | 447, 4.52 kohm | 1.2 |
+| tt | 0.104 (0) | 2.910 to 2.994 | -66.9 | 0.468 | 612, 4.21 kohm | 1.7 |
+| ss_cold | 0.164 (14) | 2.926 to 3.003 | -65.1 | 0.432 | 690, 3.68 kohm | 3.6 |
+| ss_hot | 0.170 (14) | 2.900 to 3.002 | -56.5 | 0.542 | 561, 4.43 kohm | 2.7 |
+| ff_cold | 0.076 (0) | 2.873 to 2.991 | -75.8 | 0.398 | 668, 3.81 kohm | 1.1 |
+| ff_hot | 0.128 (0) | 2.862 to 2.984 | -67.6 | 0.487 | 444, 4.46 kohm | 1.2 |
 
-The model's HD3 is 17 to 18 dB above the transistors' at every corner (hd3 bench at 0.63 Vppd, -92.8 to -73.5 dBc) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.8 mV rms over the fitted range (ss_hot), with vsat from 1.6 V (ss_hot) to 3.6 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
+The model's HD3 is 17 to 18 dB above the transistors' at every corner (hd3 bench at 0.63 Vppd, -93.5 to -73.6 dBc) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.83 mV rms over the fitted range (ss_hot), with vsat from 1.5 V (ss_hot) to 3.7 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
 
 ## Records on the model
 
@@ -242,14 +266,14 @@ The real-number model `rtl/tramp_model.sv` stands for the whole amplifier in Ica
 
 The command bench `logic` (`scripts/logic_bench.sh` with the testbench `benches/logic_tb.sv`) runs tramp_ctrl around the model, so the controller drives the model and the model's comparator drives COMP, at a model step of 5 ns. It plants offsets whose null lies 0.05, 0.5 and 0.95 LSB above trim levels from 0 to 63, on both sides of mid-scale, and offsets beyond both ends of the range. For each it checks the final code and the residual read from the model's own output, which must lie within half a step inside the range and beyond it outside. Every calibration also checks its 38 clocks and six comparisons, and that GAIN, changed on every clock, is ignored until CAL_DONE. Eleven resets are asserted at points of the search (while waiting, on a trial edge, mid-bit with CMP_EN high, during a decision, on the edge that reads a bit, on the edge of CAL_DONE and after it), each followed by a fresh calibration at another offset, and every GAIN code is decoded after CAL_DONE, code 15 as 14. The reset test drives a second controller whose inputs (CLK, RST_N, GAIN and COMP) are all unknown, asserts reset, and counts the output bits still X or Z, first with the clock stopped and then with it running.
 
-The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
+The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt of commit a69dbc0, where the file was added, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
 
 | Parameter | Driven | Model bench, five corners |
 |---|---|---|
-| Trim LSB | 0.25, 0.476 (tt) and 0.90 mV | 0.401 mV (ff_cold) to 0.570 mV (ss_hot) |
+| Trim LSB | 0.25, 0.476 (base file) and 0.90 mV | 0.398 mV (ff_cold) to 0.542 mV (ss_hot), sign-off run of commit e54553f |
 | Core 1 offset | -71.3 to +71.7 LSB about the trim's centre, 2.3 times the trim range each way (plus or minus 18 mV at the smallest LSB, 64 mV at the largest) | 0 mV (no mismatch) |
 | Comparator offset, at the output | -20, 0 and +20 mV | 0 mV |
-| Comparator delay | 1.7 (tt) and 200 ns | 1.1 ns (ff_cold) to 3.6 ns (ss_cold) |
+| Comparator delay | 1.7 (tt) and 200 ns | 1.1 ns (ff_cold) to 3.6 ns (ss_cold), the same run |
 | Trim sign | +1 | +1 |
 
 The block simulations have no mismatch, so the corners' core and comparator offsets are zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input, and the comparator's offset is driven to four times the 5 mV sigma of the residual budget. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
@@ -294,7 +318,7 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 | Feedback resistors switched in and out | Fixed strings with transmission-gate tap switches that carry no signal current | The switch's on-resistance then sets neither the gain nor the distortion |
 | No offset correction | 6-bit trim DAC, StrongARM comparator and a successive-approximation controller with a half-step cell | At 42 dB a few mV of input offset eat most of the output swing |
 | CMFB by a differential pair against a reference | Continuous-time resistive-sense CMFB on the first-stage loads, reference from a res_high_po divider | The loads under CMFB also hold the trim DAC's common-mode current and avoid a latched state at start-up |
-| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.13 mA at 1.8 V for one path, comparator and trim DAC included (tt, extracted) | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
+| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.15 mA at 1.8 V for one path, comparator and trim DAC included (tt, extracted) | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
 
 ## Limits of this release
 

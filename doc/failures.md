@@ -178,7 +178,15 @@ After the core was drawn the whole `.ci/run` took 45.7 minutes on 8 cores (318 m
 - The model bench's DC sweep covers only the range its fit uses, and its tolerance is 1e-5 (see above).
 - Both sign-off configurations run side by side.
 
-`.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), and with the ac bench's per-stage gains read from its code sweep, `.ci/run` of commit 0dcfa8b took 29.0 minutes (193 minutes of CPU), close under the 30-minute aim. Not fixed: every operating point at ff_cold falls back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) takes ten minutes, and the ac and model benches at ff_cold set the length of the fault check. Changing the X nodes' nodeset by 10 mV either way, more Newton iterations or rshunt did not remove it without moving other corners or the figures, and device bypass found a wrong operating point there.
+`.ci/run` of commit 72e034c took 31.8 minutes (208 minutes of CPU), and with the ac bench's per-stage gains read from its code sweep, `.ci/run` of commit 0dcfa8b took 29.0 minutes (193 minutes of CPU), close under the 30-minute aim. Every operating point at ff_cold still fell back to gmin stepping, so the stability bench there (144 operating points, one before each AC analysis) took ten minutes.
+
+CI may run on a 2-core machine within 120 minutes, and the Q channel and the offset loop will add benches, so the next aim was 130 CPU-minutes on that machine. The work moved to a faster machine, where `.ci/run` of commit fd548c7 (the code of 0dcfa8b) took 11.6 minutes on 8 cores and 76.0 CPU-minutes. The changes, each checked against the figures it could move:
+
+- Logic gates are started at their rails and their NMOS are 0.18 um long, so operating points at ff_cold converge directly (see below). The stability bench at ff_cold took 83 and 101 s of CPU in two runs against 347 and 408 s.
+- The offset, residual, ac and model decks save only the vectors they read. The noise bench's post script finds each device's part by a sorted lookup (49 s to 0.13 s). The hd3 bench has the nodesets of the other benches, sets its states with `alter` and settles for 4.0 us. One run at tt took 8.4 s of CPU against 55.8 s (noise), 9.7 against 15.7 s (residual), 3.85 against 4.8 s (offset), 36 against 45 s (hd3) and 23.6 against 25.6 s (model), with every printed figure the same.
+- Tried and not kept: a 20 ns step limit in the system bench, `uic`, device bypass in the residual, hd3 and sweep benches, KLU in the model bench's block decks, and a 2 ns step in the hd3 bench, which moved HD5.
+
+The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, that is 129 to 169 CPU-minutes on the machine of the last landing, so the 130 aim is met only at the low end of that estimate. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
 
 ## Operating points at ff_cold: logic gates in a Newton two-cycle
 
@@ -194,7 +202,9 @@ A lone inverter with its input high does the same at ff, -40 C and 1.98 V at fin
 
 Fix: every logic gate is started at the rail that its control drives it to. `scripts/gen_static_controls.py` writes these nodesets from the same params as the control lines, into `benches/static_controls.spice` for the benches built on tramp_pga and into `benches/stb_nodesets.spice` for the stability bench. The comparator's SR latch, which sat at its metastable point (0.889 V on both sides at ff_cold), is now started holding a low decision. The stability bench sets each code with `alterparam` and `reset`, once for its nine operating points, and none of its operating points falls back at any corner (144 did at ff_cold, 9 at tt and 9 at ss_hot). In back-to-back runs of `signoff sim signoff/tramp.toml stb` it took 83 and 101 s of CPU at ff_cold against 347 and 408 s before, and 94 and 111 s at tt against 92 and 116 s. One pair at each other corner gave 103, 93 and 104 s against 98, 110 and 108 s (ss_cold, ss_hot, ff_hot). At ff_cold 108 of its 130 figures moved in the last printed digit (phase margins by at most 0.0005 degrees), at tt and ss_hot two and four did, and at ss_cold and ff_hot none. The hd3 bench had no nodesets at all and fell back at every operating point at tt and ff_cold; with those of the other benches it converges directly, with the same figures.
 
+The nodesets do not follow a state set later with `alter`, and a `reset` costs about as much as one fallback, so the ac bench still fell back at all 16 codes at ff_cold, the offset bench at its three states with the short off, the residual bench in its code sweep and the noise bench twice. The two-cycle needs an nfet_01v8 of 0.15 um length, so the NMOS of every static logic gate that sets a state (the ladders' tap and short drivers, the trim DAC's gate drive and the bank's gate drive in the drawn core) is now 0.18 um long, and the core was redrawn with them. None of those operating points falls back any more. In the sign-off runs of commits 92e41bd and e54553f the fallbacks at ff_cold went from 114 to 34 in the offset bench, from 108 to 0 in the residual bench, from 16 to 0 in the ac bench, from 2 to 0 in the noise bench and from 729 to 4 in the switch bench. In the same two runs the benches at ff_cold took 238 s against 140 s (offset, 30 runs), 147 s against 30 s (residual, 3 runs), 84 s against 19 s (model), 51 s against 7 s (switch) and 33 s against 12 s (ac), each the sum of its runs' spans from deck to last log line, with eight runs side by side. The extraction lists the core's devices in another order since the redraw, so the fixed-seed mismatch draws fall on other devices and the mismatch figures are a new set of samples (datasheet, Performance).
+
 Not fixed:
 
 - signoff maps a drawn cell's inner nets to their extracted names only where the deck places the cell itself, and the benches built on tramp_pga reach the cores through the included tramp_stage. `benches/code14_start.spice` therefore names the cores' bank gates in both spellings, with literal values because ngspice stops on an expression for a missing node, for code 14 only. The view that lacks a name warns.
-- A state set with `alter` keeps the start of the state the deck was parsed in, and a `reset` costs about as much as one fallback. At ff_cold the ac bench still falls back at all 16 codes, the offset bench at its three states with the short off (112 fallbacks in 30 samples, from 210), the residual bench in its code sweep (30 of 37 operating points, from 36) and the noise bench twice (from 8).
+- The offset bench's states that drive stage 2 to a rail (TRIM 0 or 63 with HALF low, and the planted 3 mV at ss_cold) start from nodesets at mid-supply and fall back at every corner, 294 times in its 150 runs. Output nodesets at the right rail let them converge in about 40 iterations, but they would need a `reset` per state, which costs 0.8 s against about 2 s for the fallback.
