@@ -131,4 +131,4 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
      - Blocks CI on a 2-core machine
      - Logic gates are started at their rails, and the NMOS of every static logic gate is 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C; no operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
-     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 CPU-minutes for commit e54553f on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``) shows the power-up at ff_cold from a supply ramp.
+     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 and 76.1 CPU-minutes in two runs of the same code on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``) shows the power-up at ff_cold from a supply ramp.

@@ -53,7 +53,7 @@ The fault check of the same run caught all four planted faults: a stage 2 ladder
 
 Reported figures, from the same run: the offset before calibration has a sigma of 2.5 to 2.6 mV over the corners as read with the input short on, and the residual with the trim held is worst at code 0 (10.0 mV, input-referred) and falls to 0.38 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,989 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
 
-The whole `.ci/run` of commit e54553f took 8.9 minutes on 8 cores, with 59.2 minutes of user and 2.6 minutes of system CPU time (61.8 CPU-minutes). The same machine ran `.ci/run` of commit fd548c7, the previous landing, in 76.0 CPU-minutes, which the machine of that landing had measured at 159 to 208 (by that ratio, 129 to 169 there). doc/failures.md says what was done to the run time.
+The whole `.ci/run` of commit e54553f took 8.9 minutes on 8 cores, with 59.2 minutes of user and 2.6 minutes of system CPU time (61.8 CPU-minutes). Run again on commit b628c9f, which changes only documents and plots, it took 10.7 minutes and 76.1 CPU-minutes (73.2 user, 2.9 system) and gave the same tables, so the CPU time of this machine varies by about a fifth from run to run. The same machine ran `.ci/run` of commit fd548c7, the previous landing, once, in 76.0 CPU-minutes, which the machine of that landing had measured at 159 to 208. By that ratio the two runs are 129 to 208 CPU-minutes there, so the aim of 130 is not shown to be met. doc/failures.md says what was done to the run time.
 
 What remains open is listed in `signoff/pending`, which CI prints.
 

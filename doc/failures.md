@@ -186,7 +186,7 @@ CI may run on a 2-core machine within 120 minutes, and the Q channel and the off
 - The offset, residual, ac and model decks save only the vectors they read. The noise bench's post script finds each device's part by a sorted lookup (49 s to 0.13 s). The hd3 bench has the nodesets of the other benches, sets its states with `alter` and settles for 4.0 us. One run at tt took 8.4 s of CPU against 55.8 s (noise), 9.7 against 15.7 s (residual), 3.85 against 4.8 s (offset), 36 against 45 s (hd3) and 23.6 against 25.6 s (model), with every printed figure the same.
 - Tried and not kept: a 20 ns step limit in the system bench, `uic`, device bypass in the residual, hd3 and sweep benches, KLU in the model bench's block decks, and a 2 ns step in the hd3 bench, which moved HD5.
 
-The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, that is 129 to 169 CPU-minutes on the machine of the last landing, so the 130 aim is met only at the low end of that estimate. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
+The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. The same code, run again as commit b628c9f (documents only), took 76.1 CPU-minutes with the same tables, and every bench took about a fifth longer, so this machine's speed varies by that much between runs and each baseline above was measured once. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, the two runs are 129 to 208 CPU-minutes on the machine of the last landing, so the 130 aim is not shown to be met. The fallbacks that were removed are the part of the saving that does not depend on the machine. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
 
 ## Operating points at ff_cold: logic gates in a Newton two-cycle
 
