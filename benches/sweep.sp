@@ -53,7 +53,7 @@ Cloadn OUTN 0 1p
 
 .control
 save v(outp) v(outn) v(emfp) v(emfn) v(gain0_drive) v(gain1_drive) v(gain2_drive) v(gain3_drive) v(cal_done) v(vdd)
-* At tt a 10 ns limit on the time step moved the steps by at most 1e-4 dB against 5 ns.
+* At tt a 10 ns maximum time step moved the steps by at most 1e-4 dB against 5 ns.
 tran 1n 62.4u 0 10n
 meas tran vdd_final find v(vdd) at=60u
 let half_supply = vdd_final / 2

@@ -9,7 +9,7 @@
 + HALF SHORT CMP_EN CAL_DONE
 
 * signoff replaces $ROOT with the root of the project copy that it runs, whatever
-* the depth of the run folder. A deck run by hand must substitute it first.
+* the depth of the run folder. A deck run outside signoff must substitute it first.
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/tramp_ctrl_cosim.so"
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n

@@ -93,7 +93,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - A bench runs the trim search at code 14 by operating points, as the controller does, then reads the input-referred offset at every code with that trim held.
      - Bench ``residual`` prints ``residual_cK_mv``, ``residual_worst_mv`` and ``trim_code`` in every run (30 samples at tt and 3 at every other corner, rows residual_search and residual_search_corners hold code 14 to 0.6 mV). The worst over samples and corners is in the README and the datasheet.
    * - RV-4
-     - The review table said that the plan's cases were worked by hand.
+     - The review table did not say how the plan's cases were worked, nor that no simulation was run.
      - Wording
      - The table says "by calculation, without simulation".
      - This document.

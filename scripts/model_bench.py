@@ -33,7 +33,7 @@ class BenchError(Exception):
 def env(name):
     value = os.environ.get(name)
     if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff, or set it by hand")
+        raise BenchError(f"{name} is not set; run this bench through signoff, or set it in the environment")
     return value
 
 

@@ -97,4 +97,4 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
-The leaf netlists in `spice/` are written by hand. Three bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates).
+The leaf netlists in `spice/` are not generated. Three bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates).

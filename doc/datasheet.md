@@ -52,7 +52,7 @@ For tap k, selected when the stage takes k steps, the table gives the tap's frac
 | 7 | 21 dB (11.22) | 0.0679 | 2 x 1121 | 0.0818 | 2 x 2455 |
 | Tap 0 to output | | | 15 x 1116 | | 13 x 2308 |
 
-Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the limit is the OTA, whose tail loses its headroom at ss while stage 1's summing node follows the input common mode (see Input common-mode range). A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
+Every tap switch of both ladders and the calibration short is a transmission gate of lvt devices (tap: NMOS 12/0.35 um with PMOS 24/0.35 um, short: NMOS 320/0.35 um with PMOS 800/0.35 um). The tap sits between the input common mode and the OTA's output common mode, VDD/2, so it stays inside the input range. We state that range as VDD/2 plus or minus 0.1 V. Lower down the OTA sets the range, whose tail loses its headroom at ss while stage 1's summing node follows the input common mode (see Input common-mode range). A narrower range would not make the switches smaller, because neither half conducts well 50 to 100 mV above mid-supply at ss_cold, and that gap sets both widths. The PMOS half is twice the NMOS width for the same reason, and the on switch's gate-to-channel capacitance adds about 100 fF to the summing node. That lowers stage 2's feedback pole and costs about 6 degrees of phase margin at code 0.
 
 The bench `switch_ron` sweeps the common mode over the stated range with a small test current and reads each selected switch's on-resistance. Rows switch_tap_ron (at most 1 kohm) and input_short_pass (at most 3% of the source EMF passed by the short) hold it at every corner in CI. The table gives the worst over the range and over both ladders, from `signoff sim benches/crossings.toml switch_ron --corner CORNER` on the schematic (the switches are not drawn).
 

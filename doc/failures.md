@@ -173,7 +173,7 @@ After the core was drawn the whole `.ci/run` took 45.7 minutes on 8 cores (318 m
 - The offset bench read thirteen operating points in each of its 150 runs. Seven serve trim_range and the read-back of a planted 3 mV offset; the trim's step and sign now come from the model bench, so the other six were dropped, with trim_range unchanged to the last digit.
 - KLU serves the operating-point and AC benches as it did the transients, with the same figures (the stability bench to five digits).
 - The ac, noise, hd3 and model benches set codes and trims with `alter` on the control sources instead of `alterparam` and `reset`, which parsed the whole circuit again each time (same figures). The ac bench reads each stage's own gain from its code sweep instead of sixteen more analyses.
-- The system and sweep benches run at a 10 ns step limit (same figures to the printed digits at tt). The tone variant of the system bench stays at 5 ns, because at 10 ns its residual read 0.160 mV against 0.139 mV.
+- The system and sweep benches run with a 10 ns maximum time step (same figures to the printed digits at tt). The tone variant of the system bench stays at 5 ns, because at 10 ns its residual read 0.160 mV against 0.139 mV.
 - Device bypass in the system benches saves a third of their time and moves the residual by at most 0.001 mV (0.0016 mV with the tone). In the sweep it moved code 15 against code 14 from 0.000001 to 0.01 dB, so the sweep runs without it.
 - The model bench's DC sweep covers only the range its fit uses, and its tolerance is 1e-5 (see above).
 - Both sign-off configurations run side by side.
@@ -184,7 +184,7 @@ CI may run on a 2-core machine within 120 minutes, and the Q channel and the off
 
 - Logic gates are started at their rails and their NMOS are 0.18 um long, so operating points at ff_cold converge directly (see below). The stability bench at ff_cold took 83 and 101 s of CPU in two runs against 347 and 408 s.
 - The offset, residual, ac and model decks save only the vectors they read. The noise bench's post script finds each device's part by a sorted lookup (49 s to 0.13 s). The hd3 bench has the nodesets of the other benches, sets its states with `alter` and settles for 4.0 us. One run at tt took 8.4 s of CPU against 55.8 s (noise), 9.7 against 15.7 s (residual), 3.85 against 4.8 s (offset), 36 against 45 s (hd3) and 23.6 against 25.6 s (model), with every printed figure the same.
-- Tried and not kept: a 20 ns step limit in the system bench, `uic`, device bypass in the residual, hd3 and sweep benches, KLU in the model bench's block decks, and a 2 ns step in the hd3 bench, which moved HD5.
+- Tried and not kept: a 20 ns maximum time step in the system bench, `uic`, device bypass in the residual, hd3 and sweep benches, KLU in the model bench's block decks, and a 2 ns step in the hd3 bench, which moved HD5.
 
 The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. The same code, run again as commit b628c9f (documents only), took 76.1 CPU-minutes with the same tables, and every bench took about a fifth longer, so this machine's speed varies by that much between runs and each baseline above was measured once. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, the two runs are 129 to 208 CPU-minutes on the machine of the last landing, so the 130 aim is not shown to be met. The fallbacks that were removed are the part of the saving that does not depend on the machine. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
 
