@@ -70,10 +70,14 @@ record-spectrum: layout
 	$(PYTHON) scripts/record_spectrum.py --params $(RECORD_PARAMS) --corner $(CORNER) \
 		--work build/records/spectrum_$(CORNER) --plot $(RECORD_IMG)/model_spectrum$(RECORD_SUFFIX).png
 
-controls: benches/static_controls.spice benches/stb_nodesets.spice benches/code14_start.spice
+controls: benches/static_controls.spice benches/startup_controls.spice benches/stb_nodesets.spice \
+	benches/code14_start.spice
 
 benches/static_controls.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py $@
+
+benches/startup_controls.spice: scripts/gen_static_controls.py
+	$(PYTHON) scripts/gen_static_controls.py --startup $@
 
 benches/stb_nodesets.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py --stb $@

@@ -24,6 +24,12 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
+* OTA 1's tail current, read on a copy of the tail device outside the amplifier. After the first
+* operating point its gate and drain are set to the tail's, and a second one reads its current.
+xtail_copy tail_copy_drain tail_copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
+Vtail_drain tail_copy_drain 0 0
+Vtail_gate tail_copy_gate 0 0
+
 * starting point
 * From the all-zero start Newton does not find the bias of the two OTAs, and every operating
 * point would fall back to gmin stepping at about 1 s each. A nodeset only sets where Newton
@@ -39,7 +45,8 @@ Cloadn OUTN 0 1p
 .control
 * Only the outputs and stage 1's output are read, and every plot would otherwise hold all
 * nodes. Same figures at tt and ff_cold in less time.
-save v(outp) v(outn) v(xpga.midp) v(xpga.midn)
+save v(outp) v(outn) v(xpga.midp) v(xpga.midn) v(xpga.ib1) v(xpga.xstage1.xcore.xota_tail)
+save @m.xtail_copy.msky130_fd_pr__nfet_01v8[id] @m.xtail_copy.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Vectors made after an analysis belong to its plot and vanish with the next one,
 * so every loop variable is made here, in the constant plot, before any analysis.
@@ -69,6 +76,9 @@ let level = 0
 let last1 = 0
 let last2 = 0
 let vdd_level = @vdd[dc]
+let tail_drain = 0
+let tail_gate = 0
+let mid_level = vdd_level / 2
 
 * codes 0 to 15 through the gain law, code 15 decoded as 14
 let code = 0
@@ -106,6 +116,29 @@ while code < 16
   end
   let last1 = stage1
   let last2 = stage2
+
+  * Output common modes and OTA 1's tail at codes 0 and 14. At code 14 stage 1's summing node
+  * follows the source most closely, so the tail has least room there. The tail node is named
+  * as in the extracted core, which is what this configuration simulates.
+  if (code eq 0) | (code eq 14)
+    op
+    let cm1 = ((v(xpga.midp) + v(xpga.midn)) / 2 - mid_level) * 1e3
+    let cm2 = ((v(outp) + v(outn)) / 2 - mid_level) * 1e3
+    let tail_drain = v(xpga.xstage1.xcore.xota_tail)
+    let tail_gate = v(xpga.ib1)
+    echo "cm1_c{$&code}_from_mid_mv = $&cm1"
+    echo "cm2_c{$&code}_from_mid_mv = $&cm2"
+    alter vtail_drain dc = $&tail_drain
+    alter vtail_gate dc = $&tail_gate
+    op
+    let tail_ua = @m.xtail_copy.msky130_fd_pr__nfet_01v8[id] * 1e6
+    let tail_share = tail_ua / 220
+    let tail_vdsat = @m.xtail_copy.msky130_fd_pr__nfet_01v8[vdsat]
+    echo "tail1_c{$&code}_vds_v = $&tail_drain"
+    echo "tail1_c{$&code}_vdsat_v = $&tail_vdsat"
+    echo "tail1_c{$&code}_ua = $&tail_ua"
+    echo "tail1_c{$&code}_share = $&tail_share"
+  end
   ac dec 40 10k 200meg
   let gdb = db(v(outp) - v(outn))
   meas ac g_if find gdb at=2.5meg

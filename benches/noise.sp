@@ -1,15 +1,16 @@
 Tramp noise: input-referred noise at 2.5 MHz and code 14 with the calibrated trim held
 .include spice/tramp_pga.spice
 
-.param k1=7 k2=7 trim=32 half=1 short=1
+.param k1=7 k2=7 trim=32 half=1 short=1 vcm_shift=0
 
 * supply and bench bias
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS 10u
 
-* source EMF behind noiseless 500 ohm resistors, because the specification excludes their noise
-Vsp emfp 0 dc {vdd/2} ac 0.5
-Vsn emfn 0 dc {vdd/2} ac 0.5 180
+* source EMF behind noiseless 500 ohm resistors, because the specification excludes their noise,
+* its common mode moved by vcm_shift over the stated input range
+Vsp emfp 0 dc {vdd/2 + vcm_shift} ac 0.5
+Vsn emfn 0 dc {vdd/2 + vcm_shift} ac 0.5 180
 Rsp emfp INP 500 noisy=0
 Rsn emfn INN 500 noisy=0
 

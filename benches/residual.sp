@@ -1,15 +1,16 @@
 Tramp residual: trim search at code 14 by operating points, then the input-referred residual at every code
 .include spice/tramp_pga.spice
 
-.param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0
+.param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0 vcm_shift=0
 
 * supply and bench bias
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS 10u
 
-* source EMF behind 500 ohm a side, with a differential DC term for the gain at each code
-Vsp emfp 0 {vdd/2 + vdiff/2}
-Vsn emfn 0 {vdd/2 - vdiff/2}
+* source EMF behind 500 ohm a side, with a differential DC term for the gain at each code and
+* its common mode moved by vcm_shift over the stated input range
+Vsp emfp 0 {vdd/2 + vcm_shift + vdiff/2}
+Vsn emfn 0 {vdd/2 + vcm_shift - vdiff/2}
 Rsp emfp INP 500
 Rsn emfn INN 500
 

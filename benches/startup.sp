@@ -1,14 +1,31 @@
-Tramp start-up: both stages from a supply ramp, in the state the controller resets to
+Tramp start-up: power-up in the reset state, then each stage's gain and the supply current
 .include spice/tramp_pga.spice
 
 * code 14, mid-scale trim with the half step and the input short on, as after reset
 .param k1=7 k2=7 trim=32 half=1 short=1
 
-* supply, bench bias and source EMF ramp up together in 3 us
-Vdd VDD 0 PWL(0 0 3u {vdd})
-Ibias VDD IBIAS PWL(0 0 3u 10u)
-Vsp emfp 0 PWL(0 0 3u {vdd/2})
-Vsn emfn 0 PWL(0 0 3u {vdd/2})
+* Timeline (s). The supply and the control lines rise from 0 over t_ramp. The bench bias rises
+* as long from bias_start: 0 for a bias that comes up with the supply, 13 us for a reference
+* that starts 10 us after the supply is up.
+.param t_ramp=3u
+.param bias_start=0
+.param t_ready={bias_start + t_ramp}
+.param t_release={t_ready + 8u}
+.param t_step={t_release + 3u}
+.param t_end={t_step + 3u}
+.param step_vdiff=1m
+.csparam t_release={t_release}
+.csparam t_step={t_step}
+.csparam t_end={t_end}
+.csparam step_vdiff={step_vdiff}
+.csparam nominal1_db={3 * k1}
+.csparam nominal2_db={3 * k2}
+
+* supply, bench bias and source EMF; the dc values serve the operating point of the same state
+Vdd VDD 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+Ibias VDD IBIAS dc 10u pwl(0 0 {max(bias_start, 1n)} 0 {t_ready} 10u)
+Vsp emfp 0 dc {vdd/2} pwl(0 0 {t_ramp} {vdd/2} {t_step} {vdd/2} {t_step + 10n} {vdd/2 + step_vdiff/2})
+Vsn emfn 0 dc {vdd/2} pwl(0 0 {t_ramp} {vdd/2} {t_step} {vdd/2} {t_step + 10n} {vdd/2 - step_vdiff/2})
 Rsp emfp INP 500
 Rsn emfn INN 500
 
@@ -23,51 +40,102 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
-* The control lines stand at their levels from the start. The transient starts from every
-* node at 0 V (uic), so the nodesets in this file play no part.
-.include benches/static_controls.spice
+* Starting point of the operating point only. The transient starts from every node at 0 V (uic).
+.nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
+.nodeset v(xpga.midp)={vdd/2} v(xpga.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
+.include benches/startup_controls.spice
+.include benches/code14_start.spice
 
 .options klu
-.save v(vdd) v(xpga.midp) v(xpga.midn) v(outp) v(outn)
 .control
-* An output has settled once it stays within 0.1 V of VDD/2, and the run passes when all
-* four have settled 10 us before the end of the 40 us.
-let tolerance = 0.1
-tran 10n 40u uic
+let tolerance = 5m
+let idd_op = 0
 
-* settled outputs at the end of the run
-let last = length(time) - 1
-let mid = v(vdd)[last] / 2
-let cm1 = (v(xpga.midp)[last] + v(xpga.midn)[last]) / 2
-let dm1 = v(xpga.midp)[last] - v(xpga.midn)[last]
-let cm2 = (v(outp)[last] + v(outn)[last]) / 2
-let dm2 = v(outp)[last] - v(outn)[last]
+* operating point of the reset state with the supply and the bias at their final values
+op
+let idd_op = -i(vdd)
 
-* largest distance of any output from VDD/2 at each time point
-let dev1p = abs(v(xpga.midp) - mid)
-let dev1n = abs(v(xpga.midn) - mid)
-let dev2p = abs(v(outp) - mid)
-let dev2n = abs(v(outn) - mid)
-let dev1 = (dev1p gt dev1n) * dev1p + (dev1p le dev1n) * dev1n
-let dev2 = (dev2p gt dev2n) * dev2p + (dev2p le dev2n) * dev2n
-let deviation = (dev1 gt dev2) * dev1 + (dev1 le dev2) * dev2
+save v(vdd) v(xpga.midp) v(xpga.midn) v(outp) v(outn) i(vdd) @ibias[current]
+tran 10n $&t_end uic
 
-* last time point outside the band
-let outside = deviation gt tolerance
+* supply and bias in range, within 1% of their final values
+let vdd_final = v(vdd)[length(time) - 1]
+let vdd_level = 0.99 * vdd_final
+let bias_level = 0.99 * 10u
+meas tran t_supply when v(vdd)=$&vdd_level rise=1
+meas tran t_bias when @ibias[current]=$&bias_level rise=1
+let t_ready = max(t_supply, t_bias)
+
+* reset state settled, the last microsecond before the short is released
+let reset_from = t_release - 1u
+meas tran midp_reset avg v(xpga.midp) from=$&reset_from to=$&t_release
+meas tran midn_reset avg v(xpga.midn) from=$&reset_from to=$&t_release
+meas tran outp_reset avg v(outp) from=$&reset_from to=$&t_release
+meas tran outn_reset avg v(outn) from=$&reset_from to=$&t_release
+meas tran idd_reset avg i(vdd) from=$&reset_from to=$&t_release
+
+* Settled is the last time after t_ready at which an output stood more than the tolerance
+* from its value in the reset window. It must fall before that window opens.
+let dev_midp = abs(v(xpga.midp) - midp_reset)
+let dev_midn = abs(v(xpga.midn) - midn_reset)
+let dev_outp = abs(v(outp) - outp_reset)
+let dev_outn = abs(v(outn) - outn_reset)
+let outside = (dev_midp gt tolerance) | (dev_midn gt tolerance) | (dev_outp gt tolerance) | (dev_outn gt tolerance)
+let counted = outside & (time ge t_ready) & (time lt reset_from)
 let point = vector(length(time))
-let last_outside = vecmax(outside * point)
-let settle = time[last_outside]
-let passed = (last_outside lt last) & (settle lt 30e-6)
+let last_outside = vecmax(counted * point)
+let settle = max(time[last_outside] - t_ready, 0)
+let settled = settle lt (reset_from - t_ready)
 
-let dm1_mv = dm1 * 1e3
-let dm2_mv = dm2 * 1e3
+* common modes and supply current in the reset state
+let mid = vdd_final / 2
+let cm1 = (midp_reset + midn_reset) / 2
+let cm2 = (outp_reset + outn_reset) / 2
+let dm1_mv = (midp_reset - midn_reset) * 1e3
+let dm2_mv = (outp_reset - outn_reset) * 1e3
+let cm_ok = (abs(cm1 - mid) lt 0.1) & (abs(cm2 - mid) lt 0.1)
+let idd_tran = -idd_reset
+let idd_err_pct = (idd_tran - idd_op) / idd_op * 100
+let idd_ok = abs(idd_err_pct) le 10
+
+* each stage's gain from the source step with the short released
+let before_from = t_step - 1u
+let after_from = t_end - 1u
+let vmid = v(xpga.midp) - v(xpga.midn)
+let vout = v(outp) - v(outn)
+meas tran mid_before avg vmid from=$&before_from to=$&t_step
+meas tran mid_after avg vmid from=$&after_from to=$&t_end
+meas tran out_before avg vout from=$&before_from to=$&t_step
+meas tran out_after avg vout from=$&after_from to=$&t_end
+* a stage that does not move reads -120 dB rather than stopping the deck
+let move1 = max(abs(mid_after - mid_before), 1e-9)
+let move2 = max(abs(out_after - out_before), 1e-9)
+let gain1_db = db(move1 / step_vdiff)
+let gain2_db = db(move2 / move1)
+let gain1_err_db = gain1_db - nominal1_db
+let gain2_err_db = gain2_db - nominal2_db
+let gains_ok = (abs(gain1_err_db) le 1) & (abs(gain2_err_db) le 1)
+
+let passed = settled & cm_ok & idd_ok & gains_ok
+let t_ready_us = t_ready * 1e6
 let settle_us = settle * 1e6
+let idd_op_ma = idd_op * 1e3
+let idd_reset_ma = idd_tran * 1e3
 echo "vdd_half_v = $&mid"
+echo "ready_us = $&t_ready_us"
+echo "settle_us = $&settle_us"
 echo "cm1_v = $&cm1"
 echo "dm1_mv = $&dm1_mv"
 echo "cm2_v = $&cm2"
 echo "dm2_mv = $&dm2_mv"
-echo "settle_us = $&settle_us"
+echo "idd_op_ma = $&idd_op_ma"
+echo "idd_reset_ma = $&idd_reset_ma"
+echo "idd_err_pct = $&idd_err_pct"
+echo "gain1_db = $&gain1_db"
+echo "gain2_db = $&gain2_db"
+echo "gain1_err_db = $&gain1_err_db"
+echo "gain2_err_db = $&gain2_err_db"
 echo "startup_pass = $&passed"
 .endc
 .end

@@ -58,7 +58,7 @@ Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
 .control
-save v(outp) v(outn) v(cal_done) v(short) v(vdd) i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(outp) v(outn) v(xpga.midp) v(xpga.midn) v(cal_done) v(short) v(vdd) i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 1n 13.4u 0 $tran_step
 
 * calibration end, from CAL_DONE crossing half the supply
@@ -81,6 +81,12 @@ meas tran out_after avg vout from=$&after_from to=$&after_to
 meas tran out_step avg vout from=$&step_from to=$&step_to
 meas tran idd_avg avg i(vdd) from=$&after_from to=$&after_to
 
+* both stages' output common mode after calibration, from VDD/2
+let cm1 = (v(xpga.midp) + v(xpga.midn)) / 2 - half_supply
+let cm2 = (v(outp) + v(outn)) / 2 - half_supply
+meas tran cm1_after avg cm1 from=$&after_from to=$&after_to
+meas tran cm2_after avg cm2 from=$&after_from to=$&after_to
+
 * final trim word from the controller's lines
 meas tran trim_b0 find v(trim0) at=13.3u
 meas tran trim_b1 find v(trim1) at=13.3u
@@ -97,11 +103,15 @@ let residual_signed_mv = out_after / gain_dc * 1e3
 let out_before_mv = out_before * 1e3
 let out_after_mv = out_after * 1e3
 let idd_ma = -idd_avg * 1e3
+let cm1_mv = cm1_after * 1e3
+let cm2_mv = cm2_after * 1e3
 echo "trim_code = $&trim_code"
 echo "gain_dc = $&gain_dc"
 echo "out_before_mv = $&out_before_mv"
 echo "out_after_mv = $&out_after_mv"
 echo "residual_signed_mv = $&residual_signed_mv"
+echo "cm1_from_mid_mv = $&cm1_mv"
+echo "cm2_from_mid_mv = $&cm2_mv"
 if after_to < 12u
   echo "residual_mv = $&residual_mv"
   echo "idd_ma = $&idd_ma"
