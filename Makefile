@@ -6,7 +6,7 @@ CONFIG := signoff/tramp.toml
 CORE_CONFIG := signoff/tramp_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all simulate check test-scripts signoff flow controls plots record-calibration record-spectrum clean
+.PHONY: all simulate check test-scripts signoff flow controls plots record-calibration record-spectrum record-drift clean
 
 all: simulate
 
@@ -69,6 +69,15 @@ record-spectrum: layout
 	$(model_params)
 	$(PYTHON) scripts/record_spectrum.py --params $(RECORD_PARAMS) --corner $(CORNER) \
 		--work build/records/spectrum_$(CORNER) --plot $(RECORD_IMG)/model_spectrum$(RECORD_SUFFIX).png
+
+# Offset drift after calibration, on the transistors: 30 mismatch samples at tt, each trimmed at
+# 27 C and read at 27, -40 and 85 C with the trim held.
+DRIFT_RUN = build/records/drift
+JOBS ?= 2
+
+record-drift: layout
+	$(SIGNOFF) sim benches/drift.toml drift --corner tt --samples 30 -j $(JOBS) --out $(DRIFT_RUN)
+	$(PYTHON) scripts/record_drift.py $(DRIFT_RUN) --samples 30 --table $(DRIFT_RUN)/drift_table.md
 
 controls: benches/static_controls.spice benches/startup_controls.spice benches/stb_nodesets.spice \
 	benches/code14_start.spice
