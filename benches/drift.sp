@@ -57,6 +57,8 @@ let gain = 0
 let residual = 0
 let residual_start = 0
 let drift = 0
+let other = 0
+let trim_step = 0
 
 * trim search at code 14, input shorted, half step on
 * The search runs at the corner's own temperature and the loop below takes it as 27 C, so the
@@ -114,6 +116,28 @@ while index lt 3
   else
     let drift = (residual - residual_start) / (temperature - 27) * 1e3
     echo "drift_$labels[$&position]_uv_per_c = $&drift"
+  end
+
+  * trim step at this temperature, from a code 8 steps away, then the found code again
+  let other = held + 8
+  if held ge 56
+    let other = held - 8
+  end
+  let bit = 0
+  while bit lt 6
+    let level = (floor(other / 2^bit) - 2 * floor(other / 2^(bit + 1))) * vdd_level
+    alter vtrim{$&bit} dc = $&level
+    let bit = bit + 1
+  end
+  alter vsp dc = $&vmid
+  op
+  let trim_step = (residual - (v(outp) - v(outn)) / gain * 1e3) / (other - held)
+  echo "trim_step_$labels[$&position]_mv = $&trim_step"
+  let bit = 0
+  while bit lt 6
+    let level = (floor(held / 2^bit) - 2 * floor(held / 2^(bit + 1))) * vdd_level
+    alter vtrim{$&bit} dc = $&level
+    let bit = bit + 1
   end
   let index = index + 1
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, the review of the first landing (the schematic at five corners) added RV-1 to RV-8, and the review of the first sign-off added RV-9, RV-10 and Q-2. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, the review of the first landing (the schematic at five corners) added RV-1 to RV-8, the review of the first sign-off added RV-9, RV-10 and Q-2, and the review of the input-range repairs added RV-11 to RV-13. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
 
 .. list-table::
    :header-rows: 1
@@ -130,5 +130,5 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - Q-2
      - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
      - Blocks CI on a 2-core machine
-     - Logic gates are started at their rails, and the NMOS of every static logic gate is 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C; no operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
+     - Logic gates are started at their rails, and the NMOS of the static gates that set a state (the ladders' tap and short drivers, the trim DAC's gate drive and the bank's gate drive in the drawn core) are 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C. The comparator's clocked gates stay at 0.15 um. No operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
      - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 and 76.1 CPU-minutes in two runs of the same code on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``) shows the power-up at ff_cold from a supply ramp.
