@@ -131,4 +131,19 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
      - Blocks CI on a 2-core machine
      - Logic gates are started at their rails, and the NMOS of the static gates that set a state (the ladders' tap and short drivers, the trim DAC's gate drive and the bank's gate drive in the drawn core) are 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C. The comparator's clocked gates stay at 0.15 um. No operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
-     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 and 76.1 CPU-minutes in two runs of the same code on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``) shows the power-up at ff_cold from a supply ramp.
+     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 and 76.1 CPU-minutes in two runs of the same code on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``, row startup_pass) shows the power-up at every corner from a supply ramp.
+   * - RV-11
+     - The start-up bench ran in no row, and it passed when MIDP, MIDN, OUTP and OUTN ended within 0.1 V of VDD/2. The ladders pull an unbiased stage's outputs to the source's VDD/2, so with stage 1's bias pin on a net that nothing drives it still printed startup_pass = 1 at tt (stage 1's common mode 0.917 V, differential 0.00001 mV). Its settling time was the supply ramp entering that band, and the bias always rose with the supply.
+     - Start-up not shown
+     - The bench powers up in the reset state, then releases the input short and steps the source by 1 mV differential. Each stage's output must move by its nominal 21 dB within 1 dB, and the supply current in the reset state must be within 10% of the operating point of the same state. Settling is counted from the moment the supply and the bias are both within 1% of their final values. A second case starts the bias 10 us after the supply is up.
+     - Project row startup_pass at every corner with both bias cases. The planted fault ``tests/faults/pga_stage1_bias_open.patch`` (stage 1's bias pin on an undriven net, which the earlier bench passed) must fail it in the fault check.
+   * - RV-12
+     - With the source 0.1 V below VDD/2 at ss_cold, OTA 1's tail sits at 0.070 V against a saturation voltage of 0.104 V and carries 148 uA of its nominal 220 uA, inside triode, so gm1 falls. Only bandwidth and loop margins were judged at that end, and no bench printed the tail or the output common modes.
+     - Erodes gm1, noise and the trim step at ss
+     - The ac bench prints both stages' output common mode and OTA 1's tail voltage, saturation voltage, current and share of 220 uA at codes 0 and 14 for every source common mode it runs, and the OTA's comments and the datasheet state the tail's state as measured. A redesign that keeps the tail in saturation (wider input pair in its own p-well on the tail, 18-unit tail) was simulated on the schematic and not adopted in this release (datasheet, Input common-mode range).
+     - Project rows noise_input_range and residual_input_range (three mismatch samples a corner) with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot, beside the bandwidth and margin rows of RV-9.
+   * - RV-13
+     - Lesser findings. Q-2's line said that every static logic gate's NMOS is 0.18 um long, while the comparator's clocked gates are 0.15 um. Mismatch figures before and after a layout edit were presented as a change, although the extraction's new device order makes them different sample sets. Stage 2's output common mode sits 43 mV above VDD/2 at tt against 6 mV below for stage 1, with no bench printing it and no cause stated. The residual after calibration was given at the calibration temperature only.
+     - Wording and missing figures
+     - Q-2's line and the datasheet name the 0.18 um gates. The datasheet calls the mismatch figures across the redraw different sample sets. The cause of stage 2's common mode is stated in the datasheet and the system bench prints both stages' output common mode. A record outside CI (``make record-drift``) trims at 27 C and reads the residual at -40 and 85 C with the trim held.
+     - System bench (``cm1_from_mid_mv``, ``cm2_from_mid_mv``) in every CI run. The drift record's worst and sigma are in the datasheet, and its result above the specification's 0.6 mV stands in ``signoff/pending`` as offset_drift.

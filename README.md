@@ -15,7 +15,7 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
 
 ## Results
 
-Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit e54553f with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
+Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit ed4a511 with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
@@ -46,16 +46,21 @@ Both stages simulate the drawn tramp_core, extracted by Magic with capacitance o
 | cm_phase_margin_input_range (project row) | at least 45 deg | 65.6 deg | ss_cold, source 0.1 V low | extracted | the same runs |
 | residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
 | model_step_min (project row) | at least 2.6 dB | 2.86 dB | ff_hot | model | model bench, 5 corners |
+| noise_input_range (project row) | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot, source 0.1 V low | extracted | noise bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| residual_input_range (project row) | at most 0.6 mV at code 14 | 0.25 mV | ss_hot, source 0.1 V low, sample 3 | extracted | residual bench, the same corners and sources, 3 samples each |
+| startup_pass (project row) | 1: settled, each stage's gain within 1 dB of nominal, supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup bench, 5 corners, 2 bias cases |
 | core_phase_margin (drawn core alone) | at least 45 deg | 78.5 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 
-The fault check of the same run caught all four planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), and a missing via2 on the core's XN (LVS of tramp_core.toml).
+The fault check of the same run caught all five planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), stage 1's bias pin on a net that nothing drives (startup_pass, stage 1's gain -18 dB at every corner), and a missing via2 on the core's XN (LVS of tramp_core.toml). Every row that the earlier sign-off run of commit e54553f also had gave the same figure.
 
 Reported figures, from the same run: the offset before calibration has a sigma of 2.5 to 2.6 mV over the corners as read with the input short on, and the residual with the trim held is worst at code 0 (10.0 mV, input-referred) and falls to 0.38 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,989 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
 
-The whole `.ci/run` of commit e54553f took 8.9 minutes on 8 cores, with 59.2 minutes of user and 2.6 minutes of system CPU time (61.8 CPU-minutes). Run again on commit b628c9f, which changes only documents and plots, it took 10.7 minutes and 76.1 CPU-minutes (73.2 user, 2.9 system) and gave the same tables, so the CPU time of this machine varies by about a fifth from run to run. The same machine ran `.ci/run` of commit fd548c7, the previous landing, once, in 76.0 CPU-minutes, which the machine of that landing had measured at 159 to 208. By that ratio the two runs are 129 to 208 CPU-minutes there, so the aim of 130 is not shown to be met. doc/failures.md says what was done to the run time.
+With the trim held from a calibration at 27 C, the residual at code 14 reaches 0.71 mV at -40 C and 0.65 mV at 85 C, so one of 30 samples at each end lies above the specification's 0.6 mV (drift record on commit ed4a511, `make record-drift`, 30 samples at tt). Its sigma is 0.27 mV at -40 C and 0.25 mV at 85 C, and the drift's sigma 3.7 and 3.3 uV/C. The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift.
 
-What remains open is listed in `signoff/pending`, which CI prints.
+The whole `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores, with 76.1 minutes of user and 2.9 minutes of system CPU time (79.1 CPU-minutes). The code before the start-up row and the input-range rows of noise and the residual (commit e54553f) took 61.8, 76.1 and 65.1 CPU-minutes in three runs on the machine of its landing. Timed one run at a time, the new rows add about 8 CPU-minutes: 158 s for the start-up bench's ten runs and as much again in the fault check, 123 s for the twelve residual runs, 30 s for the four noise runs and about 1 s a run of the ac bench. doc/failures.md says what was done to the run time before.
+
+What remains open is listed in `signoff/pending`, which CI prints: the model's HD3 and the offset drift after calibration.
 
 ## Use
 
@@ -74,9 +79,10 @@ make plots    # redraws the datasheet's plots from the last sign-off run and the
 make flow     # places and routes the controller with the stock OpenROAD flow under build/flow, prints its violations and slacks
 make record-calibration   # 1,000 seeded calibrations on the model at CORNER (tt unless given), histogram and waveform plots
 make record-spectrum      # long coherent spectrum of the model at code 14, 0.6 Vppd at 2.5 MHz
+make record-drift         # offset drift on the transistors: 30 mismatch samples at tt, trimmed at 27 C, residual at code 14 read at 27, -40 and 85 C
 ```
 
-The two records are not part of `make check`. Each first runs the model bench at its corner for the model's parameters, which takes about three minutes.
+The three records are not part of `make check`. The two on the model first run the model bench at their corner for the model's parameters, which takes about three minutes. The drift record runs `benches/drift.toml` on two cores (`JOBS`) in about three CPU-minutes.
 
 The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with its built-in slang frontend, OpenROAD and OpenROAD-flow-scripts (its flow directory in `$FLOW_HOME`), GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
 
@@ -89,12 +95,12 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv`, its d_cosim wrapper and the real-number model `tramp_model.sv` |
-| `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
-| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the command benches (model, logic, flow), the generator of the benches' static controls, the plot scripts and the records on the model |
+| `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), `drift.toml` (the drift record's configuration), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
+| `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the command benches (model, logic, flow), the generator of the benches' static controls, the plot scripts, the records on the model and the drift record's summary |
 | `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
 | `mk/` | Make rules for the co-simulation library and the layout |
 | `flow/` | The controller's setup for the stock OpenROAD flow (configuration, SDC, the step after the clock tree) |
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
-The leaf netlists in `spice/` are not generated. Three bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates).
+The leaf netlists in `spice/` are not generated. Four bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/startup_controls.spice` (the same lines rising with the supply, for the start-up bench), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates).

@@ -73,23 +73,32 @@ The waveform is one calibration of the controller around the real-number model a
 
 ## Start-up
 
-The bench `startup` powers the whole amplifier up in the state that reset sets (code 14, TRIM 32, HALF and SHORT high, comparator idle). The supply, the 10 uA bench bias and the source EMF at VDD/2 ramp up together from 0 in 3 us, and a 40 us transient starts with every node at 0 V. An output has settled once it stays within 0.1 V of VDD/2, and startup_pass is 1 when MIDP, MIDN, OUTP and OUTN have all settled before 30 us. No row of the specification judges it yet.
+The bench `startup` powers the whole amplifier up in the state that reset sets (code 14, TRIM 32, HALF and SHORT high, comparator idle). The supply and every control line rise from 0 to their levels in 3 us, and the transient starts with every node at 0 V. The 10 uA bench bias rises over 3 us as well, either together with the supply or from 13 us, 10 us after the supply is up, as it does from a reference that starts later (parameter bias_start, 0 or 13 us). The run then checks that the amplifier is live:
 
-| Corner | Stage 1 common mode (V) | Stage 1 differential (mV) | Stage 2 common mode (V) | Stage 2 differential (mV) | Settled at (us) | startup_pass |
+| Check | Rule |
+|---|---|
+| Settled | from the moment the supply and the bias are both within 1% of their final values, every stage output comes within 5 mV of its value in the reset state (the last microsecond before SHORT falls, 8 us later) |
+| Common mode | both stages' outputs within 0.1 V of VDD/2 in the reset state |
+| Supply current | within 10% of the operating point of the same state, which the same run simulates first |
+| Gain | 3 us after SHORT falls, a 1 mV differential step at the source moves stage 1's output by 21 dB and stage 2's by 21 dB of stage 1's, each within 1 dB |
+
+startup_pass is 1 when all four hold, and the project row startup_pass holds it at every corner with both bias cases. The reset state's figures are the same in both cases, and the table gives the worst of the two settling times.
+
+| Corner | Settled after supply and bias (us) | Stage 1, stage 2 common mode (V) | Stage 2 differential (mV) | Supply current, operating point and transient (mA) | Stage 1, stage 2 gain (dB) | startup_pass |
 |---|---|---|---|---|---|---|
-| tt (VDD/2 = 0.90 V) | 0.894 | 1.69 | 0.943 | -18.6 | 2.60 | 1 |
-| ss_cold (0.81 V) | 0.821 | 1.62 | 0.863 | -17.8 | 2.60 | 1 |
-| ss_hot (0.81 V) | 0.825 | 1.98 | 0.872 | -21.8 | 2.46 | 1 |
-| ff_cold (0.99 V) | 0.988 | 1.43 | 1.032 | -15.8 | 2.67 | 1 |
-| ff_hot (0.99 V) | 0.991 | 1.52 | 1.042 | -16.6 | 2.65 | 1 |
+| tt (VDD/2 = 0.90 V) | 0.08 | 0.894, 0.943 | -18.6 | 2.150, 2.150 | 20.67, 20.82 | 1, 1 |
+| ss_cold (0.81 V) | 0 | 0.821, 0.863 | -17.8 | 2.019, 2.019 | 20.88, 20.84 | 1, 1 |
+| ss_hot (0.81 V) | 0.07 | 0.825, 0.872 | -21.8 | 2.094, 2.094 | 20.87, 20.80 | 1, 1 |
+| ff_cold (0.99 V) | 0.03 | 0.988, 1.032 | -15.8 | 2.194, 2.194 | 20.41, 20.83 | 1, 1 |
+| ff_hot (0.99 V) | 0.14 | 0.991, 1.042 | -16.6 | 2.234, 2.234 | 20.26, 20.74 | 1, 1 |
 
-The figures are from `signoff sim signoff/tramp.toml startup --corner CORNER` on the extracted core of commit e54553f, without mismatch. One run takes about 40 s of CPU. The outputs settle while the supply is still ramping. In the same runs of commit 92e41bd, before the change below, the end values at tt, ss_cold and ff_cold equalled the operating point of the same state to the printed digits, so the amplifier powers up into its one operating point.
+The figures are from the sign-off run of commit ed4a511. The outputs follow the ramps, so they are within 5 mV of their final values by the time the supply and the bias are in range, and the current in the transient equals the operating point to within 0.0001%: the amplifier powers up into the operating point that the DC solution finds, with the bias on time and late. Stage 1's gain reads up to 0.74 dB low at ff_hot, against 0.53 dB low in the ac bench's tap figure (tap1_k7_err_db, with stage 2 at code 0), because at code 14 stage 2's input, the 4.9 kohm between its input pin and its tap, loads OTA 1 more, and OTA 1's gain is least at ff_hot. A copy of tramp_pga with stage 1's bias pin on a net that nothing drives (the planted fault `tests/faults/pga_stage1_bias_open.patch`) keeps its outputs near VDD/2, which passed the first version of this bench, and now reads -18.0 to -18.2 dB for stage 1 at every corner and fails (fault check of the same run). At tt one run takes 11.9 s of CPU with the bias on time and 19.8 s with it late (its deck from the sign-off run, run again alone by ngspice).
 
-Every operating point of the whole amplifier once fell back to gmin stepping at ff_cold. This came from the simulator and not from a second state of the circuit: on a logic gate pulled low by an nfet_01v8 of 0.15 um length, at ff and -40 C, Newton's iterations alternate between two points and never settle. The logic NMOS of the ladders' tap and short drivers, of the trim DAC's gate drive and of the bank's gate drive are therefore 0.18 um long, and the benches start every logic gate at the rail that its control drives it to. The gates hold static levels, and no figure without mismatch moved by more than 0.02%, except the residual with the tone during calibration (see Performance). In the sign-off run of commit e54553f the operating points that still fall back are those of the offset bench that drive stage 2 to a rail (TRIM 0 or 63 with HALF low, and the planted 3 mV at ss_cold), 294 in its 150 runs, four in the switch bench at ff_cold and two in each system bench at ss_cold.
+Every operating point of the whole amplifier once fell back to gmin stepping at ff_cold. This came from the simulator and not from a second state of the circuit: on a logic gate pulled low by an nfet_01v8 of 0.15 um length, at ff and -40 C, Newton's iterations alternate between two points and never settle. The logic NMOS of the ladders' tap and short drivers, of the trim DAC's gate drive and of the bank's gate drive are therefore 0.18 um long, and the benches start every logic gate at the rail that its control drives it to. The comparator's clocked gates (enable, clock, keeper, fire and SR latch) keep their 0.15 um NMOS. They are clocked, and the benches start them in the comparator's idle state. The gates hold static levels, and no figure without mismatch moved by more than 0.02%, except the residual with the tone during calibration (see Performance). In the sign-off run of commit e54553f the operating points that still fall back are those of the offset bench that drive stage 2 to a rail (TRIM 0 or 63 with HALF low, and the planted 3 mV at ss_cold), 294 in its 150 runs, four in the switch bench at ff_cold and two in each system bench at ss_cold.
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit e54553f on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit ed4a511 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. Every row that the earlier sign-off run of commit e54553f also had gave the same figure in both, so the figures below that name that run stand for this one too. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
 
 | Figure | Specification | Worst, extracted | Where |
 |---|---|---|---|
@@ -104,12 +113,15 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.38 mV | ff_hot, sample 1 |
 | Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt |
 | Residual offset at code 14, search by operating points | at most 0.6 mV | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 |
+| Residual offset at code 14, search by operating points, source common mode at VDD/2 +- 0.1 V, 3 samples | at most 0.6 mV (project row) | 0.25 mV | ss_hot, 0.1 V low, sample 3 |
 | Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.147 | ff_cold |
 | Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.6 nV/rtHz | ss_hot |
+| Input noise, source common mode at VDD/2 +- 0.1 V | at most 25 nV/rtHz (project row) | 14.7 nV/rtHz | ss_hot, 0.1 V low |
 | HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.6 dBc | ss_hot |
 | Supply current after calibration | at most 4.5 mA at tt | 2.15 mA | tt |
 | Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
 | Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt |
+| Start-up from a supply ramp, bias on time and 10 us late: settled, each stage's gain within 1 dB, supply current within 10% | startup_pass = 1 (project row) | 1 at every corner, both cases | stage 1's gain 0.74 dB low at ff_hot |
 | Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold |
 | Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold |
 | Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.17 dB | ss_hot |
@@ -117,7 +129,7 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,070 checks, 0 of 40 bits | Icarus |
 | Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.23 ns | slow, fast |
 
-The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples are new ones: the worst residual at tt went from 0.30 to 0.26 mV, at the other corners from 0.22 to 0.38 mV, and trim_range from 0.127 to 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt).
+The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples after that commit are a different set, not a change of the design. With the earlier set the worst residual was 0.30 mV at tt and 0.22 mV at the other corners and trim_range 0.127, and with the present set they are 0.26 mV, 0.38 mV and 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt).
 
 Further figures printed by the benches at each corner, extracted, from the same run:
 
@@ -133,7 +145,7 @@ The trim range and the untrimmed sigma are the mean and the sigma over the 30 mi
 
 ### Input common-mode range
 
-The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.070 V, near the edge of triode, but it carries 148 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
+The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.071 V at code 14, 34 mV inside triode, but it carries 148 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
 
 The ac and stb benches take the source common mode as the parameter vcm_shift, and the stability bench judges both stages' output common mode against VDD/2, whatever the input. The project rows bandwidth_input_range, bandwidth_input_range_stretch, phase_margin_input_range and cm_phase_margin_input_range run both benches with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot in CI. The table gives the lowest figure over the sixteen codes and both stages, before the change (extracted core of commit fd548c7, `signoff sim signoff/tramp.toml BENCH --corner CORNER --at vcm_shift=...`) and after it (sign-off run of commit e54553f).
 
@@ -148,6 +160,26 @@ The ac and stb benches take the source common mode as the parameter vcm_shift, a
 
 A dash marks a figure that was not taken before the change. The common-mode margin before at ss_cold and VDD/2 is that of the sign-off run of commit 72e034c, which has the same core. The mirrors at half density are twice as wide, so the OTA grew by 6 um in height (see Drawn core).
 
+The ac bench prints the tail's state and both stages' output common mode for every source common mode it runs, at codes 0 and 14, from an operating point before each of those codes' AC analyses. The tail current is read on a copy of the tail device outside the amplifier, whose gate and drain are set to the tail's voltages, and its share is of the nominal 22 units of 10 uA. At code 14 stage 1's summing node sits closest to the source, so the tail has least room there. The table gives code 14, extracted, from the sign-off run of commit ed4a511, with the noise and the residual that the project rows noise_input_range and residual_input_range hold at both ends (the residual is the worst of three mismatch samples, and the figures at VDD/2 are those of the rows noise and residual_search_corners).
+
+| Corner, source common mode | Tail VDS, saturation voltage (V) | Tail current (uA), share of 220 uA | Stage 1, stage 2 output common mode from VDD/2 (mV) | Noise (nV/rtHz) | Residual at code 14 (mV) |
+|---|---|---|---|---|---|
+| ss_cold, VDD/2 - 0.1 V | 0.071, 0.104 | 148, 0.67 | -38, +38 | 11.19 | 0.140 |
+| ss_cold, VDD/2 | 0.142, 0.104 | 187, 0.85 | +11, +53 | 11.17 | 0.203 |
+| ss_cold, VDD/2 + 0.1 V | 0.220, 0.104 | 195, 0.89 | +23, +55 | 11.19 | 0.224 |
+| ss_hot, VDD/2 - 0.1 V | 0.120, 0.154 | 173, 0.79 | -24, +54 | 14.73 | 0.250 |
+| ss_hot, VDD/2 | 0.194, 0.154 | 197, 0.90 | +15, +62 | 14.55 | 0.203 |
+| ss_hot, VDD/2 + 0.1 V | 0.271, 0.154 | 204, 0.93 | +26, +64 | 14.54 | 0.140 |
+| tt, VDD/2 | 0.269, 0.131 | 204, 0.93 | -6, +43 | 12.1 | |
+
+Even at VDD/2 the tail reaches only 85 to 93% of its nominal current, because its drain sits far below the bias diode's. With the source 0.1 V low it is inside triode at both slow corners, 34 mV under its saturation voltage, and stage 1's CMFB takes up the lost current, so stage 1's output common mode falls by about 50 mV. Noise and the residual stay far inside their limits, because the ladder's thermal noise dominates and the trim search nulls whatever offset the lower gm1 leaves.
+
+A redesign that keeps the tail in saturation was simulated on the schematic core and not adopted in this release. A wider input pair (80/0.5 um) in a p-well tied to the tail, an 18-unit tail and 18/0.5 um loads keep the tail 12 mV (ss_cold) and 35 mV (ss_hot) above its saturation voltage with the source 0.1 V low, with gm1 within about 3% of today's. It halves the bandwidth lost over the input range but costs about 5 degrees of phase margin (57.5 degrees at ff_hot on the schematic), because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row already holds at the low end, so the change waits for the next redraw of the core. The candidates and their figures are in the design failures.
+
+### Output common mode
+
+Stage 2's output sits 43 mV above VDD/2 at tt after calibration, and stage 1's 6 mV below (system bench, `cm1_from_mid_mv` and `cm2_from_mid_mv`), with the same core. Each first-stage load must carry half of its tail's current, 102 uA at tt. At balance each CMFB branch carries 18.3 uA, and the loads, at 5.0 times their diode's current at their own lower drain voltage, give only about 92 uA a side. Stage 2's CMFB pair must therefore move 2 uA a side, which at its degenerated transconductance of 0.094 mS takes 42 mV at the sense node. In stage 1 the trim DAC at mid-scale puts 25.6 uA into the X nodes, so its loads need only 89 uA, and the error is 7 mV the other way. These currents come from an operating point of the schematic core in the reset state at tt (`signoff sim` with `--schematic`, reading the OTA's device currents), which is not a bench of the project. Over the corners and mismatch samples of the system bench, stage 2's output common mode lies 23 to 68 mV above VDD/2, and the rows that depend on the output swing (hd3 and hd3_swing) hold with it.
+
 ### Residual at every code
 
 The controller trims at code 14, where stage 2's offset is divided by stage 1's 21 dB. At lower codes that division shrinks, so the residual referred to the input grows as the gain falls, while the output offset stays small. The residual bench runs the same search by operating points and then reads every code with that trim held (30 samples at tt and 3 at every other corner). The worst over samples and corners, extracted, from the same run:
@@ -157,6 +189,20 @@ The controller trims at code 14, where stage 2's offset is divided by stage 1's 
 | Residual (mV, input) | 10.04 | 7.08 | 5.00 | 3.52 | 2.46 | 1.73 | 1.20 | 0.82 | 0.68 | 0.59 | 0.51 | 0.46 | 0.42 | 0.39 | 0.38 |
 
 All of them come from ff_hot sample 1. Before calibration the input-referred offset has a sigma of 2.5 to 2.6 mV over the corners as the offset bench reads it with the short on (30 samples), and 2.2 mV read with the short off in the offset bench of commit c592b4a. At code 0 a 10 mV input residual is 10 mV at the output, well inside the swing. The specification limits only code 14.
+
+### Offset drift after calibration
+
+The controller trims once, at start-up, and the trim is then held while the die may move anywhere from -40 to 85 C. The drift bench (`benches/drift.sp`, in its own configuration `benches/drift.toml`, outside CI) runs the residual bench's search by operating points at code 14 and 27 C. It then holds the found code, releases the short and the half step, and reads the input-referred residual at code 14 at 27, -40 and 85 C, changing the simulator's temperature within the run so that every sample keeps its mismatch. Its samples are the residual bench's at tt: the trim codes and the residuals at 27 C are the same, sample by sample. The residual is signed (positive with OUTP above OUTN), and the drift is its change from 27 C over the change in temperature.
+
+`make record-drift` runs `signoff sim benches/drift.toml drift --corner tt --samples 30` and `scripts/record_drift.py`, which writes the table. The figures are from that command on commit ed4a511, extracted, at tt with the fixed seeds 1 to 30. The whole record takes about 3 CPU-minutes.
+
+| Temperature | Residual mean (mV) | Residual sigma (mV) | Worst residual (mV) | Drift from 27 C, mean (uV/C) | Drift sigma (uV/C) | Worst drift (uV/C) |
+|---|---|---|---|---|---|---|
+| 27 C | -0.012 | 0.145 | -0.264 (sample 16) | | | |
+| -40 C | -0.077 | 0.274 | -0.712 (sample 16) | 0.97 | 3.72 | 9.48 (sample 19) |
+| 85 C | 0.039 | 0.253 | 0.651 (sample 19) | 0.87 | 3.30 | 8.40 (sample 19) |
+
+The worst residual grows from 0.26 mV at 27 C to 0.71 mV at -40 C and 0.65 mV at 85 C, so 2 of the 30 samples leave the specification's 0.6 mV once the temperature has moved (`signoff/pending`, offset_drift). The specification's rows judge the residual after a calibration at each corner, where it stays at or below 0.38 mV. The drift follows the trim code. The trim current is set by IBIAS, while its step at the input is that current over gm1, which falls as the temperature rises (design review DR-2). The bench prints the step at each temperature, 0.44 to 0.48 mV at -40 C, 0.50 to 0.54 mV at 27 C and 0.55 to 0.59 mV at 85 C over the samples, so a sample trimmed far from mid-scale drifts most: sample 19, at code 21, moves by 0.49 mV from 27 to 85 C. A straight-line fit over the 30 samples gives 0.90 uV/C (towards -40 C) and 0.80 uV/C (towards 85 C) for every code between the sample's trim and code 31.4. This is the figure that the continuous offset loop will be judged against.
 
 ![Gain per code and steps at every corner](img/gain_steps.png)
 
@@ -322,4 +368,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.

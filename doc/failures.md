@@ -94,6 +94,31 @@ With 17.25 pF per unit of beta in the bank, both stages crossed over near 13 MHz
 
 The datasheet states an input common mode of VDD/2 plus or minus 0.1 V, but only the switch bench moved the source. Stage 1's summing node follows the source, so with the source 0.1 V low at ss the tail of OTA 1 (44/1 um from a 2/1 um diode) lost its saturation. At ss_cold it kept 0.075 V against a saturation voltage of 0.145 V and carried 128 uA instead of about 180 uA, and gm1 and the crossover fell with it. The ac bench on the extracted core read 6.03 MHz at ss_hot and 6.93 MHz at ss_cold (6.76 and 8.33 MHz at VDD/2), at the edge of the 6 MHz stretch row. Even at VDD/2 the tail sat at the edge of saturation at both slow corners. Fix: every NMOS mirror of the OTA runs at half its current density, so the diode is 4/1 um, the tail 88/1 um, the sinks 160/1 um and the CMFB tails 8/1 um, with the same currents. The tail's saturation voltage falls to 0.104 V at ss_cold and it keeps 148 uA with the input 0.1 V low. The bandwidth is then 6.64 and 7.71 MHz (ss_hot, ss_cold) at the low end and 7.10 and 8.71 MHz at VDD/2, and the OTA is 6 um taller. The stability bench also judged the output common mode against the source, so it gave no figures when the source moved; it now judges it against VDD/2.
 
+## Start-up bench passed a dead stage
+
+The first start-up bench passed once MIDP, MIDN, OUTP and OUTN ended within 0.1 V of VDD/2, and no row used it. The ladders pull an unbiased stage's outputs to the source's common mode, so a copy of tramp_pga with stage 1's bias pin on a net that nothing drives still printed startup_pass = 1 at tt (stage 1's common mode 0.917 V, differential 0.00001 mV, stage 2's common mode 0.945 V). Fix: after the outputs settle in the reset state, the bench releases the input short and steps the source by 1 mV, and each stage's output must move by its nominal 21 dB within 1 dB. The same copy now reads -18.0 to -18.2 dB for stage 1 at every corner and fails. The supply current in the reset state is compared with the operating point of the same state, settling is counted from the moment the supply and the bias are both in range, and a second case starts the bias 10 us after the supply. The bench is the project row startup_pass, and the copy is the planted fault `tests/faults/pga_stage1_bias_open.patch`.
+
+## OTA tail at the low end of the input range: a second attempt, not adopted
+
+With the mirrors at half density the tail still leaves saturation at the low end of the input range at ss. The ac bench now prints its state: at code 14 with the source 0.1 V low it sits 34 mV under its saturation voltage at ss_cold (0.071 against 0.104 V, 148 uA of 220) and 34 mV under at ss_hot. Candidates were simulated on the schematic core (`--schematic`), because a redraw was not to be made for a candidate that might be dropped. Each was run through operating points at five corners and three source common modes, the ac and stb benches at the slow corners and over the input range, noise at ss_hot, the offset bench with 10 samples at tt and ss_cold (not 30) and the system bench at tt. The margin is the tail's VDS less its saturation voltage at code 14 with the source 0.1 V low.
+
+| Candidate | Tail margin, ss_cold / ss_hot | Lowest bandwidth (MHz) | Lowest phase margin (deg) | Noise at ss_hot (nV/rtHz) | Supply at tt (mA) |
+|---|---|---|---|---|---|
+| Present design | -34 / -34 mV | 7.13 | 62.4 (ff_hot) | 14.53 | 2.150 |
+| NMOS mirrors at a quarter density, pair in a p-well tied to the tail | -2 / +17 mV | 7.48 | 62.3 | 14.53 | 2.169 |
+| Pair 120/0.5 um, tail 18 units, loads 18/0.5 um | +10 / +27 mV | 8.43 | 52.2 (ff_hot) | 13.91 | 2.078 |
+| Pair 80/0.5 um in a p-well tied to the tail, tail 18 units, loads 18/0.5 um | +12 / +35 mV | 7.69 | 57.5 (ff_hot) | 14.21 | 2.080 |
+
+The last candidate keeps the tail in saturation at both slow corners with gm1 within about 3% of today's at every corner, and halves the bandwidth lost over the input range (4.6% against 11.5% at ss_cold). It costs about 5 degrees of phase margin, because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row that was run still held, but the extracted core, the model and the remaining benches were not run on it. Not adopted in this release: every row already holds at the low end, a deep n-well changes the core's drawing and LVS, and the next redraw of the core, for the bias chain of the Q channel, is the place to take it up.
+
+## Offset drift after calibration above the residual limit
+
+The controller trims once, at start-up. With the code found at 27 C held, the residual at code 14 reaches 0.71 mV at -40 C (sample 16) and 0.65 mV at 85 C (sample 19), 2 of 30 mismatch samples at tt above the specification's 0.6 mV after calibration (`make record-drift`). The drift follows the trim code. A straight-line fit over the record's 30 samples gives 0.90 uV/C (towards -40 C) and 0.80 uV/C (towards 85 C) for every code between the sample's trim and code 31.4, with a correlation of 0.997. The trim current is set by IBIAS, while its step at the input is that current over gm1, so the step moves from 0.50 to 0.54 mV at 27 C to 0.44 to 0.48 mV at -40 C and 0.55 to 0.59 mV at 85 C (the record prints it), and sample 19, trimmed at code 21, moves by 0.49 mV from 27 to 85 C. Not fixed: the specification's rows judge the residual after a calibration at each corner, and the continuous offset loop is planned for it. It stands in `signoff/pending` as offset_drift.
+
+## Stage 2's output common mode above VDD/2
+
+Stage 2's output sits 43 mV above VDD/2 at tt and stage 1's 6 mV below, with the same core. An operating point of the schematic core in the reset state showed why. Each first-stage load must carry half of its tail's 204 uA, less the trim DAC's current in stage 1. At balance the CMFB diode carries 18.3 uA and the loads, at 5.0 times its current at their own drain voltage, give about 92 uA a side. Stage 2's loads must carry 102 uA, so its CMFB pair moves 2 uA a side, which at its degenerated 0.094 mS takes 42 mV at the sense node. In stage 1 the trim DAC at mid-scale puts 25.6 uA into the X nodes and the loads need only 89 uA, 7 mV below. Not fixed: no row is near its limit because of it, and the system bench now prints both stages' output common mode.
+
 ## Offset bench slower with the search and the per-code residual
 
 Adding the trim search and the residual at every code to the offset bench, by `alterparam` and `reset`, made one run take 60 s instead of 25 s, and the offset bench runs 150 times in CI (30 samples at every corner). Every `reset` reloads the circuit, and every operating point needed dynamic gmin stepping, about 1 s each, from any starting point, even between the two points of a DC sweep. On the extracted cores a run then took about 90 s under CI's load. Fixes: each state is set with `alter` on the control and source levels and only what changed is altered, so the circuit is loaded once; nodesets on the OTAs' X nodes and the stage outputs let Newton converge directly at most corners; and the search with the per-code residual moved to its own bench, `residual`, which runs 30 samples at tt and 3 at every other corner, as the system bench does, instead of 150 times.
@@ -187,6 +212,8 @@ CI may run on a 2-core machine within 120 minutes, and the Q channel and the off
 - Tried and not kept: a 20 ns maximum time step in the system bench, `uic`, device bypass in the residual, hd3 and sweep benches, KLU in the model bench's block decks, and a 2 ns step in the hd3 bench, which moved HD5.
 
 The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. The same code, run again as commit b628c9f (documents only), took 76.1 CPU-minutes with the same tables, and every bench took about a fifth longer, so this machine's speed varies by that much between runs and each baseline above was measured once. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, the two runs are 129 to 208 CPU-minutes on the machine of the last landing, so the 130 aim is not shown to be met. The fallbacks that were removed are the part of the saving that does not depend on the machine. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
+
+The start-up row and the input-range rows of noise and the residual added about 8 CPU-minutes, timed one run at a time from the decks of the sign-off run: 11.9 s (bias on time) and 19.8 s (bias late) a start-up run at tt, run ten times in the spec check and ten more in the fault check, 10.3 s a residual run (twelve runs), 7.5 s a noise run (four runs), and about 1 s a run for the ac bench's two operating points. `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores and 79.1 CPU-minutes (76.1 user, 2.9 system).
 
 ## Operating points at ff_cold: logic gates in a Newton two-cycle
 
