@@ -100,16 +100,16 @@ The first start-up bench passed once MIDP, MIDN, OUTP and OUTN ended within 0.1 
 
 ## OTA tail at the low end of the input range: a second attempt, not adopted
 
-With the mirrors at half density the tail still leaves saturation at the low end of the input range at ss. The ac bench now prints its state: at code 14 with the source 0.1 V low it sits 34 mV under its saturation voltage at ss_cold (0.071 against 0.104 V, 148 uA of 220) and 34 mV under at ss_hot. Candidates were simulated on the schematic core (`--schematic`), because a redraw was not to be made for a candidate that might be dropped. Each was run through operating points at five corners and three source common modes, the ac and stb benches at the slow corners and over the input range, noise at ss_hot, the offset bench with 10 samples at tt and ss_cold (not 30) and the system bench at tt. The margin is the tail's VDS less its saturation voltage at code 14 with the source 0.1 V low.
+With the mirrors at half density the tail still leaves saturation at the low end of the input range at ss. The ac bench now prints its state: at code 14 with the source 0.1 V low it sits 34 mV under its saturation voltage at ss_cold (0.071 against 0.104 V, 148 uA of 220) and 34 mV under at ss_hot. Candidates were simulated on the schematic core (`signoff sim` with `--schematic`, from scratch decks and a scratch configuration that are not part of the project), because a redraw was not to be made for a candidate that might be dropped. Every figure in the table is schematic, including the present design's, which reads about 7% more bandwidth than its extraction (7.13 against 6.64 MHz). Each was run through operating points at five corners and three source common modes, the ac and stb benches at the slow corners and over the input range, noise at ss_hot, the offset bench with 10 samples at tt and ss_cold (not 30) and the system bench at tt. The margin is the tail's VDS less its saturation voltage at code 14 with the source 0.1 V low.
 
-| Candidate | Tail margin, ss_cold / ss_hot | Lowest bandwidth (MHz) | Lowest phase margin (deg) | Noise at ss_hot (nV/rtHz) | Supply at tt (mA) |
-|---|---|---|---|---|---|
-| Present design | -34 / -34 mV | 7.13 | 62.4 (ff_hot) | 14.53 | 2.150 |
-| NMOS mirrors at a quarter density, pair in a p-well tied to the tail | -2 / +17 mV | 7.48 | 62.3 | 14.53 | 2.169 |
-| Pair 120/0.5 um, tail 18 units, loads 18/0.5 um | +10 / +27 mV | 8.43 | 52.2 (ff_hot) | 13.91 | 2.078 |
-| Pair 80/0.5 um in a p-well tied to the tail, tail 18 units, loads 18/0.5 um | +12 / +35 mV | 7.69 | 57.5 (ff_hot) | 14.21 | 2.080 |
+| Candidate | Tail margin, ss_cold / ss_hot | Tail current, source low over source high, ss_cold / ss_hot | Lowest bandwidth (MHz) | Lowest phase margin (deg) | Noise at ss_hot (nV/rtHz) | Supply at tt (mA) |
+|---|---|---|---|---|---|---|
+| Present design | -34 / -34 mV | 0.76 / 0.85 | 7.13 | 62.4 (ff_hot) | 14.53 | 2.150 |
+| NMOS mirrors at a quarter density, pair in a p-well tied to the tail | -2 / +17 mV | 0.86 / 0.92 | 7.48 | 62.3 | 14.53 | 2.169 |
+| Pair 120/0.5 um, tail 18 units, loads 18/0.5 um | +10 / +27 mV | 0.91 / 0.94 | 8.43 | 52.2 (ff_hot) | 13.91 | 2.078 |
+| Pair 80/0.5 um in a p-well tied to the tail, tail 18 units, loads 18/0.5 um | +12 / +35 mV | 0.91 / 0.94 | 7.69 | 57.5 (ff_hot) | 14.21 | 2.080 |
 
-The last candidate keeps the tail in saturation at both slow corners with gm1 within about 3% of today's at every corner, and halves the bandwidth lost over the input range (4.6% against 11.5% at ss_cold). It costs about 5 degrees of phase margin, because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row that was run still held, but the extracted core, the model and the remaining benches were not run on it. Not adopted in this release: every row already holds at the low end, a deep n-well changes the core's drawing and LVS, and the next redraw of the core, for the bias chain of the Q channel, is the place to take it up.
+The last candidate keeps the tail in saturation at both slow corners with gm1 within about 3% of today's at every corner. With the source 0.1 V low its tail carries 147 uA at ss_cold and 161 uA at ss_hot, 0.82 and 0.89 of its nominal 180 uA, against 148 and 173 uA, 0.67 and 0.79 of 220 uA, today. It halves the bandwidth lost over the input range (4.6% against 11.5% at ss_cold). It costs about 5 degrees of phase margin, because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row that was run still held, but the extracted core, the model and the remaining benches were not run on it. Not adopted in this release: every row already holds at the low end, a deep n-well changes the core's drawing and LVS, and the next redraw of the core, for the bias chain of the Q channel, is the place to take it up.
 
 ## Offset drift after calibration above the residual limit
 
