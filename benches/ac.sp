@@ -24,11 +24,19 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p
 
-* OTA 1's tail current, read on a copy of the tail device outside the amplifier. After the first
-* operating point its gate and drain are set to the tail's, and a second one reads its current.
+* OTA 1's tail, read on copies of its devices outside the amplifier. After the first operating
+* point each copy's terminals are set to the voltages of the device it copies, and a second one
+* reads their currents. The tail current is taken from the input pair, whose terminals are all
+* nets of their own, and the tail's copy gives its saturation voltage on the bias line IB1.
 xtail_copy tail_copy_drain tail_copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
+xinp_copy inp_copy_drain inp_copy_gate tail_copy_drain 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0
+xinn_copy inn_copy_drain inn_copy_gate tail_copy_drain 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0
 Vtail_drain tail_copy_drain 0 0
 Vtail_gate tail_copy_gate 0 0
+Vinp_drain inp_copy_drain 0 0
+Vinp_gate inp_copy_gate 0 0
+Vinn_drain inn_copy_drain 0 0
+Vinn_gate inn_copy_gate 0 0
 
 * starting point
 * From the all-zero start Newton does not find the bias of the two OTAs, and every operating
@@ -46,7 +54,9 @@ Vtail_gate tail_copy_gate 0 0
 * Only the outputs and stage 1's output are read, and every plot would otherwise hold all
 * nodes. Same figures at tt and ff_cold in less time.
 save v(outp) v(outn) v(xpga.midp) v(xpga.midn) v(xpga.ib1) v(xpga.xstage1.xcore.xota_tail)
+save v(xpga.xp1) v(xpga.xn1) v(xpga.xstage1.sump) v(xpga.xstage1.sumn)
 save @m.xtail_copy.msky130_fd_pr__nfet_01v8[id] @m.xtail_copy.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xinp_copy.msky130_fd_pr__nfet_01v8_lvt[id] @m.xinn_copy.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * Vectors made after an analysis belong to its plot and vanish with the next one,
 * so every loop variable is made here, in the constant plot, before any analysis.
@@ -126,18 +136,33 @@ while code < 16
     let cm2 = ((v(outp) + v(outn)) / 2 - mid_level) * 1e3
     let tail_drain = v(xpga.xstage1.xcore.xota_tail)
     let tail_gate = v(xpga.ib1)
+    let level = v(xpga.xp1)
+    alter vinp_drain dc = $&level
+    let level = v(xpga.xstage1.sumn)
+    alter vinp_gate dc = $&level
+    let level = v(xpga.xn1)
+    alter vinn_drain dc = $&level
+    let level = v(xpga.xstage1.sump)
+    alter vinn_gate dc = $&level
     echo "cm1_c{$&code}_from_mid_mv = $&cm1"
     echo "cm2_c{$&code}_from_mid_mv = $&cm2"
     alter vtail_drain dc = $&tail_drain
     alter vtail_gate dc = $&tail_gate
     op
-    let tail_ua = @m.xtail_copy.msky130_fd_pr__nfet_01v8[id] * 1e6
+    let tail_ua = (@m.xinp_copy.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xinn_copy.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+    let bias_line_ua = @m.xtail_copy.msky130_fd_pr__nfet_01v8[id] * 1e6
     let tail_share = tail_ua / 220
     let tail_vdsat = @m.xtail_copy.msky130_fd_pr__nfet_01v8[vdsat]
     echo "tail1_c{$&code}_vds_v = $&tail_drain"
-    echo "tail1_c{$&code}_vdsat_v = $&tail_vdsat"
     echo "tail1_c{$&code}_ua = $&tail_ua"
     echo "tail1_c{$&code}_share = $&tail_share"
+
+    echo "tail1_c{$&code}_on_ib1_ua = $&bias_line_ua"
+
+    * The copy's saturation voltage holds only for a tail that carries what a tail on IB1 would.
+    if abs(bias_line_ua - tail_ua) lt 0.02 * tail_ua
+      echo "tail1_c{$&code}_vdsat_v = $&tail_vdsat"
+    end
   end
   ac dec 40 10k 200meg
   let gdb = db(v(outp) - v(outn))

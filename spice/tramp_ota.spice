@@ -7,7 +7,7 @@ xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 
 * input pair and tail
 * The tail's source node follows the summing node. At ss_cold with the source 0.1 V below VDD/2
-* the tail sits at 0.071 V, under its 0.104 V saturation voltage, and carries 148 uA at code 14.
+* the tail sits at 0.071 V, under its 0.104 V saturation voltage, and carries 149 uA at code 14.
 * At VDD/2 it keeps 0.142 V and 187 uA (ac bench, extracted core).
 xtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96 $ 22 units, 220 uA, 4 um fingers for headroom with the input common mode low
 xinp XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=47.2 ps=57.0 $ gm/ID 16, 1.67 mS, 20 um2 for offset

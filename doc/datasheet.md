@@ -145,7 +145,7 @@ The trim range and the untrimmed sigma are the mean and the sigma over the 30 mi
 
 ### Input common-mode range
 
-The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.071 V at code 14, 34 mV inside triode, but it carries 148 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
+The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.071 V at code 14, 34 mV inside triode, but it carries 149 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
 
 The ac and stb benches take the source common mode as the parameter vcm_shift, and the stability bench judges both stages' output common mode against VDD/2, whatever the input. The project rows bandwidth_input_range, bandwidth_input_range_stretch, phase_margin_input_range and cm_phase_margin_input_range run both benches with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot in CI. The table gives the lowest figure over the sixteen codes and both stages, before the change (extracted core of commit fd548c7, `signoff sim signoff/tramp.toml BENCH --corner CORNER --at vcm_shift=...`) and after it (sign-off run of commit e54553f).
 
@@ -160,11 +160,11 @@ The ac and stb benches take the source common mode as the parameter vcm_shift, a
 
 A dash marks a figure that was not taken before the change. The common-mode margin before at ss_cold and VDD/2 is that of the sign-off run of commit 72e034c, which has the same core. The mirrors at half density are twice as wide, so the OTA grew by 6 um in height (see Drawn core).
 
-The ac bench prints the tail's state and both stages' output common mode for every source common mode it runs, at codes 0 and 14, from an operating point before each of those codes' AC analyses. The tail current is read on a copy of the tail device outside the amplifier, whose gate and drain are set to the tail's voltages, and its share is of the nominal 22 units of 10 uA. At code 14 stage 1's summing node sits closest to the source, so the tail has least room there. The table gives code 14, extracted, from the sign-off run of commit ed4a511, with the noise and the residual that the project rows noise_input_range and residual_input_range hold at both ends (the residual is the worst of three mismatch samples, and the figures at VDD/2 are those of the rows noise and residual_search_corners).
+The ac bench prints the tail's state and both stages' output common mode for every source common mode it runs, at codes 0 and 14, from an operating point before each of those codes' AC analyses. The tail current is read as the sum of the input pair's currents, on copies of the two devices outside the amplifier whose terminals are set to the pair's voltages, and its share is of the nominal 22 units of 10 uA. A copy of the tail device on the bias line IB1 gives the saturation voltage, which the bench prints only while that copy carries the pair's current within 2%, so a tail that is not on IB1 shows as a missing figure. At code 14 stage 1's summing node sits closest to the source, so the tail has least room there. The table gives code 14, extracted, from the sign-off run of commit ed4a511, with the noise and the residual that the project rows noise_input_range and residual_input_range hold at both ends (the residual is the worst of three mismatch samples, and the figures at VDD/2 are those of the rows noise and residual_search_corners).
 
 | Corner, source common mode | Tail VDS, saturation voltage (V) | Tail current (uA), share of 220 uA | Stage 1, stage 2 output common mode from VDD/2 (mV) | Noise (nV/rtHz) | Residual at code 14 (mV) |
 |---|---|---|---|---|---|
-| ss_cold, VDD/2 - 0.1 V | 0.071, 0.104 | 148, 0.67 | -38, +38 | 11.19 | 0.140 |
+| ss_cold, VDD/2 - 0.1 V | 0.071, 0.104 | 149, 0.68 | -38, +38 | 11.19 | 0.140 |
 | ss_cold, VDD/2 | 0.142, 0.104 | 187, 0.85 | +11, +53 | 11.17 | 0.203 |
 | ss_cold, VDD/2 + 0.1 V | 0.220, 0.104 | 195, 0.89 | +23, +55 | 11.19 | 0.224 |
 | ss_hot, VDD/2 - 0.1 V | 0.120, 0.154 | 173, 0.79 | -24, +54 | 14.73 | 0.250 |

@@ -98,9 +98,13 @@ The datasheet states an input common mode of VDD/2 plus or minus 0.1 V, but only
 
 The first start-up bench passed once MIDP, MIDN, OUTP and OUTN ended within 0.1 V of VDD/2, and no row used it. The ladders pull an unbiased stage's outputs to the source's common mode, so a copy of tramp_pga with stage 1's bias pin on a net that nothing drives still printed startup_pass = 1 at tt (stage 1's common mode 0.917 V, differential 0.00001 mV, stage 2's common mode 0.945 V). Fix: after the outputs settle in the reset state, the bench releases the input short and steps the source by 1 mV, and each stage's output must move by its nominal 21 dB within 1 dB. The same copy now reads -18.0 to -18.2 dB for stage 1 at every corner and fails. The supply current in the reset state is compared with the operating point of the same state, settling is counted from the moment the supply and the bias are both in range, and a second case starts the bias 10 us after the supply. The bench is the project row startup_pass, and the copy is the planted fault `tests/faults/pga_stage1_bias_open.patch`.
 
+## Start-up and ac bench first-cut slips
+
+Three slips of the first cuts, each seen in a run at tt. The start-up bench took each stage's gain as `db()` of a signed output change, and ngspice stops on the logarithm of a negative number, so the gains were not printed. The gain is now taken from the change's magnitude, bounded below so that a stage that does not move reads -120 dB instead of stopping the deck. With the bias rising together with the supply, its PWL repeated the time 0 and ngspice warned of non-increasing time points; the bias now starts at 1 ns at the earliest. In the ac bench the new operating points saved only the vectors of the AC analyses, so the tail's voltages were missing; they are now in the save list. The ac bench's first tail reading came from a copy of the tail device whose gate sat on the bias line IB1. In a copy of tramp_pga with stage 1's bias pin on an undriven net (the planted start-up fault), that copy read 10.8 mA for a tail that carries nothing, because IB1 then drives no core. The tail current is now the sum of the input pair's currents, read on copies whose terminals are all the pair's own nets: 0.00003 uA in that copy, and within 0.3% of the tail copy's in the design (149 against 148 uA at ss_cold with the source 0.1 V low). The saturation voltage is printed only while the two agree within 2%.
+
 ## OTA tail at the low end of the input range: a second attempt, not adopted
 
-With the mirrors at half density the tail still leaves saturation at the low end of the input range at ss. The ac bench now prints its state: at code 14 with the source 0.1 V low it sits 34 mV under its saturation voltage at ss_cold (0.071 against 0.104 V, 148 uA of 220) and 34 mV under at ss_hot. Candidates were simulated on the schematic core (`signoff sim` with `--schematic`, from scratch decks and a scratch configuration that are not part of the project), because a redraw was not to be made for a candidate that might be dropped. Every figure in the table is schematic, including the present design's, which reads about 7% more bandwidth than its extraction (7.13 against 6.64 MHz). Each was run through operating points at five corners and three source common modes, the ac and stb benches at the slow corners and over the input range, noise at ss_hot, the offset bench with 10 samples at tt and ss_cold (not 30) and the system bench at tt. The margin is the tail's VDS less its saturation voltage at code 14 with the source 0.1 V low.
+With the mirrors at half density the tail still leaves saturation at the low end of the input range at ss. The ac bench now prints its state: at code 14 with the source 0.1 V low it sits 34 mV under its saturation voltage at ss_cold (0.071 against 0.104 V, 149 uA of 220) and 34 mV under at ss_hot. Candidates were simulated on the schematic core (`signoff sim` with `--schematic`, from scratch decks and a scratch configuration that are not part of the project), because a redraw was not to be made for a candidate that might be dropped. Every figure in the table is schematic, including the present design's, which reads about 7% more bandwidth than its extraction (7.13 against 6.64 MHz). Each was run through operating points at five corners and three source common modes, the ac and stb benches at the slow corners and over the input range, noise at ss_hot, the offset bench with 10 samples at tt and ss_cold (not 30) and the system bench at tt. The margin is the tail's VDS less its saturation voltage at code 14 with the source 0.1 V low.
 
 | Candidate | Tail margin, ss_cold / ss_hot | Tail current, source low over source high, ss_cold / ss_hot | Lowest bandwidth (MHz) | Lowest phase margin (deg) | Noise at ss_hot (nV/rtHz) | Supply at tt (mA) |
 |---|---|---|---|---|---|---|
@@ -109,7 +113,7 @@ With the mirrors at half density the tail still leaves saturation at the low end
 | Pair 120/0.5 um, tail 18 units, loads 18/0.5 um | +10 / +27 mV | 0.91 / 0.94 | 8.43 | 52.2 (ff_hot) | 13.91 | 2.078 |
 | Pair 80/0.5 um in a p-well tied to the tail, tail 18 units, loads 18/0.5 um | +12 / +35 mV | 0.91 / 0.94 | 7.69 | 57.5 (ff_hot) | 14.21 | 2.080 |
 
-The last candidate keeps the tail in saturation at both slow corners with gm1 within about 3% of today's at every corner. With the source 0.1 V low its tail carries 147 uA at ss_cold and 161 uA at ss_hot, 0.82 and 0.89 of its nominal 180 uA, against 148 and 173 uA, 0.67 and 0.79 of 220 uA, today. It halves the bandwidth lost over the input range (4.6% against 11.5% at ss_cold). It costs about 5 degrees of phase margin, because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row that was run still held, but the extracted core, the model and the remaining benches were not run on it. Not adopted in this release: every row already holds at the low end, a deep n-well changes the core's drawing and LVS, and the next redraw of the core, for the bias chain of the Q channel, is the place to take it up.
+The last candidate keeps the tail in saturation at both slow corners with gm1 within about 3% of today's at every corner. With the source 0.1 V low its tail carries 147 uA at ss_cold and 161 uA at ss_hot, 0.82 and 0.89 of its nominal 180 uA, against 149 and 173 uA, 0.68 and 0.79 of 220 uA, today. It halves the bandwidth lost over the input range (4.6% against 11.5% at ss_cold). It costs about 5 degrees of phase margin, because the larger pair loads the summing node, and it needs a deep n-well under the pair. Every row that was run still held, but the extracted core, the model and the remaining benches were not run on it. Not adopted in this release: every row already holds at the low end, a deep n-well changes the core's drawing and LVS, and the next redraw of the core, for the bias chain of the Q channel, is the place to take it up.
 
 ## Offset drift after calibration above the residual limit
 
