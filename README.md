@@ -58,7 +58,7 @@ Reported figures, from the same run: the offset before calibration has a sigma o
 
 With the trim held from a calibration at 27 C, the residual at code 14 reaches 0.71 mV at -40 C and 0.65 mV at 85 C, so one of 30 samples at each end lies above the specification's 0.6 mV (drift record on commit ed4a511, `make record-drift`, 30 samples at tt). Its sigma is 0.27 mV at -40 C and 0.25 mV at 85 C, and the drift's sigma 3.7 and 3.3 uV/C. The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift.
 
-The whole `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores, with 76.1 minutes of user and 2.9 minutes of system CPU time (79.1 CPU-minutes). The code before the start-up row and the input-range rows of noise and the residual (commit e54553f) took 61.8, 76.1 and 65.1 CPU-minutes in three runs on the machine of its landing. Timed one run at a time, the new rows add about 8 CPU-minutes: 158 s for the start-up bench's ten runs and as much again in the fault check, 123 s for the twelve residual runs, 30 s for the four noise runs and about 1 s a run of the ac bench. doc/failures.md says what was done to the run time before.
+The whole `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores, with 76.1 minutes of user and 2.9 minutes of system CPU time (79.1 CPU-minutes). That of commit 5cbe817, whose ac bench reads the tail on three device copies, gave the same tables in 12.3 minutes and 84.8 CPU-minutes (81.8 user, 3.0 system). The code before the start-up row and the input-range rows of noise and the residual (commit e54553f) took 61.8, 76.1 and 65.1 CPU-minutes in three runs on the machine of its landing. Timed one run at a time, the new rows add about 8 CPU-minutes: 158 s for the start-up bench's ten runs and as much again in the fault check, 123 s for the twelve residual runs, 30 s for the four noise runs and about 1 s a run of the ac bench. doc/failures.md says what was done to the run time before.
 
 What remains open is listed in `signoff/pending`, which CI prints: the model's HD3 and the offset drift after calibration.
 

@@ -98,7 +98,7 @@ Every operating point of the whole amplifier once fell back to gmin stepping at 
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit ed4a511 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. Every row that the earlier sign-off run of commit e54553f also had gave the same figure in both, so the figures below that name that run stand for this one too. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit ed4a511 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The sign-off run of commit 5cbe817 gave the same tables. Every row that the earlier sign-off run of commit e54553f also had gave the same figure in both, so the figures below that name that run stand for this one too. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
 
 | Figure | Specification | Worst, extracted | Where |
 |---|---|---|---|
@@ -160,7 +160,7 @@ The ac and stb benches take the source common mode as the parameter vcm_shift, a
 
 A dash marks a figure that was not taken before the change. The common-mode margin before at ss_cold and VDD/2 is that of the sign-off run of commit 72e034c, which has the same core. The mirrors at half density are twice as wide, so the OTA grew by 6 um in height (see Drawn core).
 
-The ac bench prints the tail's state and both stages' output common mode for every source common mode it runs, at codes 0 and 14, from an operating point before each of those codes' AC analyses. The tail current is read as the sum of the input pair's currents, on copies of the two devices outside the amplifier whose terminals are set to the pair's voltages, and its share is of the nominal 22 units of 10 uA. A copy of the tail device on the bias line IB1 gives the saturation voltage, which the bench prints only while that copy carries the pair's current within 2%, so a tail that is not on IB1 shows as a missing figure. At code 14 stage 1's summing node sits closest to the source, so the tail has least room there. The table gives code 14, extracted, from the sign-off run of commit ed4a511, with the noise and the residual that the project rows noise_input_range and residual_input_range hold at both ends (the residual is the worst of three mismatch samples, and the figures at VDD/2 are those of the rows noise and residual_search_corners).
+The ac bench prints the tail's state and both stages' output common mode for every source common mode it runs, at codes 0 and 14, from an operating point before each of those codes' AC analyses. The tail current is read as the sum of the input pair's currents, on copies of the two devices outside the amplifier whose terminals are set to the pair's voltages, and its share is of the nominal 22 units of 10 uA. A copy of the tail device on the bias line IB1 gives the saturation voltage, which the bench prints only while that copy carries the pair's current within 2%, so a tail that is not on IB1 shows as a missing figure. At code 14 stage 1's summing node sits closest to the source, so the tail has least room there. The table gives code 14, extracted, from the sign-off run of commit 5cbe817, where the tail current is first read from the input pair, with the noise and the residual that the project rows noise_input_range and residual_input_range hold at both ends (the residual is the worst of three mismatch samples, and the figures at VDD/2 are those of the rows noise and residual_search_corners).
 
 | Corner, source common mode | Tail VDS, saturation voltage (V) | Tail current (uA), share of 220 uA | Stage 1, stage 2 output common mode from VDD/2 (mV) | Noise (nV/rtHz) | Residual at code 14 (mV) |
 |---|---|---|---|---|---|

@@ -217,7 +217,7 @@ CI may run on a 2-core machine within 120 minutes, and the Q channel and the off
 
 The four input-range rows added eight runs of the ac and stb benches, about 5 CPU-minutes. `.ci/run` of commit e54553f took 8.9 minutes on 8 cores with 59.2 minutes of user and 2.6 minutes of system time (61.8 CPU-minutes), against 70.2 for commit 92e41bd, which had the nodesets but not the longer NMOS. The same code, run again as commit b628c9f (documents only), took 76.1 CPU-minutes with the same tables, and every bench took about a fifth longer, so this machine's speed varies by that much between runs and each baseline above was measured once. Scaled by the ratio of the two machines on fd548c7 and 0dcfa8b, the two runs are 129 to 208 CPU-minutes on the machine of the last landing, so the 130 aim is not shown to be met. The fallbacks that were removed are the part of the saving that does not depend on the machine. Not fixed: the system bench (43 runs, 17 minutes of the run) and the offset bench (150 runs, 12 minutes) set the length. Each run spends about 2 s on loading the circuit, because the kit's subcircuits give every device its own copy of its model bins.
 
-The start-up row and the input-range rows of noise and the residual added about 8 CPU-minutes, timed one run at a time from the decks of the sign-off run: 11.9 s (bias on time) and 19.8 s (bias late) a start-up run at tt, run ten times in the spec check and ten more in the fault check, 10.3 s a residual run (twelve runs), 7.5 s a noise run (four runs), and about 1 s a run for the ac bench's two operating points. `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores and 79.1 CPU-minutes (76.1 user, 2.9 system).
+The start-up row and the input-range rows of noise and the residual added about 8 CPU-minutes, timed one run at a time from the decks of the sign-off run: 11.9 s (bias on time) and 19.8 s (bias late) a start-up run at tt, run ten times in the spec check and ten more in the fault check, 10.3 s a residual run (twelve runs), 7.5 s a noise run (four runs), and about 1 s a run for the ac bench's two operating points. `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores and 79.1 CPU-minutes (76.1 user, 2.9 system), and that of commit 5cbe817 12.3 minutes and 84.8 CPU-minutes (81.8 user, 3.0 system) with the same tables.
 
 ## Operating points at ff_cold: logic gates in a Newton two-cycle
 
