@@ -16,7 +16,7 @@ vsourcen sourcen 0 dc {vdd/2} ac 0.5 180
 * loop (Middlebrook double injection).
 
 * code 0
-ibias0 vdd ib0 10u
+ibias0 vdd ib0 20u
 vstring0p sourcep feed0p 0
 xrin0p feed0p sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
 xrf0p ret0p sum0p 0 sky130_fd_pr__res_high_po w=1.41 l=129.1
@@ -35,7 +35,7 @@ cload0p ret0p 0 1p
 cload0n ret0n 0 1p
 
 * code 7
-ibias7 vdd ib7 10u
+ibias7 vdd ib7 20u
 vstring7p sourcep feed7p 0
 xrin7p feed7p sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=20.16
 xrf7p ret7p sum7p 0 sky130_fd_pr__res_high_po w=1.41 l=238.1

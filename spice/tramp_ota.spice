@@ -3,7 +3,9 @@
 .subckt tramp_ota VDD VSS IB INP INN OUTP OUTN XP XN SENSEP SENSEN
 
 * bias input
-xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit of every NMOS mirror, 4 um wide to halve the current density
+* The diode's mismatch to the tail sets most of a core's gm error, and so the I/Q phase difference.
+* Two 4/1 um fingers at 20 uA double its area at the same current density.
+xbias_diode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA, 2 units of every NMOS mirror, 10 uA in each 4 um finger
 
 * input pair and tail
 * The tail's source node follows the summing node. At ss_cold with the source 0.1 V below VDD/2

@@ -5,8 +5,8 @@
 .param vcm={vdd/2}
 
 Vdd VDD 0 {vdd}
-Ib1 VDD ib1 10u
-Ib2 VDD ib2 10u
+Ib1 VDD ib1 20u
+Ib2 VDD ib2 20u
 Vcm cm 0 {vcm}
 
 Vacp acp 0 dc 0 ac 0.5

@@ -7,8 +7,8 @@
 .options reltol=1e-5 vntol=1e-8
 
 Vdd VDD 0 {vdd}
-Ib1 VDD ib1 10u
-Ib2 VDD ib2 10u
+Ib1 VDD ib1 20u
+Ib2 VDD ib2 20u
 Vcm cm 0 {vcm}
 Vb0 b0 0 0
 Vdrive drive 0 0

@@ -7,8 +7,8 @@
 .options reltol=1e-6 vntol=1e-9
 
 Vdd VDD 0 {vdd}
-Ib1 VDD ib1 10u
-Ib2 VDD ib2 10u
+Ib1 VDD ib1 20u
+Ib2 VDD ib2 20u
 Ibt ibt 0 10u
 
 * core 1 with the trim, IOP on XN
