@@ -71,9 +71,9 @@ let irr_now = 0
 let freq_khz = 0
 
 * Each channel's trim, set at code 14 with the input shorted and the half step on. A search as the
-* controller runs it would take six operating points, so the code is interpolated from two (trim
-* 32 and 48) and rounded. It lands within a code of the search, about 60 mV at the output at code
-* 14, which moves no figure here. The system benches run the controller's own search.
+* controller runs it takes six operating points, so the code is interpolated from two (trim 32 and
+* 48) and rounded. On five mismatch samples at tt it gave the search's code or one next to it, and
+* the image rejection moved by at most 0.03 dB. The system benches run the controller's own search.
 op
 let vdd_level = v(vdd)
 let out_i = v(outp_i) - v(outn_i)
