@@ -309,7 +309,7 @@ proc draw_tramp_ota {} {
 
     set x -$half
     foreach {name model w l nf} [list xstartp $nfet 1 1 1 xcmtail_sense $nfet 4 1 2 \
-            xbias_diode $nfet 4 1 1 xstart_detect $nlvt 1 0.5 1] {
+            xbias_diode $nfet 4 1 2 xstart_detect $nlvt 1 0.5 1] {
         set x [expr {$x - 0.57 - [ota_width $l $nf]}]
         ota_mos $name $model $x $y0 $w $l $nf
     }
@@ -319,9 +319,9 @@ proc draw_tramp_ota {} {
         set x [expr {$x + 0.57 + [ota_width $l $nf]}]
     }
 
-    # common VSS bus through every source of the row; the CMFB tails' drains are their middle columns
+    # common VSS bus through every source of the row; each two-finger device's drain is its middle column
     foreach {name k} {xstartp 0 xstartn 1 xcmtail_sense 0 xcmtail_sense 2 xcmtail_ref 0 xcmtail_ref 2 \
-            xbias_diode 0 xstart_detect 0} {
+            xbias_diode 0 xbias_diode 2 xstart_detect 0} {
         ota_via1 [ota_col $name $k] $vss_bus
     }
     foreach k [ota_even 22] {
