@@ -1,4 +1,4 @@
-// Controller around the real-number model; the ports carry the testbenches' signal names for .*
+// Controller around the real-number model of one channel (COMP_Q tied to COMP); the ports carry the testbenches' signal names for .*
 `timescale 1ns / 1ps
 
 module tramp_system #(
@@ -27,11 +27,13 @@ module tramp_system #(
         .RST_N    (rst_n),
         .GAIN     (gain),
         .COMP     (comp),
+        .COMP_Q   (comp),
         .SEL1     (sel1),
         .SEL2     (sel2),
         .CC1      (cc1),
         .CC2      (cc2),
         .TRIM     (trim),
+        .TRIM_Q   (),
         .HALF     (half),
         .SHORT    (short_input),
         .CMP_EN   (cmp_en),

@@ -1,25 +1,29 @@
 // Tramp offset calibration and gain decode
 //
-// After every reset we short the input, force gain code 14 and run a
-// successive-approximation search of the 6-bit trim from bit 5 down, with the
-// half-step cell on so that the held code is the nearest level. Each bit gets
-// five clocks: the trial bit is set at edge E0, CMP_EN is high from E3 to E4,
-// the comparator evaluates on the rising CLK edge E4 (its gate latch takes
-// CMP_EN during the low phase before E4), and we read its held output at E5,
-// where the next trial bit is set. After bit 0 we release HALF and SHORT,
-// assert CAL_DONE and decode GAIN (15 as 14) into one-hot tap selects and
-// thermometer compensation lines for both stages.
+// COMP and TRIM are the I channel's comparator and trim, COMP_Q and TRIM_Q the
+// Q channel's (a single channel ties COMP_Q to COMP). After every reset we short
+// the inputs, force gain code 14 and search both 6-bit trims side by side by
+// successive approximation from bit 5 down, with the half-step cell on so that
+// each held code is the nearest level. Each bit gets five clocks: the trial bit
+// is set in both trims at edge E0, CMP_EN is high from E3 to E4, both
+// comparators evaluate on the rising CLK edge E4 (their gate latches take CMP_EN
+// during the low phase before E4), and at E5 each trim keeps or clears its trial
+// bit by its channel's decision as the next trial bit is set. After bit 0 we
+// release HALF and SHORT, assert CAL_DONE and decode GAIN (15 as 14) into
+// one-hot tap selects and thermometer compensation lines for both stages.
 
 module tramp_ctrl (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic [3:0] GAIN,
     input  logic       COMP,
+    input  logic       COMP_Q,
     output logic [7:0] SEL1,
     output logic [7:0] SEL2,
     output logic [6:0] CC1,
     output logic [6:0] CC2,
     output logic [5:0] TRIM,
+    output logic [5:0] TRIM_Q,
     output logic       HALF,
     output logic       SHORT,
     output logic       CMP_EN,
@@ -46,6 +50,7 @@ module tramp_ctrl (
             timer     <= 3'd0;
             bit_index <= 3'd5;
             TRIM      <= 6'd32;
+            TRIM_Q    <= 6'd32;
             HALF      <= 1'b1;
             SHORT     <= 1'b1;
             CMP_EN    <= 1'b0;
@@ -68,13 +73,15 @@ module tramp_ctrl (
                         timer <= 3'd0;
                         // COMP low means OUTP fell below OUTN, so the trial bit overshot
                         if (!COMP) TRIM[bit_index] <= 1'b0;
+                        if (!COMP_Q) TRIM_Q[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             state    <= DONE;
                             HALF     <= 1'b0;
                             SHORT    <= 1'b0;
                             CAL_DONE <= 1'b1;
                         end else begin
-                            TRIM[bit_index - 3'd1] <= 1'b1;
+                            TRIM[bit_index - 3'd1]   <= 1'b1;
+                            TRIM_Q[bit_index - 3'd1] <= 1'b1;
                             bit_index <= bit_index - 3'd1;
                         end
                     end
