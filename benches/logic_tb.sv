@@ -1,4 +1,4 @@
-// Controller bench: tramp_ctrl calibrating the real-number model, and the reset test
+// Controller bench: tramp_ctrl calibrating the I and Q channels' real-number models, and the reset test
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -27,26 +27,32 @@ module logic_tb;
     localparam real COMP_DELAY_SLOW_NS = 200.0;
     localparam real FAR_BELOW = -40.0;
     localparam real FAR_ABOVE = 103.0;
+    localparam real MIRROR = 63.0;
 
     // Controller and amplifier
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [3:0] gain = 4'd14;
     real        vin = 0.0;
+    real        vin_q = 0.0;
     real        vout;
+    real        vout_q;
     real        vmid;
+    real        vmid_q;
     logic       comp;
+    logic       comp_q;
     logic [7:0] sel1;
     logic [7:0] sel2;
     logic [6:0] cc1;
     logic [6:0] cc2;
     logic [5:0] trim;
+    logic [5:0] trim_q;
     logic       half;
     logic       short_input;
     logic       cmp_en;
     logic       cal_done;
 
-    tramp_system #(.STEP_NS(STEP_NS)) dut (.*);
+    tramp_system_iq #(.STEP_NS(STEP_NS)) dut (.*);
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -97,36 +103,67 @@ module logic_tb;
         check(trim === 6'd32 && half === 1'b1 && short_input === 1'b1 && cmp_en === 1'b0 && cal_done === 1'b0,
               {label, ": TRIM 32, HALF and SHORT high, CMP_EN and CAL_DONE low in reset"});
         check(decodes(14), {label, ": code 14 in reset"});
+        check(trim_q === 6'd32, {label, ": TRIM_Q 32 in reset"});
+    endtask
+
+    // Channel access, I when q is 0 and Q when it is 1
+    function automatic string channel(input bit q);
+        return q ? "Q" : "I";
+    endfunction
+
+    function automatic logic [5:0] trim_of(input bit q);
+        return q ? trim_q : trim;
+    endfunction
+
+    function automatic real output_of(input bit q);
+        return q ? vout_q : vout;
+    endfunction
+
+    function automatic real comparator_offset(input bit q);
+        return q ? dut.model_q.comp_offset_v : dut.model.comp_offset_v;
+    endfunction
+
+    task automatic set_parameter(input bit q, input string key, input real value);
+        if (q) dut.model_q.override(key, value);
+        else dut.model.override(key, value);
     endtask
 
     // Planted offsets
     //
     // A position p puts the trim level that nulls the comparator's input at p LSB on the code
-    // axis, so the nearest code is round(p). The model's own output gives the slope and the null
-    // before each group, with the controller held in reset (TRIM 32 and HALF high).
-    real slope;
-    real null_offset;
+    // axis, so the nearest code is round(p). Each model's own output gives its slope and null
+    // before each group, with the controller held in reset (TRIM and TRIM_Q 32, HALF high). The
+    // two models read the same parameter file, so they share the trim LSB, centre and half step.
+    real slope [2];
+    real null_offset [2];
     string group_label;
 
     task automatic measure_null();
         real lsb;
-        real first;
-        real second;
+        real first [2];
+        real second [2];
         lsb = dut.model.trim_lsb_v;
         rst_n = 1'b0;
-        dut.model.override("offset1_v", 0.0);
+        for (int q = 0; q < 2; q++) set_parameter(q, "offset1_v", 0.0);
         #(SETTLE_NS);
-        first = vout + dut.model.comp_offset_v;
-        dut.model.override("offset1_v", -lsb);
+        for (int q = 0; q < 2; q++) first[q] = output_of(q) + comparator_offset(q);
+        for (int q = 0; q < 2; q++) set_parameter(q, "offset1_v", -lsb);
         #(SETTLE_NS);
-        second = vout + dut.model.comp_offset_v;
-        slope = (second - first) / lsb;
-        null_offset = (32.0 - dut.model.trim_center + dut.model.trim_half_lsb) * lsb + first / slope;
-        $display("group %s: trim LSB %.4f mV, comparator offset %.1f mV, delay %.0f ns, null at %.4f mV, %.1f mV at the output per LSB",
-                 group_label, lsb * 1e3, dut.model.comp_offset_v * 1e3, dut.model.comp_delay_ns, null_offset * 1e3,
-                 slope * lsb * 1e3);
-        check(slope * lsb > 1e-3, {group_label, ": the output falls by more than 1 mV per trim step"});
+        for (int q = 0; q < 2; q++) second[q] = output_of(q) + comparator_offset(q);
+        for (int q = 0; q < 2; q++) begin
+            slope[q] = (second[q] - first[q]) / lsb;
+            null_offset[q] = (32.0 - dut.model.trim_center + dut.model.trim_half_lsb) * lsb + first[q] / slope[q];
+            $display("group %s, %s: trim LSB %.4f mV, comparator offset %.1f mV, delay %.0f ns, null at %.4f mV, %.1f mV at the output per LSB",
+                     group_label, channel(q), lsb * 1e3, comparator_offset(q) * 1e3, dut.model.comp_delay_ns,
+                     null_offset[q] * 1e3, slope[q] * lsb * 1e3);
+            check(slope[q] * lsb > 1e-3,
+                  $sformatf("%s, %s: the output falls by more than 1 mV per trim step", group_label, channel(q)));
+        end
     endtask
+
+    function automatic real offset_at(input bit q, input real position);
+        return null_offset[q] - dut.model.trim_lsb_v * (position - dut.model.trim_center);
+    endfunction
 
     // One calibration from reset release; GAIN changes on every clock until CAL_DONE
     task automatic calibrate(input string label);
@@ -161,19 +198,20 @@ module logic_tb;
               {label, ": SHORT, HALF and CMP_EN low at CAL_DONE"});
     endtask
 
-    task automatic planted(input real position);
-        string label;
+    // One channel's code and residual after a calibration; a position within TIE_LSB of a half
+    // step accepts either neighbour
+    task automatic judge(input bit q, input string label, input real position);
+        string name;
         real lsb;
-        real offset;
         real residual;
         real residual_in_mv;
         int expected;
         int other;
-        logic [5:0] held;
+        logic [5:0] code;
 
+        name = q ? "TRIM_Q" : "TRIM";
         lsb = dut.model.trim_lsb_v;
-        offset = null_offset - lsb * (position - dut.model.trim_center);
-        label = $sformatf("%s, p %.2f", group_label, position);
+        code = trim_of(q);
 
         if (position < -0.5) expected = 0;
         else if (position > 63.5) expected = 63;
@@ -182,30 +220,51 @@ module logic_tb;
         if (position >= -0.5 && position <= 63.5 && magnitude(position - $floor(position) - 0.5) < TIE_LSB)
             other = $rtoi($floor(position));
 
+        residual = (output_of(q) + comparator_offset(q)) / (slope[q] * lsb);
+        residual_in_mv = 1e3 * output_of(q) / (slope[q] * (1.0 - dut.model.tap1[7]));
+        $display("case %-46s %s offset %8.3f mV  code %2d  expected %2d  residual %6.3f LSB, %7.4f mV at the input",
+                 label, channel(q), offset_at(q, position) * 1e3, code, expected, residual, residual_in_mv);
+        check(code === expected[5:0] || code === other[5:0],
+              $sformatf("%s: %s %0d, expected %0d", label, name, code, expected));
+        if (position < -0.5)
+            check(residual < -0.5,
+                  $sformatf("%s: %s below the range, residual %.3f LSB", label, channel(q), residual));
+        else if (position > 63.5)
+            check(residual > 0.5,
+                  $sformatf("%s: %s above the range, residual %.3f LSB", label, channel(q), residual));
+        else
+            check(magnitude(residual) <= 0.5 + TIE_LSB,
+                  $sformatf("%s: %s residual %.3f LSB, within half a step", label, channel(q), residual));
+    endtask
+
+    // One calibration with each channel's offset planted at its own position
+    task automatic planted_pair(input real position, input real position_q);
+        string label;
+        logic [5:0] held;
+        logic [5:0] held_q;
+
+        label = $sformatf("%s, I %.2f, Q %.2f", group_label, position, position_q);
         rst_n = 1'b0;
-        dut.model.override("offset1_v", offset);
+        set_parameter(0, "offset1_v", offset_at(0, position));
+        set_parameter(1, "offset1_v", offset_at(1, position_q));
         #(2.0 * PERIOD_NS);
         calibrate(label);
         repeat (SETTLE_CLOCKS) @(negedge clk);
 
-        residual = (vout + dut.model.comp_offset_v) / (slope * lsb);
-        residual_in_mv = 1e3 * vout / (slope * (1.0 - dut.model.tap1[7]));
-        $display("case %-34s offset %8.3f mV  TRIM %2d  expected %2d  residual %6.3f LSB, %7.4f mV at the input",
-                 label, offset * 1e3, trim, expected, residual, residual_in_mv);
-        check(trim === expected[5:0] || trim === other[5:0],
-              $sformatf("%s: TRIM %0d, expected %0d", label, trim, expected));
-        if (position < -0.5)
-            check(residual < -0.5, $sformatf("%s: below the range, residual %.3f LSB", label, residual));
-        else if (position > 63.5)
-            check(residual > 0.5, $sformatf("%s: above the range, residual %.3f LSB", label, residual));
-        else
-            check(magnitude(residual) <= 0.5 + TIE_LSB,
-                  $sformatf("%s: residual %.3f LSB, within half a step", label, residual));
+        judge(0, label, position);
+        judge(1, label, position_q);
 
         held = trim;
+        held_q = trim_q;
         repeat (HOLD_CLOCKS) @(negedge clk);
-        check(trim === held && cal_done === 1'b1 && cmp_en === 1'b0 && short_input === 1'b0 && half === 1'b0,
-              {label, ": trim held after CAL_DONE"});
+        check(trim === held && trim_q === held_q && cal_done === 1'b1 && cmp_en === 1'b0 && short_input === 1'b0
+              && half === 1'b0, {label, ": TRIM and TRIM_Q held after CAL_DONE"});
+    endtask
+
+    // In the groups the Q channel sits at the I channel's position mirrored about mid-scale, so
+    // the two codes differ except near the middle.
+    task automatic planted(input real position);
+        planted_pair(position, MIRROR - position);
     endtask
 
     // Parameter groups
@@ -214,12 +273,19 @@ module logic_tb;
     real ends [5] = '{FAR_BELOW, -0.7, -0.45, 63.7, FAR_ABOVE};
     real spread [6] = '{0.05, 31.05, 31.5, 31.95, 62.95, 63.45};
 
+    // The Q comparator takes the opposite of the I comparator's offset
+    task automatic set_group(input real lsb, input real comp_offset, input real comp_delay);
+        for (int q = 0; q < 2; q++) begin
+            set_parameter(q, "trim_lsb_v", lsb);
+            set_parameter(q, "comp_offset_v", q ? -comp_offset : comp_offset);
+            set_parameter(q, "comp_delay_ns", comp_delay);
+        end
+    endtask
+
     task automatic group(input string label, input real lsb, input real comp_offset, input real comp_delay,
                          input bit full);
         group_label = label;
-        dut.model.override("trim_lsb_v", lsb);
-        dut.model.override("comp_offset_v", comp_offset);
-        dut.model.override("comp_delay_ns", comp_delay);
+        set_group(lsb, comp_offset, comp_delay);
         measure_null();
         if (full) begin
             foreach (levels[i])
@@ -236,9 +302,11 @@ module logic_tb;
     task automatic reset_during(input string label, input int clocks, input moment_t moment, input real first,
                                 input real second);
         logic [5:0] trim_then;
+        logic [5:0] trim_q_then;
         logic done_then;
         rst_n = 1'b0;
-        dut.model.override("offset1_v", null_offset - dut.model.trim_lsb_v * (first - dut.model.trim_center));
+        set_parameter(0, "offset1_v", offset_at(0, first));
+        set_parameter(1, "offset1_v", offset_at(1, MIRROR - first));
         #(2.0 * PERIOD_NS);
         @(negedge clk) rst_n = 1'b1;
         case (moment)
@@ -255,13 +323,36 @@ module logic_tb;
             AT_CAL_DONE: @(posedge cal_done);
         endcase
         trim_then = trim;
+        trim_q_then = trim_q;
         done_then = cal_done;
         rst_n = 1'b0;
         #(PERIOD_NS / 5.0);
-        $display("reset %-30s at %0.1f ns, TRIM was %0d, CAL_DONE %b", label, $realtime, trim_then, done_then);
+        $display("reset %-30s at %0.1f ns, TRIM was %0d, TRIM_Q %0d, CAL_DONE %b", label, $realtime, trim_then,
+                 trim_q_then, done_then);
         check_reset_values({"reset ", label});
         group_label = {"restart after reset ", label};
         planted(second);
+    endtask
+
+    // Each channel's code against the other channel's offset: one channel stays at its position
+    // while the other moves over the range and beyond, and the first must keep its code.
+    real others [7] = '{FAR_BELOW, -0.45, 12.95, 31.05, 50.5, 63.45, FAR_ABOVE};
+
+    task automatic one_held(input bit q, input real position);
+        logic [5:0] first_code;
+        real first_other;
+        foreach (others[i]) begin
+            if (q) planted_pair(others[i], position);
+            else planted_pair(position, others[i]);
+            if (i == 0) begin
+                first_code = trim_of(q);
+                first_other = others[i];
+            end else begin
+                check(trim_of(q) === first_code,
+                      $sformatf("%s, %s at %.2f: code %0d with the other channel at %.2f, %0d with it at %.2f",
+                                group_label, channel(q), position, first_code, first_other, trim_of(q), others[i]));
+            end
+        end
     endtask
 
     // Reset test: a second controller whose inputs are all unknown before reset
@@ -269,11 +360,13 @@ module logic_tb;
     logic       probe_rst_n = 1'bx;
     logic [3:0] probe_gain = 4'bx;
     logic       probe_comp = 1'bx;
+    logic       probe_comp_q = 1'bx;
     logic [7:0] probe_sel1;
     logic [7:0] probe_sel2;
     logic [6:0] probe_cc1;
     logic [6:0] probe_cc2;
     logic [5:0] probe_trim;
+    logic [5:0] probe_trim_q;
     logic       probe_half;
     logic       probe_short;
     logic       probe_cmp_en;
@@ -284,11 +377,13 @@ module logic_tb;
         .RST_N    (probe_rst_n),
         .GAIN     (probe_gain),
         .COMP     (probe_comp),
+        .COMP_Q   (probe_comp_q),
         .SEL1     (probe_sel1),
         .SEL2     (probe_sel2),
         .CC1      (probe_cc1),
         .CC2      (probe_cc2),
         .TRIM     (probe_trim),
+        .TRIM_Q   (probe_trim_q),
         .HALF     (probe_half),
         .SHORT    (probe_short),
         .CMP_EN   (probe_cmp_en),
@@ -296,12 +391,12 @@ module logic_tb;
     );
 
     function automatic int unknown_bits();
-        logic [39:0] outputs;
+        logic [45:0] outputs;
         int count;
-        outputs = {probe_sel1, probe_sel2, probe_cc1, probe_cc2, probe_trim, probe_half, probe_short, probe_cmp_en,
-                   probe_cal_done};
+        outputs = {probe_sel1, probe_sel2, probe_cc1, probe_cc2, probe_trim, probe_trim_q, probe_half, probe_short,
+                   probe_cmp_en, probe_cal_done};
         count = 0;
-        for (int i = 0; i < 40; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
+        for (int i = 0; i < 46; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
         return count;
     endfunction
 
@@ -320,7 +415,7 @@ module logic_tb;
         probe_clk = 1'b0;
         repeat (16) #(PERIOD_NS / 2.0) probe_clk = ~probe_clk;
         running = unknown_bits();
-        $display("reset test: %0d of 40 output bits unknown before reset, %0d after reset without a clock, %0d with the clock running",
+        $display("reset test: %0d of 46 output bits unknown before reset, %0d after reset without a clock, %0d with the clock running",
                  before_reset, stopped, running);
         reset_unknowns = stopped + running;
         reset_test_done = 1;
@@ -328,6 +423,7 @@ module logic_tb;
 
     // Sequence
     int select_faults;
+    int select_faults_q;
 
     initial begin
         real lsb_base;
@@ -338,6 +434,7 @@ module logic_tb;
         rst_n = 1'b0;
         #(PERIOD_NS);
         select_faults = dut.model.select_faults;
+        select_faults_q = dut.model_q.select_faults;
         lsb_base = dut.model.trim_lsb_v;
         offset1_base = dut.model.offset1_v;
         comp_offset_base = dut.model.comp_offset_v;
@@ -358,6 +455,10 @@ module logic_tb;
         $display("range: trim sign +1 only, as at every corner, since the controller's polarity is fixed by the DAC's wiring");
 
         check(dut.model.trim_sign == 1.0, "base parameters: trim sign +1, the polarity the controller is built for");
+        check(dut.model_q.trim_sign == dut.model.trim_sign && dut.model_q.trim_lsb_v == lsb_base
+              && dut.model_q.trim_center == dut.model.trim_center && dut.model_q.trim_half_lsb == dut.model.trim_half_lsb
+              && dut.model_q.offset1_v == offset1_base && dut.model_q.comp_offset_v == comp_offset_base
+              && dut.model_q.comp_delay_ns == comp_delay_base, "base parameters: the Q model read the same file");
         check(lsb_base > LSB_LOW_V && lsb_base < LSB_HIGH_V, "base parameters: trim LSB inside the driven range");
         check(CORNER_LSB_MIN_MV * 1e-3 > LSB_LOW_V && CORNER_LSB_MAX_MV * 1e-3 < LSB_HIGH_V,
               "corner trim LSBs inside the driven range");
@@ -377,11 +478,29 @@ module logic_tb;
         group("large LSB, comparator -20 mV", LSB_HIGH_V, -COMP_OFFSET_V, comp_delay_base, 0);
         group("tt, slow comparator", lsb_base, comp_offset_base, COMP_DELAY_SLOW_NS, 0);
 
+        // Channels apart, one beyond the range while the other is inside it
+        group_label = "tt, channels apart";
+        set_group(lsb_base, comp_offset_base, comp_delay_base);
+        measure_null();
+        planted_pair(FAR_BELOW, 20.3);
+        planted_pair(FAR_ABOVE, 44.6);
+        planted_pair(17.7, FAR_BELOW);
+        planted_pair(40.2, FAR_ABOVE);
+        planted_pair(-0.7, 0.05);
+        planted_pair(63.45, 63.7);
+        planted_pair(0.05, 0.95);
+        planted_pair(62.95, 1.05);
+        one_held(0, 23.3);
+        one_held(1, 41.7);
+        group_label = "large LSB, comparator +20 mV, channels apart";
+        set_group(LSB_HIGH_V, COMP_OFFSET_V, comp_delay_base);
+        measure_null();
+        one_held(0, 9.2);
+        one_held(1, 54.8);
+
         // Reset at points of the search, restarting at another offset
         group_label = "tt";
-        dut.model.override("trim_lsb_v", lsb_base);
-        dut.model.override("comp_offset_v", comp_offset_base);
-        dut.model.override("comp_delay_ns", comp_delay_base);
+        set_group(lsb_base, comp_offset_base, comp_delay_base);
         measure_null();
         reset_during("while waiting", 3, AT_NEGEDGE, 20.3, 40.05);
         reset_during("on the first trial edge", 8, AT_POSEDGE, 45.2, 12.95);
@@ -402,7 +521,8 @@ module logic_tb;
             check(decodes((c == 15) ? 14 : c),
                   $sformatf("GAIN %0d: SEL1 %b SEL2 %b CC1 %b CC2 %b", c, sel1, sel2, cc1, cc2));
         end
-        check(dut.model.select_faults == select_faults, "the model saw one-hot tap selects after the first reset");
+        check(dut.model.select_faults == select_faults && dut.model_q.select_faults == select_faults_q,
+              "both models saw one-hot tap selects after the first reset");
 
         wait (reset_test_done);
         $display("summary: %0d checks, %0d failed, %0d reset unknowns", checks, failures, reset_unknowns);

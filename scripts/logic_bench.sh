@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Controller bench around the real-number model, with the reset test, in Icarus
+# Controller bench around the I and Q channels' real-number models, with the reset test, in Icarus
 set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -14,7 +14,7 @@ for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || fail "$tool is not installed"
 done
 params=$root/tests/cases/tramp_model_tt.params
-for file in rtl/tramp_ctrl.sv rtl/tramp_model.sv benches/tramp_system.sv benches/logic_tb.sv "$params"; do
+for file in rtl/tramp_ctrl.sv rtl/tramp_model.sv benches/tramp_system_iq.sv benches/logic_tb.sv "$params"; do
   [ -s "$file" ] || fail "$file is missing or empty"
 done
 
@@ -25,7 +25,7 @@ rm -f "$work/logic_tb.vvp" "$log"
 
 # Build
 if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/logic_tb.vvp" -s logic_tb \
-  rtl/tramp_ctrl.sv rtl/tramp_model.sv benches/tramp_system.sv benches/logic_tb.sv > "$work/compile.log" 2>&1; then
+  rtl/tramp_ctrl.sv rtl/tramp_model.sv benches/tramp_system_iq.sv benches/logic_tb.sv > "$work/compile.log" 2>&1; then
   cat "$work/compile.log" >&2
   fail "the bench did not compile, see $work/compile.log"
 fi
