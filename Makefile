@@ -80,7 +80,8 @@ record-drift: layout
 	$(PYTHON) scripts/record_drift.py $(DRIFT_RUN) --samples 30 --table $(DRIFT_RUN)/drift_table.md
 
 controls: benches/static_controls.spice benches/startup_controls.spice benches/stb_nodesets.spice \
-	benches/code14_start.spice
+	benches/code14_start.spice benches/iq_controls.spice benches/startup_iq_controls.spice \
+	benches/iq_code14_start.spice
 
 benches/static_controls.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py $@
@@ -93,6 +94,15 @@ benches/stb_nodesets.spice: scripts/gen_static_controls.py
 
 benches/code14_start.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py --code14 $@
+
+benches/iq_controls.spice: scripts/gen_static_controls.py
+	$(PYTHON) scripts/gen_static_controls.py --iq $@
+
+benches/startup_iq_controls.spice: scripts/gen_static_controls.py
+	$(PYTHON) scripts/gen_static_controls.py --iq --startup $@
+
+benches/iq_code14_start.spice: scripts/gen_static_controls.py
+	$(PYTHON) scripts/gen_static_controls.py --iq --code14 $@
 
 clean:
 	rm -rf build
