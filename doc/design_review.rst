@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, the review of the first landing (the schematic at five corners) added RV-1 to RV-8, the review of the first sign-off added RV-9, RV-10 and Q-2, and the review of the input-range repairs added RV-11 to RV-13. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run is now built.
+The plan was reviewed before any design work, by reviewers who had only the specification and the plan and worked concrete cases by calculation, without simulation. A second reading of the plan added R2-1, the review of the first landing (the schematic at five corners) added RV-1 to RV-8, the review of the first sign-off added RV-9, RV-10 and Q-2, the review of the input-range repairs added RV-11 to RV-13, and the review of the plan for the Q channel and the offset loop added Q-1 and Q-3 to Q-6. Q-3 and Q-4 belong to the continuous offset loop, which is not built yet, so they have no line here. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Every covering run of a built part is now built.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
      - Blocks CI on a 2-core machine
      - Logic gates are started at their rails, and the NMOS of the static gates that set a state (the ladders' tap and short drivers, the trim DAC's gate drive and the bank's gate drive in the drawn core) are 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C. The comparator's clocked gates stay at 0.15 um. No operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
-     - The whole ``.ci/run`` time, wall and CPU, in the README (61.8 and 76.1 CPU-minutes in two runs of the same code on the machine of this landing), and the CPU time of each new bench in the issue's record; the start-up bench (``startup``, row startup_pass) shows the power-up at every corner from a supply ramp.
+     - The whole ``.ci/run`` time, wall and CPU, in the README, and the CPU time of one run of each new bench in the datasheet (I/Q pair, Run time): iq_match 18.3 s, iq_system 54.5 s, startup_iq 34 and 52 s at tt. The pair's benches run 30 samples at tt and 3 elsewhere (iq_match) and 3 samples at tt with one plain run elsewhere (iq_system). The start-up benches (``startup``, ``startup_iq``) show the power-up at every corner from a supply ramp.
    * - RV-11
      - The start-up bench ran in no row, and it passed when MIDP, MIDN, OUTP and OUTN ended within 0.1 V of VDD/2. The ladders pull an unbiased stage's outputs to the source's VDD/2, so with stage 1's bias pin on a net that nothing drives it still printed startup_pass = 1 at tt (stage 1's common mode 0.917 V, differential 0.00001 mV). Its settling time was the supply ramp entering that band, and the bias always rose with the supply.
      - Start-up not shown
@@ -147,3 +147,18 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - Wording and missing figures
      - Q-2's line and the datasheet name the 0.18 um gates. The datasheet calls the mismatch figures across the redraw different sample sets. The cause of stage 2's common mode is stated in the datasheet and the system bench prints both stages' output common mode. A record outside CI (``make record-drift``) trims at 27 C and reads the residual at -40 and 85 C with the trim held.
      - System bench (``cm1_from_mid_mv``, ``cm2_from_mid_mv``) in every CI run. The drift record's worst and sigma are in the datasheet, and its result above the specification's 0.6 mV stands in ``signoff/pending`` as offset_drift.
+   * - Q-1
+     - The plan took res_high_po and cap_mim_m3_1 to have no mismatch. The kit gives res_high_po a body term of 2.06% um and a contact-head term and the MIM 0.47% um, so a ladder piece has about 1.3% sigma. A run of two channels, each on its own ideal 10 uA, gave the image rejection 32.0 dB at worst over 30 samples at tt, with the phase difference from each core's bias chain outweighing the gain difference.
+     - Blocks the pair's image rejection
+     - The row is IRR at 35 dB or more, with a 40 dB stretch. The bias chain was taken apart by simulation: tramp_bias's mirrors (4/2 and 8/2 um) were the largest contributor and are now long devices of much larger area, and each OTA's bias diode is two 4/1 um fingers at 20 uA. The splitter's PMOS outputs add 0.048 degrees of sigma. The phase difference's sigma at 3.7 MHz fell from 0.78 to 0.35 degrees and the worst IRR from 35.0 to 40.9 dB (datasheet, I/Q pair).
+     - Project rows iq_image_rejection (30 samples at tt), iq_image_rejection_corners (3 samples at every corner) and their 40 dB stretch rows, bench iq_match, every device's mismatch in both channels and the splitter.
+   * - Q-5
+     - The plan measured the pair at 1.5 and 3.5 MHz, inside the signal's band of about 1.3 to 3.7 MHz, where the phase difference is largest at the upper edge, and with no servo.
+     - Image rejection not shown at the band edges
+     - iq_match runs at 1.3, 2.5 and 3.7 MHz at every code. With the loop off the worst case falls at 3.7 MHz at 14 of the 15 codes. The run with the offset loop on waits for the loop.
+     - The iq_match rows at every code and the three frequencies. The loop-on case is open until the continuous offset loop is built.
+   * - Q-6
+     - The d_cosim wrapper presented two 20-bit output vectors, and the controller with a second trim register has 46 output bits. The shim builds its bit masks as int, so a vector wider than 31 bits reads the wrong bits.
+     - Wrong trims in the pair's system bench
+     - The wrapper presents 8 input bits and two 23-bit output vectors.
+     - iq_system reads each channel's trim back as its own code (27 and 28, 32 and 30, 30 and 37 in the three samples at tt), the logic bench checks both codes over 1,736 checks, and the planted fault ``ctrl_trim_q_from_comp_i.patch`` (the Q trim fed from COMP) must fail logic_bench.

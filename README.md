@@ -1,6 +1,6 @@
 # Tramp
 
-Tramp is the baseband programmable-gain amplifier of a 2.4 GHz IEEE 802.15.4 low-IF receiver on SKY130. It amplifies the channel filter's differential output at a 2.5 MHz IF by 0 to 42 dB in 3 dB steps, set by a 4-bit code (code 15 repeats code 14), and nulls its own input offset at start-up. It runs from 1.8 V (1.62 to 1.98 V) over -40 to 85 C.
+Tramp is the baseband programmable-gain amplifier of a 2.4 GHz IEEE 802.15.4 low-IF receiver on SKY130. It amplifies the channel filter's differential output at a 2.5 MHz IF by 0 to 42 dB in 3 dB steps, set by a 4-bit code (code 15 repeats code 14), and nulls its own input offset at start-up. It runs from 1.8 V (1.62 to 1.98 V) over -40 to 85 C. The top level tramp_iq pairs two identical channels (I and Q) on one bias splitter, with one controller that calibrates both, for the receiver's two paths.
 
 The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a fully differential two-stage Miller OTA with continuous-time resistive-sense CMFB, inside a res_high_po string whose tap sets the gain. A thermometer bank of cap_mim_m3_1 capacitors follows each stage's code, so that every code crosses over near the same frequency. A signed 6-bit current-steering DAC trims stage 1's offset, a StrongARM comparator senses the output, and a SystemVerilog controller searches the trim code at start-up with the input shorted.
 
@@ -10,55 +10,68 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
  VSN --/\/\-- INN --+   (input short)     |                                   |                +-- OUTN -- 1 pF
                                           +-- tramp_trim (on XN1, XP1)        |                +-- tramp_comp --> COMP
  IBIAS --> tramp_bias ---> both cores, trim DAC                                          CLK, CMP_EN --^
- tramp_ctrl: GAIN[3:0] RST_N CLK COMP --> SEL1 SEL2 CC1 CC2 TRIM HALF SHORT CMP_EN CAL_DONE
+ tramp_ctrl: GAIN[3:0] RST_N CLK COMP COMP_Q --> SEL1 SEL2 CC1 CC2 TRIM TRIM_Q HALF SHORT CMP_EN CAL_DONE
+
+ tramp_iq:  IBIAS --> tramp_bias_iq --> IBIAS_I --> tramp_pga (I): INP_I INN_I --> OUTP_I OUTN_I, COMP_I, TRIM_I[5:0]
+                                   --> IBIAS_Q --> tramp_pga (Q): INP_Q INN_Q --> OUTP_Q OUTN_Q, COMP_Q, TRIM_Q[5:0]
+            SEL1 SEL2 CC1 CC2 HALF SHORT CLK CMP_EN shared by both channels
 ```
+
+The datasheet (doc/datasheet.md) has the pins, the figures per corner and the I/Q pair's matching.
 
 ## Results
 
-Both stages simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias block are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit ed4a511 with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
+Both stages of every channel simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias blocks are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 9b7cd6d with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
 | gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.85 / 2.99 dB | ff_hot / ss_cold | extracted | ac bench, 5 corners |
-| bandwidth | at least 4 MHz | 7.10 MHz | ss_hot | extracted | ac bench, 5 corners |
-| bandwidth_stretch (printed only) | at least 6 MHz | 7.10 MHz, met | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth | at least 4 MHz | 7.18 MHz | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 7.18 MHz, met | ss_hot | extracted | ac bench, 5 corners |
 | phase_margin | at least 45 deg | 61.9 deg | ff_hot | extracted | stb bench, 5 corners |
-| cm_phase_margin | at least 45 deg | 68.8 deg | ss_cold | extracted | stb bench, 5 corners |
-| offset_residual | at most 0.6 mV | 0.26 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
-| trim_range | at most 0.25 | 0.147 | ff_cold | extracted | offset bench, 30 samples at each corner |
-| noise | at most 25 nV/rtHz | 14.6 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
-| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.6 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
-| supply_current | at most 4.5 mA | 2.15 mA | tt | extracted | system bench, tt |
-| function_corners | at most 0.6 mV | 0.38 mV | ff_hot sample 1 | extracted | system bench, 3 samples at each corner |
+| cm_phase_margin | at least 45 deg | 67.5 deg | ss_cold | extracted | stb bench, 5 corners |
+| offset_residual | at most 0.6 mV | 0.32 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
+| trim_range | at most 0.25 | 0.195 | ff_cold | extracted | offset bench, 30 samples at each corner |
+| noise | at most 25 nV/rtHz | 14.5 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
+| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.4 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
+| supply_current | at most 4.5 mA | 2.19 mA | tt | extracted | system bench, tt |
+| function_corners | at most 0.6 mV | 0.32 mV | tt sample 1 | extracted | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
 | code15_repeat | at most 0.1 dB | 0.000004 dB | tt | extracted | sweep bench, tt |
-| model_gain | at most 0.3 dB | 0.17 dB | ss_hot | model against extracted | model bench, 5 corners |
-| logic_bench | 0 failures | 0 of 1,070 checks | | model and RTL in Icarus | logic bench |
-| logic_reset | 0 unknown outputs | 0 of 40 bits | | RTL in Icarus | logic bench |
+| model_gain | at most 0.3 dB | 0.16 dB | ss_hot | model against extracted | model bench, 5 corners |
+| logic_bench | 0 failures | 0 of 1,736 checks | | model and RTL in Icarus | logic bench, I and Q models |
+| logic_reset | 0 unknown outputs | 0 of 46 bits | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | 0 | slow and fast | layout (sky130hd) | flow bench |
-| flow_setup, flow_hold | slack at least 0 | 197.2 ns / 0.23 ns | slow / fast | layout (sky130hd) | flow bench |
-| offset_residual_tone (project row) | at most 0.6 mV | 0.14 mV | tt | extracted | system_tone bench, tt and ss_cold |
+| flow_setup, flow_hold | slack at least 0 | 197.2 ns / 0.20 ns | slow / fast | layout (sky130hd) | flow bench |
+| offset_residual_tone (project row) | at most 0.6 mV | 0.13 mV | tt | extracted | system_tone bench, tt and ss_cold |
 | switch_tap_ron (project row) | at most 1 kohm | 876 ohm | ss_cold | schematic (ladders) | switch_ron bench, 5 corners |
 | input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
-| bandwidth_input_range (project row) | at least 4 MHz | 6.64 MHz | ss_hot, source 0.1 V low | extracted | ac bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
-| bandwidth_input_range_stretch (project row, printed only) | at least 6 MHz | 6.64 MHz, met | ss_hot, source 0.1 V low | extracted | the same runs |
+| bandwidth_input_range (project row) | at least 4 MHz | 6.70 MHz | ss_hot, source 0.1 V low | extracted | ac bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| bandwidth_input_range_stretch (project row, printed only) | at least 6 MHz | 6.70 MHz, met | ss_hot, source 0.1 V low | extracted | the same runs |
 | phase_margin_input_range (project row) | at least 45 deg | 70.3 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
-| cm_phase_margin_input_range (project row) | at least 45 deg | 65.6 deg | ss_cold, source 0.1 V low | extracted | the same runs |
-| residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
+| cm_phase_margin_input_range (project row) | at least 45 deg | 63.9 deg | ss_cold, source 0.1 V low | extracted | the same runs |
+| residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.28 mV (tt), 0.30 mV (3 samples a corner) | tt sample 22, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
 | model_step_min (project row) | at least 2.6 dB | 2.86 dB | ff_hot | model | model bench, 5 corners |
 | noise_input_range (project row) | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot, source 0.1 V low | extracted | noise bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
-| residual_input_range (project row) | at most 0.6 mV at code 14 | 0.25 mV | ss_hot, source 0.1 V low, sample 3 | extracted | residual bench, the same corners and sources, 3 samples each |
+| residual_input_range (project row) | at most 0.6 mV at code 14 | 0.24 mV | ss_cold, source 0.1 V low, sample 1 | extracted | residual bench, the same corners and sources, 3 samples each |
 | startup_pass (project row) | 1: settled, each stage's gain within 1 dB of nominal, supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup bench, 5 corners, 2 bias cases |
+| iq_image_rejection, iq_image_rejection_corners (project rows) | at least 35 dB, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | 40.9 dB (tt), 42.8 dB (3 samples a corner) | tt sample 21, ss_cold sample 2 | extracted | iq_match bench, 30 samples at tt, 3 elsewhere |
+| iq_image_rejection_stretch, iq_image_rejection_corners_stretch (project rows, printed only) | at least 40 dB | 40.9 dB, met | tt sample 21 | extracted | the same runs |
+| iq_residual, iq_residual_corners (project rows) | at most 0.6 mV at code 14, larger of the two channels | 0.22 mV (tt), 0.15 mV (other corners) | tt sample 2, ss_hot | extracted | iq_system bench, 3 samples at tt, one plain run elsewhere |
+| iq_supply_current (project row) | at most 4.5 mA, the pair | 4.42 mA | tt sample 2 | extracted | iq_system bench, 3 samples at tt |
+| startup_iq_pass (project row) | 1: both channels settled and live from the shared bias, the pair's supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup_iq bench, 5 corners, 2 bias cases |
 | core_phase_margin (drawn core alone) | at least 45 deg | 78.5 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 
-The fault check of the same run caught all five planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), stage 1's bias pin on a net that nothing drives (startup_pass, stage 1's gain -18 dB at every corner), and a missing via2 on the core's XN (LVS of tramp_core.toml). Every row that the earlier sign-off run of commit e54553f also had gave the same figure.
+The fault check of the same run caught all seven planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), the Q channel's trim register fed from the I channel's comparator (logic_bench), stage 1's bias pin on a net that nothing drives (startup_pass), the Q channel's bias pin on a net that nothing drives in tramp_iq (startup_iq_pass), and a missing via2 on the core's XN (LVS of tramp_core.toml).
 
-Reported figures, from the same run: the offset before calibration has a sigma of 2.5 to 2.6 mV over the corners as read with the input short on, and the residual with the trim held is worst at code 0 (10.0 mV, input-referred) and falls to 0.38 mV at code 14 (residual bench, worst over 30 samples at tt and 3 at each other corner; the datasheet has every code). The drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,989 fF of extracted wiring capacitance. The controller places and routes in a 75.4 by 75.4 um die with 253 cells.
+This release sized the bias chain for I/Q matching: tramp_bias's mirrors are long devices (NMOS 16/8 um, PMOS W/L 8 at L = 8 um) and each OTA's bias diode is two 4/1 um fingers at 20 uA, so the core was redrawn with one finger more. Against the sign-off run of commit ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin (cm_phase_margin_input_range, 65.6 to 63.9), 1% in bandwidth (7.10 to 7.18 MHz) and 0.01 mV in the residual with the tone, and the supply by 0.04 mA (2.15 to 2.19 mA). The extraction lists the redrawn core's devices in another order, so the mismatch rows are a new sample set: the untrimmed offset's sigma reads 3.2 to 3.3 mV against 2.5 to 2.6 mV and trim_range 0.195 against 0.147, while the offset bench on the core's schematic, whose device order did not change, gave 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each). The datasheet's tables that name an earlier run were not retaken.
 
-With the trim held from a calibration at 27 C, the residual at code 14 reaches 0.71 mV at -40 C and 0.65 mV at 85 C, so one of 30 samples at each end lies above the specification's 0.6 mV (drift record on commit ed4a511, `make record-drift`, 30 samples at tt). Its sigma is 0.27 mV at -40 C and 0.25 mV at 85 C, and the drift's sigma 3.7 and 3.3 uV/C. The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift.
+Reported figures, from the same run: the drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,990 fF of extracted wiring capacitance. The controller places and routes in a 79.7 by 79.7 um die with 303 cells. The I/Q pair's worst phase difference is 0.90 degrees and its worst gain difference 0.157 dB, and its supply is 4.37 mA at tt without mismatch.
 
-The whole `.ci/run` of commit ed4a511 took 11.5 minutes on 8 cores, with 76.1 minutes of user and 2.9 minutes of system CPU time (79.1 CPU-minutes). That of commit 5cbe817, whose ac bench reads the tail on three device copies, gave the same tables in 12.3 minutes and 84.8 CPU-minutes (81.8 user, 3.0 system). The code before the start-up row and the input-range rows of noise and the residual (commit e54553f) took 61.8, 76.1 and 65.1 CPU-minutes in three runs on the machine of its landing. Timed one run at a time, the new rows add about 8 CPU-minutes: 158 s for the start-up bench's ten runs and as much again in the fault check, 123 s for the twelve residual runs, 30 s for the four noise runs and about 1 s a run of the ac bench. doc/failures.md says what was done to the run time before.
+With the trim held from a calibration at 27 C, the residual at code 14 reaches 0.71 mV at -40 C and 0.65 mV at 85 C, so one of 30 samples at each end lies above the specification's 0.6 mV (drift record on commit ed4a511, `make record-drift`, 30 samples at tt, before the bias chain change). Its sigma is 0.27 mV at -40 C and 0.25 mV at 85 C, and the drift's sigma 3.7 and 3.3 uV/C. The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift.
+
+The whole `.ci/run` of commit 9b7cd6d took 21.1 minutes on 8 cores, with 109.6 minutes of user and 3.8 minutes of system CPU time (113.4 CPU-minutes), against 79.1 to 94.9 CPU-minutes for the single channel before (commits ed4a511 to c1c0371). The I/Q pair's benches add about 33 CPU-minutes: iq_match's 42 runs at about 18 s each, iq_system's 7 runs at about 55 s, startup_iq's 10 runs at 34 to 52 s and as many again in the fault check. The run of commit f263aec, without startup_iq, took 95.1 CPU-minutes in `signoff run signoff/tramp.toml` alone. doc/failures.md says what was done to the run time before.
 
 What remains open is listed in `signoff/pending`, which CI prints: the model's HD3 and the offset drift after calibration.
 
@@ -82,7 +95,7 @@ make record-spectrum      # long coherent spectrum of the model at code 14, 0.6 
 make record-drift         # offset drift on the transistors: 30 mismatch samples at tt, trimmed at 27 C, residual at code 14 read at 27, -40 and 85 C
 ```
 
-The three records are not part of `make check`. The two on the model first run the model bench at their corner for the model's parameters, which takes about three minutes. The drift record runs `benches/drift.toml` on two cores (`JOBS`) in about three CPU-minutes.
+The three records are not part of `make check`. The two on the model first run the model bench at their corner for the model's parameters, which takes about three minutes. The drift record runs `benches/drift.toml` on two cores (`JOBS`) in about three CPU-minutes. The pair's bias chain record is one command, `signoff sim benches/bias_chain.toml bias_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (add `--samples 100` for the I/Q difference), and takes seconds.
 
 The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with its built-in slang frontend, OpenROAD and OpenROAD-flow-scripts (its flow directory in `$FLOW_HOME`), GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
 
@@ -92,10 +105,10 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, and the levels above (`tramp_stage`, `tramp_pga`) |
+| `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, `tramp_bias_iq` (the pair's splitter), and the levels above (`tramp_stage`, `tramp_pga`, `tramp_iq`) |
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv`, its d_cosim wrapper and the real-number model `tramp_model.sv` |
-| `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), `drift.toml` (the drift record's configuration), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
+| `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), `drift.toml` (the drift record's configuration), `bias_chain.toml` (the pair's bias chain record), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
 | `scripts/` | Measurement scripts run after a bench (sine fit, harmonics, noise breakdown), the command benches (model, logic, flow), the generator of the benches' static controls, the plot scripts, the records on the model and the drift record's summary |
 | `signoff/` | The configurations `tramp.toml` (whole amplifier, kind models) and `tramp_core.toml` (drawn core, kind analog), their locked limits and the open items `pending` |
 | `mk/` | Make rules for the co-simulation library and the layout |
@@ -103,4 +116,4 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
-The leaf netlists in `spice/` are not generated. Four bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/startup_controls.spice` (the same lines rising with the supply, for the start-up bench), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates).
+The leaf netlists in `spice/` are not generated. Seven bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/startup_controls.spice` (the same lines rising with the supply, for the start-up bench), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates), and for the I/Q pair `benches/iq_controls.spice`, `benches/startup_iq_controls.spice` and `benches/iq_code14_start.spice`.

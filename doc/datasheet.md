@@ -1,6 +1,6 @@
 # Tramp datasheet
 
-Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver. It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
+Tramp is a fully differential programmable-gain amplifier for the I or Q path of a 2.4 GHz IEEE 802.15.4 low-IF receiver, and as tramp_iq a matched pair for both paths (see I/Q pair). It takes the channel filter's output at a 2.5 MHz IF and gives 0 to 42 dB of gain in 3 dB steps, set by a 4-bit code. At start-up it shorts its input, searches a 6-bit trim code that nulls its own offset, and holds it. It is built on SKY130 (sky130A) for 1.8 V.
 
 The core tramp_core is drawn, both stages use it, and every figure of the whole amplifier is simulated with that layout extracted (capacitance only), while the ladders, the trim DAC, the comparator and the bias block are their schematics with junction areas and estimated wire loads. We call such a figure extracted. A figure marked schematic comes from a run with the core's schematic, which has no wire loads of its own, and a figure marked model comes from the real-number model, whose parameters come from block simulations at the same corner. The run behind each figure is named beside it. Most come from the sign-off run `signoff run signoff/tramp.toml` (CI, five corners, fixed-seed mismatch where the row asks for it), whose tables are left in `build/signoff/tramp/spec/`, and the drawn core's own figures from `signoff run signoff/tramp_core.toml`.
 
@@ -21,7 +21,7 @@ The core tramp_core is drawn, both stages use it, and every figure of the whole 
 | CMP_EN | logic in | Enables one comparator decision |
 | COMP | logic out | Comparator decision, high when OUTP was above OUTN |
 
-Every logic input enters through a transistor inverter inside the IP. The controller `tramp_ctrl` drives all the logic inputs from CLK, RST_N (active low), GAIN[3:0] and COMP, and raises CAL_DONE when calibration ends.
+Every logic input enters through a transistor inverter inside the IP. The controller `tramp_ctrl` drives all the logic inputs from CLK, RST_N (active low), GAIN[3:0] and COMP, and raises CAL_DONE when calibration ends. Its second comparator input COMP_Q and trim output TRIM_Q serve the Q channel of the pair, and a single channel ties COMP_Q to COMP.
 
 ## Gain law
 
@@ -98,40 +98,44 @@ Every operating point of the whole amplifier once fell back to gmin stepping at 
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit ed4a511 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The sign-off run of commit 5cbe817 gave the same tables. Every row that the earlier sign-off run of commit e54553f also had gave the same figure in both, so the figures below that name that run stand for this one too. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias block are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 9b7cd6d on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias blocks are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them. The subsections below that name an earlier run (commits ed4a511, 5cbe817 or e54553f) were taken before this release sized the bias chain for the I/Q pair. Against the run of ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin, 1% in bandwidth and 0.01 mV in the residual with the tone, and the supply by 0.04 mA, so those tables were not retaken.
 
 | Figure | Specification | Worst, extracted | Where |
 |---|---|---|---|
 | Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold |
-| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.10 MHz | ss_hot, codes 14 and 15 |
-| -3 dB bandwidth, source common mode at VDD/2 +- 0.1 V | at least 4 MHz (stretch 6, project rows) | 6.64 MHz | ss_hot, 0.1 V low |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.18 MHz | ss_hot |
+| -3 dB bandwidth, source common mode at VDD/2 +- 0.1 V | at least 4 MHz (stretch 6, project rows) | 6.70 MHz | ss_hot, 0.1 V low |
 | Loop phase margin, both stages, every code | at least 45 deg | 61.9 deg | ff_hot |
 | Loop phase margin over the input range | at least 45 deg (project row) | 70.3 deg | ss_hot, 0.1 V high |
-| Common-mode loop phase margin | at least 45 deg | 68.8 deg | ss_cold |
-| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 65.6 deg | ss_cold, 0.1 V low |
-| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.26 mV | tt, sample 16 |
-| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.38 mV | ff_hot, sample 1 |
-| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.14 mV | tt |
-| Residual offset at code 14, search by operating points | at most 0.6 mV | 0.26 mV (tt), 0.38 mV (other corners) | tt sample 16, ff_hot sample 1 |
-| Residual offset at code 14, search by operating points, source common mode at VDD/2 +- 0.1 V, 3 samples | at most 0.6 mV (project row) | 0.25 mV | ss_hot, 0.1 V low, sample 3 |
-| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.147 | ff_cold |
-| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.6 nV/rtHz | ss_hot |
+| Common-mode loop phase margin | at least 45 deg | 67.5 deg | ss_cold |
+| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 63.9 deg | ss_cold, 0.1 V low |
+| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.32 mV | tt, sample 1 |
+| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.32 mV | tt, sample 1 |
+| Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.13 mV | tt |
+| Residual offset at code 14, search by operating points | at most 0.6 mV | 0.28 mV (tt), 0.30 mV (3 samples a corner) | tt sample 22, ff_hot sample 1 |
+| Residual offset at code 14, search by operating points, source common mode at VDD/2 +- 0.1 V, 3 samples | at most 0.6 mV (project row) | 0.24 mV | ss_cold, 0.1 V low, sample 1 |
+| Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.195 | ff_cold |
+| Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.5 nV/rtHz | ss_hot |
 | Input noise, source common mode at VDD/2 +- 0.1 V | at most 25 nV/rtHz (project row) | 14.7 nV/rtHz | ss_hot, 0.1 V low |
-| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.6 dBc | ss_hot |
-| Supply current after calibration | at most 4.5 mA at tt | 2.15 mA | tt |
+| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.4 dBc | ss_hot |
+| Supply current after calibration | at most 4.5 mA at tt | 2.19 mA | tt |
 | Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
 | Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt |
-| Start-up from a supply ramp, bias on time and 10 us late: settled, each stage's gain within 1 dB, supply current within 10% | startup_pass = 1 (project row) | 1 at every corner, both cases | stage 1's gain 0.74 dB low at ff_hot |
+| Start-up from a supply ramp, bias on time and 10 us late: settled, each stage's gain within 1 dB, supply current within 10% | startup_pass = 1 (project row) | 1 at every corner, both cases | |
 | Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold |
 | Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold |
-| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.17 dB | ss_hot |
+| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.16 dB | ss_hot |
 | Model's own smallest step | at least 2.6 dB (project row) | 2.86 dB | ff_hot |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,070 checks, 0 of 40 bits | Icarus |
-| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.23 ns | slow, fast |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,736 checks, 0 of 46 bits | Icarus |
+| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.20 ns | slow, fast |
+| I/Q pair: image rejection, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | at least 35 dB (stretch 40, project rows) | 40.9 dB (30 samples at tt), 42.8 dB (3 samples a corner) | tt sample 21, ss_cold sample 2 |
+| I/Q pair: larger residual of the two channels after the pair's calibration | at most 0.6 mV (project rows) | 0.22 mV (3 samples at tt), 0.15 mV (other corners) | tt sample 2, ss_hot |
+| I/Q pair: supply current | at most 4.5 mA at tt (project row) | 4.42 mA | tt sample 2 |
+| I/Q pair: start-up from a supply ramp, both channels live | startup_iq_pass = 1 (project row) | 1 at every corner, both cases | |
 
-The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples after that commit are a different set, not a change of the design. With the earlier set the worst residual was 0.30 mV at tt and 0.22 mV at the other corners and trim_range 0.127, and with the present set they are 0.26 mV, 0.38 mV and 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt).
+The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples after that commit are a different set, not a change of the design. With the earlier set the worst residual was 0.30 mV at tt and 0.22 mV at the other corners and trim_range 0.127, and with the present set they are 0.26 mV, 0.38 mV and 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt). The redraw with the two-finger bias diode (commit 111db33) changed the order again, and the present samples are a third set: the untrimmed sigma reads 3.2 to 3.3 mV over the corners and trim_range 0.195. On the core's schematic, whose device order did not change, the offset bench gave trim_range 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each), so the rise belongs to the samples.
 
-Further figures printed by the benches at each corner, extracted, from the same run:
+Further figures printed by the benches at each corner, extracted, from the sign-off run of commit ed4a511 (before the bias chain change):
 
 | Corner | Trim range at calibration (mV, one-sided) | Trim LSB at core 1 (mV) | Untrimmed sigma at calibration (mV) | Noise (nV/rtHz) | OTA 1 thermal / flicker (nV/rtHz) | Stage 1 string (nV/rtHz) | Crossover, both stages (MHz) |
 |---|---|---|---|---|---|---|---|
@@ -145,7 +149,7 @@ The trim range and the untrimmed sigma are the mean and the sigma over the 30 mi
 
 ### Input common-mode range
 
-The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents, which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.071 V at code 14, 34 mV inside triode, but it carries 149 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
+The source's common mode may sit anywhere within VDD/2 plus or minus 0.1 V. Stage 1's summing node follows it, and so does the source of OTA 1's input pair, so at the low end of the range OTA 1's NMOS tail has the least headroom. It is least at the slow corners with 1.62 V. The first drawn OTA drew its 220 uA tail current from a 44/1 um device, and with the source 0.1 V low that tail left saturation at ss and the bandwidth fell close to the 6 MHz stretch. Every NMOS mirror of the OTA now runs at half that current density (bias diode 4/1 um a finger, tail 88/1 um, sinks 160/1 um, CMFB tails 8/1 um) at the same currents (the diode has since become two fingers at 20 uA, see I/Q pair), which lowers the tail's saturation voltage at ss_cold from 0.145 to 0.104 V. With the source 0.1 V low at ss_cold the tail still sits at 0.071 V at code 14, 34 mV inside triode, but it carries 149 uA instead of 128 uA and the bandwidth keeps 10% above the stretch.
 
 The ac and stb benches take the source common mode as the parameter vcm_shift, and the stability bench judges both stages' output common mode against VDD/2, whatever the input. The project rows bandwidth_input_range, bandwidth_input_range_stretch, phase_margin_input_range and cm_phase_margin_input_range run both benches with the source 0.1 V below and above VDD/2 at ss_cold and ss_hot in CI. The table gives the lowest figure over the sixteen codes and both stages, before the change (extracted core of commit fd548c7, `signoff sim signoff/tramp.toml BENCH --corner CORNER --at vcm_shift=...`) and after it (sign-off run of commit e54553f).
 
@@ -182,7 +186,7 @@ Stage 2's output sits 43 mV above VDD/2 at tt after calibration, and stage 1's 6
 
 ### Residual at every code
 
-The controller trims at code 14, where stage 2's offset is divided by stage 1's 21 dB. At lower codes that division shrinks, so the residual referred to the input grows as the gain falls, while the output offset stays small. The residual bench runs the same search by operating points and then reads every code with that trim held (30 samples at tt and 3 at every other corner). The worst over samples and corners, extracted, from the same run:
+The controller trims at code 14, where stage 2's offset is divided by stage 1's 21 dB. At lower codes that division shrinks, so the residual referred to the input grows as the gain falls, while the output offset stays small. The residual bench runs the same search by operating points and then reads every code with that trim held (30 samples at tt and 3 at every other corner). The worst over samples and corners, extracted, from the sign-off run of commit ed4a511:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -208,7 +212,120 @@ The worst residual grows from 0.26 mV at 27 C to 0.71 mV at -40 C and 0.65 mV at
 
 ![Bandwidth per code and loop phase margin of both stages at every corner](img/bandwidth_margin.png)
 
-The plots are drawn by `scripts/plot_datasheet.py` from the logs of the same sign-off run.
+The plots are drawn by `scripts/plot_datasheet.py` from the logs of the sign-off run of commit ed4a511, before the bias chain change. They were not redrawn, because matplotlib is not installed on the machine of this release.
+
+## I/Q pair
+
+A low-IF receiver takes its channel from the I and Q paths together, so Tramp ships as a pair as well as a single channel. The top level tramp_iq (`spice/tramp_iq.spice`) holds two identical tramp_pga channels and a bias splitter, tramp_bias_iq, that turns one 10 uA reference into one 10 uA per channel. The channels share GAIN's decoded lines (SEL1, SEL2, CC1, CC2), HALF, SHORT, CLK and CMP_EN. Each keeps its own comparator and its own trim code, and the two share no summing node, so one channel's trial bit never moves the other's decision. Both channels use the same drawn and extracted tramp_core.
+
+```
+                 +---------------------- tramp_iq ----------------------+
+ INP_I, INN_I ---|--> tramp_pga (I) --> OUTP_I, OUTN_I      COMP_I -----|--> tramp_ctrl COMP
+                 |        ^ IBIAS_I                                     |
+ IBIAS ----------|--> tramp_bias_iq                                     |
+                 |        v IBIAS_Q                                     |
+ INP_Q, INN_Q ---|--> tramp_pga (Q) --> OUTP_Q, OUTN_Q      COMP_Q -----|--> tramp_ctrl COMP_Q
+                 |  shared: SEL1 SEL2 CC1 CC2 HALF SHORT CLK CMP_EN     |
+                 |  own:    TRIM_I[5:0] <-- TRIM, TRIM_Q[5:0] <-- TRIM_Q|
+                 +------------------------------------------------------+
+```
+
+| Pin of tramp_iq | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | as the single channel |
+| IBIAS | current in | 10 uA for the pair, pushed into the pin |
+| INP_I, INN_I, INP_Q, INN_Q | analog in | each channel's input, as INP and INN |
+| OUTP_I, OUTN_I, OUTP_Q, OUTN_Q | analog out | each channel's output, as OUTP and OUTN |
+| SEL1[7:0], SEL2[7:0], CC1[6:0], CC2[6:0], HALF, SHORT, CLK, CMP_EN | logic in | shared by both channels |
+| TRIM_I[5:0], TRIM_Q[5:0] | logic in | each channel's trim code |
+| COMP_I, COMP_Q | logic out | each channel's comparator decision |
+
+The controller tramp_ctrl has a second comparator input and a second trim register:
+
+| Port of tramp_ctrl | Direction | Function |
+|---|---|---|
+| COMP | in | I channel's comparator (the single channel's) |
+| COMP_Q | in | Q channel's comparator, tied to COMP on a single channel |
+| TRIM[5:0] | out | I channel's trim, 32 in reset |
+| TRIM_Q[5:0] | out | Q channel's trim, 32 in reset |
+
+Both trims are searched in the same 38 clocks. At each trial bit both comparators decide at the same clock edge, and TRIM keeps or clears its bit from COMP while TRIM_Q does so from COMP_Q. The d_cosim wrapper now presents 8 input bits and two 23-bit output vectors, since the shim's bit masks are int and no vector may exceed 31 bits.
+
+### Bias splitter
+
+The splitter's input diode and its NMOS copy are 24/12 um, and the PMOS reference and the two channel sources are 64/8 um (W/L 8, two fingers). The NMOS step is common to both channels, so only the two PMOS sources separate I from Q. The record bench `benches/bias_chain.sp` (configuration `benches/bias_chain.toml`, outside CI, `signoff sim benches/bias_chain.toml bias_chain`) places the splitter, both channels' tramp_bias and copies of core 1's bias diode and tail. On commit a3761c7 it gave these shares of the nominal currents, and with 100 mismatch samples at tt an I to Q difference of 0.33% sigma out of the splitter and 2.7% sigma between the two channels' core 1 tails.
+
+| Corner | Splitter output, share of 10 uA | Splitter reference gate (V) | tramp_bias trim sink, share of 10 uA |
+|---|---|---|---|
+| tt | 0.992 | 0.573 | 0.986 |
+| ss_cold | 0.969 | 0.301 | 0.960 |
+| ss_hot | 0.987 | 0.457 | 0.981 |
+| ff_cold | 0.997 | 0.679 | 0.989 |
+| ff_hot | 1.007 | 0.837 | 1.002 |
+
+### Image rejection
+
+With a gain ratio g of Q to I and a phase difference p, the image leaks in at IRR = 10 log10((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2)). For small errors this is 20 log10(2 / sqrt(e^2 + p^2)), with e = g - 1 and p in radians. 35 dB allows a gain difference of 0.31 dB or a phase difference of 2.0 degrees alone, and 40 dB allows 0.17 dB or 1.15 degrees.
+
+The bench iq_match runs AC of tramp_iq at 1.3, 2.5 and 3.7 MHz (the band edges and the IF) at codes 0 to 14, code 15 being code 14, after setting each channel's trim at code 14. The trim is interpolated from two operating points, not searched in six: on five mismatch samples at tt it gave the search's code or the next one, and IRR moved by at most 0.03 dB. Every device of both channels and of the splitter draws its own mismatch from the kit's combined models, MOSFETs, res_high_po (body and contact head) and cap_mim_m3_1 alike. The 500 ohm source resistors, the 1 pF loads and the control lines are ideal. The project rows iq_image_rejection (30 samples at tt) and iq_image_rejection_corners (3 samples at every corner) hold IRR at 35 dB or more, with stretch rows at 40 dB. From the sign-off run of commit 9b7cd6d, extracted, worst over the 42 runs:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Worst IRR (dB) | 42.0 | 41.9 | 41.5 | 40.9 | 42.1 | 42.0 | 40.9 | 41.9 | 41.4 | 41.4 | 40.9 | 41.2 | 41.8 | 40.9 | 40.9 |
+| At (MHz) | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | 1.3 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 |
+| Largest gain difference (dB) | 0.108 | 0.110 | 0.112 | 0.120 | 0.105 | 0.138 | 0.157 | 0.140 | 0.147 | 0.147 | 0.156 | 0.151 | 0.141 | 0.154 | 0.155 |
+| Largest phase difference (deg) | 0.82 | 0.83 | 0.84 | 0.87 | 0.84 | 0.83 | 0.83 | 0.84 | 0.84 | 0.85 | 0.85 | 0.89 | 0.90 | 0.90 | 0.87 |
+
+Every worst case is a tt sample (samples 17, 21 and 24). The worst IRR is 40.86 dB (tt sample 21, code 6 at 1.3 MHz, set by a gain difference of 0.157 dB), the median over the 30 samples at tt is 44.7 dB, and the worst at the other corners is 42.84 dB (ss_cold sample 2). At tt the phase difference at 3.7 MHz has a sigma of 0.33 to 0.35 degrees over the codes and the gain difference at 2.5 MHz 0.046 dB (code 0) to 0.069 dB (code 14). Both the 35 dB rows and the 40 dB stretch rows are met in this run. The stretch holds by 0.86 dB only, so another sample set can miss it.
+
+The phase difference grows linearly with frequency, because for f well below a stage's closed-loop bandwidth its phase lag is close to f over that bandwidth. At code 14 and 3.7 MHz a channel lags by 21.9 degrees at tt, 24.0 at ss_cold and 29.3 at ss_hot, so a 1% difference of both stages' crossover between the channels gives about 0.21, 0.22 and 0.26 degrees there (first order, from those lags), which alone is 54.7 dB of IRR at tt. A 1% difference between the channels' bias currents gave 0.16 degrees at tt, 0.10 at ss_cold and 0.14 at ss_hot, and a gain difference under 0.01 dB (iq_match on the schematic core, each channel fed by its own ideal source, Q 1% high). A 1% tap-ratio error is a 0.086 dB gain difference, 46 dB of IRR alone. The 35 dB rows thus allow about a 10% crossover difference or a 3.6% tap-ratio error alone, and the 40 dB stretch a 5.5% or a 2% one.
+
+### What sets the matching
+
+The first run of the pair (`signoff sim` of iq_match, 30 samples at tt, on the extracted core of commit c1c0371 with the first splitter, before the bias chain was changed) gave IRR 35.03 dB at worst over 30 samples at tt, with phase differences up to 1.92 degrees (sigma 0.78 degrees at code 14 and 3.7 MHz) and gain differences up to 0.22 dB. The phase difference comes from each core's gm, which its bias chain sets. We took the chain one step at a time on copies of the project with the core's schematic (iq_match, 30 samples at tt, the same fixed seeds, so the same devices draw the same values):
+
+| Bias chain | Phase difference sigma, code 14, 3.7 MHz (deg) | Worst IRR (dB) | Median IRR (dB) |
+|---|---|---|---|
+| tramp_bias mirrors 4/2 (NMOS) and 8/2 um (PMOS), OTA bias diode 4/1 um at 10 uA | 0.715 | 34.4 | 44.4 |
+| tramp_bias mirrors 8/8 and 16/8 um | 0.405 | 36.9 | 44.9 |
+| and each OTA's bias diode two 4/1 um fingers at 20 uA | 0.304 | 38.3 | 45.7 |
+| three fingers at 30 uA (not adopted) | 0.267 | 38.3 | 46.0 |
+
+tramp_bias's input diode and its copies carry both cores' currents, so their error moves both stages of a channel alike and it was the largest contributor. The OTA's bias diode against its 88/1 um tail came next, and doubling its area at the same current density costs 20 uA a core. A third finger gained 0.04 degrees for another 20 uA a core, and the splitter adds 0.048 degrees of sigma of its own (the same samples with each channel on an ideal source instead). The remaining 0.26 degrees was not broken down further. The ladders' resistors set each stage's feedback factor, so they move its closed-loop bandwidth as well as its gain and are likely part of it. The worst IRR in these runs was set by a gain difference of 0.21 dB from the ladders. The PMOS of both bias blocks were then made W/L 8 (see Bias splitter, and the design failures), with more area than in the table. The sign-off run's figures above are a different sample set, because the redrawn core lists its devices in another order.
+
+In sigma, 0.35 degrees at 3.7 MHz is about a 1.7% crossover difference between the channels, against the 1.5% that the plan aimed at, and the gain difference's sigma of 0.07 dB at code 14 is about 0.8% of tap ratio. More margin on the 40 dB stretch needs both halved. For the gain that means ladder pieces of twice the width at the same resistance, four times the area for half the sigma, and the strings' capacitance at the summing node then grows with the area and pulls down the code-0 feedback pole. That was not simulated.
+
+### Calibration and supply of the pair
+
+The bench iq_system powers the pair up with the controller in d_cosim and lets it calibrate both channels, then reads each channel's residual at code 14 from a 0.5 mV source step and the pair's supply current. It runs 3 mismatch samples at tt, so that the channels need different trims, and one plain run at every other corner. The rows iq_residual and iq_residual_corners hold the larger residual at 0.6 mV, and iq_supply_current the pair's supply at 4.5 mA at tt. From the sign-off run of commit 9b7cd6d:
+
+| Run | TRIM_I, TRIM_Q | Residual I, Q (mV) | Supply (mA) |
+|---|---|---|---|
+| tt sample 1 | 27, 28 | 0.075, 0.030 | 4.36 |
+| tt sample 2 | 32, 30 | 0.132, 0.215 | 4.42 |
+| tt sample 3 | 30, 37 | 0.213, 0.038 | 4.26 |
+| ss_cold | 31, 31 | 0.122, 0.121 | 4.07 |
+| ss_hot | 31, 31 | 0.150, 0.152 | 4.26 |
+| ff_cold | 31, 31 | 0.109, 0.109 | 4.46 |
+| ff_hot | 31, 31 | 0.121, 0.121 | 4.57 |
+
+The pair draws 4.37 mA at tt without mismatch, against 2.19 mA for one channel. Its margin to 4.5 mA is 0.08 mA in sample 2. At ff_hot it draws 4.57 mA, where no limit applies. CAL_DONE rises at 10.35 us in every run, as for one channel.
+
+The bench startup_iq powers the pair up in the reset state as the bench startup does for one channel, from one bench bias into the splitter, on time or 10 us after the supply. Both channels must settle, hold both stages' common modes within 0.1 V of VDD/2 and give each stage's 21 dB within 1 dB, and the pair's supply current must match its operating point within 10%. The project row startup_iq_pass holds it at every corner with both bias cases. The figures below are from the sign-off run of commit 9b7cd6d. Without mismatch both channels give the same figures, and these match the single channel's. The pair settles a few tenths of a microsecond later, which we put down to each channel's bias passing through the splitter's long mirrors. That was not probed.
+
+| Corner | Settled, bias on time / late (us) | Stage 1, stage 2 common mode (V) | Stage 1, stage 2 gain (dB) | Supply, operating point and transient (mA) |
+|---|---|---|---|---|
+| tt | 0.38 / 0.29 | 0.895, 0.943 | 20.67, 20.82 | 4.368, 4.368 |
+| ss_cold | 0.84 / 0.52 | 0.822, 0.862 | 20.88, 20.84 | 4.075, 4.075 |
+| ss_hot | 0.60 / 0.43 | 0.826, 0.873 | 20.87, 20.80 | 4.262, 4.262 |
+| ff_cold | 0.35 / 0.25 | 0.989, 1.032 | 20.41, 20.83 | 4.463, 4.463 |
+| ff_hot | 0.45 / 0.39 | 0.991, 1.042 | 20.27, 20.74 | 4.572, 4.572 |
+
+A copy of tramp_iq with the Q channel's bias pin on a net that nothing drives (the planted fault `tests/faults/iq_q_bias_open.patch`) must fail the row in the fault check, and a copy of the controller that feeds the Q trim from COMP (`tests/faults/ctrl_trim_q_from_comp_i.patch`) must fail the logic bench.
+
+### Run time
+
+One run at tt, its deck from the sign-off run rerun alone by ngspice on one thread, takes 18.3 s of CPU for iq_match and 54.5 s for iq_system, against 21.8 s for the single channel's system bench, so the pair's system run takes 2.5 times one channel's, above the twice that the plan allowed. A startup_iq run takes 34 s with the bias on time and 52 s with it late. The pair's start-up decks converge directly, with the same iteration counts as one channel, and the extra time is the circuit's size. One operating point of the 42 iq_match runs of the sign-off run (ss_cold sample 1) fell back to gmin stepping.
 
 ## Crossings
 
@@ -227,7 +344,7 @@ The trim range is read with the input short on, as the controller sees it, and t
 
 ## Drawn core
 
-One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 286.9 um tall (29,863 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch and the MIM with its nulling resistor under it (in three pieces where it is long), and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match. The NMOS mirrors run at half the current density of the first drawing (see Input common-mode range), and the two 160/1 um sinks, 40 fingers each, fill the two lowest rows of the OTA.
+One stage's core, tramp_core (OTA, CMFB and compensation bank), is drawn in Magic by `make layout` from the scripts in `layout/`, which place the kit's own device generators and wire them. The cell is 104.1 um wide and 286.9 um tall (29,863 um2). The bank fills the lower 194 um, with its P half left of the axis of symmetry and the N half mirrored to the right, one row per branch and the fixed branch at the top. Each row holds the PMOS and NMOS switch and the MIM with its nulling resistor under it (in three pieces where it is long), and the fourteen inverters sit in one block on the axis. The OTA sits 3.5 um above the bank. Its input pair is drawn A B B A with a dummy at each end inside one substrate ring, the first-stage loads are A B B A in an n-well ring with the CMFB diode beside them, and the CMFB pair is A B B A in its own ring. The 100 um sense and reference resistors are twenty 20 um pieces in one array, so that the four match. The NMOS mirrors run at half the current density of the first drawing (see Input common-mode range), and the two 160/1 um sinks, 40 fingers each, fill the two lowest rows of the OTA. The bias diode has two 4/1 um fingers at 20 uA since the I/Q matching work, one finger more than before in the first-stage NMOS row, which kept the outline.
 
 The configuration `signoff/tramp_core.toml` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (149 devices and 18 ports), and the row core_phase_margin from the bench `core`, which closes the core in res_high_po strings with 1 pF a side, at bank code 0 (0 dB) and code 7 (21 dB). Each string is 60 kohm a side with the contact heads counted (129.1 um a piece at code 0, 20.16 and 238.1 um at code 7), and the bench prints each string's resistance and the closed-loop gain at 1 kHz. At tt the strings read 60.02 and 60.03 kohm and the gains -0.03 and 20.80 dB, where the ratio of the drawn pieces gives 0 and 20.98 dB. Magic's extraction with capacitance only gives 1,989 fF of wiring capacitance (figure tramp_core.wiring_fF), and that extraction is what both stages of the whole amplifier simulate. The extraction adds about 4.5% of each MIM as extra plate-to-plate capacitance. The table is from `signoff run signoff/tramp_core.toml` in the same CI run as the Performance section.
 
@@ -251,15 +368,15 @@ The controller tramp_ctrl is placed and routed on sky130_fd_sc_hd by the stock O
 
 | Figure | Value |
 |---|---|
-| Die | 75.37 um x 75.37 um (5,681 um2) |
-| Core | 67.16 um x 65.28 um (4,384 um2) |
-| Cells | 253, fill excluded (45 flip-flops, 52 tap cells) |
-| Utilisation | 54.3% of the core |
-| Worst setup slack | 197.16 ns (recovery of RST_N at slow) |
-| Worst hold slack | 0.23 ns (timer register at fast) |
+| Die | 79.69 um x 79.69 um (6,350 um2) |
+| Core | 4,848 um2 |
+| Cells | 303, fill excluded (51 flip-flops) |
+| Utilisation | 56.9% of the core |
+| Worst setup slack | 197.15 ns (GAIN[1] to SEL2[6] at slow) |
+| Worst hold slack | 0.20 ns (COMP_Q to TRIM_Q[4] at fast) |
 | Violations after routing | 0 |
 
-The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 54%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner, and `make flow` and the sign-off runs of commits 72e034c and e54553f printed the same figures.
+The floorplan is sized for 40% of the synthesised area, and the port and hold buffers added later bring it to 57%. The violations are the sum of three counts: the detailed router's DRC errors after its last iteration, the pins that OpenROAD's antenna check flags on the routed design, and the markers of the platform's KLayout DRC deck on the final GDS. All three are zero. The setup slack is large because the clock is only 4 MHz. The figures come from `signoff sim signoff/tramp.toml flow --corner tt`, which reads them from the flow's final metrics after extraction. The bench ignores the corner. The table is from that command on commit 8adf73a, the controller with the Q channel's comparator input and trim register, and the sign-off run of commit 9b7cd6d printed the same figures.
 
 ## Model
 
@@ -310,7 +427,7 @@ The real-number model `rtl/tramp_model.sv` stands for the whole amplifier in Ica
 
 ### Logic bench
 
-The command bench `logic` (`scripts/logic_bench.sh` with the testbench `benches/logic_tb.sv`) runs tramp_ctrl around the model, so the controller drives the model and the model's comparator drives COMP, at a model step of 5 ns. It plants offsets whose null lies 0.05, 0.5 and 0.95 LSB above trim levels from 0 to 63, on both sides of mid-scale, and offsets beyond both ends of the range. For each it checks the final code and the residual read from the model's own output, which must lie within half a step inside the range and beyond it outside. Every calibration also checks its 38 clocks and six comparisons, and that GAIN, changed on every clock, is ignored until CAL_DONE. Eleven resets are asserted at points of the search (while waiting, on a trial edge, mid-bit with CMP_EN high, during a decision, on the edge that reads a bit, on the edge of CAL_DONE and after it), each followed by a fresh calibration at another offset, and every GAIN code is decoded after CAL_DONE, code 15 as 14. The reset test drives a second controller whose inputs (CLK, RST_N, GAIN and COMP) are all unknown, asserts reset, and counts the output bits still X or Z, first with the clock stopped and then with it running.
+The command bench `logic` (`scripts/logic_bench.sh` with the testbench `benches/logic_tb.sv`) runs tramp_ctrl around the model, so the controller drives the model and the model's comparator drives COMP, at a model step of 5 ns. It plants offsets whose null lies 0.05, 0.5 and 0.95 LSB above trim levels from 0 to 63, on both sides of mid-scale, and offsets beyond both ends of the range. For each it checks the final code and the residual read from the model's own output, which must lie within half a step inside the range and beyond it outside. Every calibration also checks its 38 clocks and six comparisons, and that GAIN, changed on every clock, is ignored until CAL_DONE. Eleven resets are asserted at points of the search (while waiting, on a trial edge, mid-bit with CMP_EN high, during a decision, on the edge that reads a bit, on the edge of CAL_DONE and after it), each followed by a fresh calibration at another offset, and every GAIN code is decoded after CAL_DONE, code 15 as 14. The controller drives two models, I and Q, whose offsets differ. In every case the Q channel sits at the mirrored position (63 - p) with the opposite comparator offset, and its code is checked as well. A further group puts one channel beyond either end of the range while the other is inside it, and holds each channel at one offset while the other sweeps from -40 to 103 LSB, so that each code is shown not to depend on the other channel. The reset test drives a second controller whose inputs (CLK, RST_N, GAIN, COMP and COMP_Q) are all unknown, asserts reset, and counts the output bits still X or Z, first with the clock stopped and then with it running.
 
 The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt of commit a69dbc0, where the file was added, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
 
@@ -324,7 +441,7 @@ The bench has no corner, so it drives the model over ranges wider than the model
 
 The block simulations have no mismatch, so the corners' core and comparator offsets are zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input, and the comparator's offset is driven to four times the 5 mV sigma of the residual budget. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
 
-`signoff sim signoff/tramp.toml logic --corner tt` runs 1,070 checks in under a minute and gives failures = 0 and reset_unknowns = 0. With the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the comparator's polarity taken the wrong way round) the same command gives failures = 263, and the sign-off run's fault check applies it too.
+`signoff sim signoff/tramp.toml logic` on commit 8adf73a runs 1,736 checks in about a minute and gives failures = 0 and reset_unknowns = 0 over the 46 output bits. With the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the I channel's comparator polarity taken the wrong way round) the same command gives failures = 329, and with `tests/faults/ctrl_trim_q_from_comp_i.patch` (the Q trim register fed from COMP) failures = 294. The sign-off run's fault check applies both.
 
 ### Calibration and spectrum
 
@@ -364,8 +481,8 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 | Feedback resistors switched in and out | Fixed strings with transmission-gate tap switches that carry no signal current | The switch's on-resistance then sets neither the gain nor the distortion |
 | No offset correction | 6-bit trim DAC, StrongARM comparator and a successive-approximation controller with a half-step cell | At 42 dB a few mV of input offset eat most of the output swing |
 | CMFB by a differential pair against a reference | Continuous-time resistive-sense CMFB on the first-stage loads, reference from a res_high_po divider | The loads under CMFB also hold the trim DAC's common-mode current and avoid a latched state at start-up |
-| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.15 mA at 1.8 V for one path, comparator and trim DAC included (tt, extracted) | Lower noise (OTA 1 near 7 nV/rtHz) and the trim; the Q path is later work |
+| 1.4 mA at 1.4 V for I and Q (1.96 mW) | 2.19 mA at 1.8 V for one path and 4.37 mA for the pair, comparators and trim DACs included (tt, extracted) | Lower noise (OTA 1 near 7 nV/rtHz), the trim, and bias mirrors sized for I/Q matching |
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator and the bias block are simulated from their schematics with estimated wire loads, and their switches and strings have no layout. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block and the pair's splitter are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection meets its 40 dB stretch rows by 0.86 dB in the sign-off samples, and another sample set can miss them (see I/Q pair). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.

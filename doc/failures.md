@@ -171,6 +171,22 @@ Magic's extraction adds about 4.5% of each MIM as extra plate-to-plate capacitan
 
 Magic's extraction gives every finger its own device, so each core grew from about 150 device lines to 384, and the sky130 models are evaluated per device. A system run went from about 120 s to 320 s of CPU at tt, and the whole sign-off run of tramp.toml went well past the 30-minute aim on 8 cores. Fixes so far: KLU for the transient benches (1.6 times faster on the system bench), ngspice's default trtol of 7 kept in the transients that co-simulate the controller (1.5 times faster, same figures to the printed digits), nodesets on the operating-point benches, and the residual search moved out of the 150 offset runs. Not fixed: the whole `.ci/run` still took 45.7 minutes on 8 cores, and the stability bench still falls back to gmin stepping at ff_cold, where the nodesets do not place Newton close enough.
 
+## Bias splitter: PMOS at W/L 1
+
+The splitter's first cut used 16/16 um devices throughout, for about 0.2% sigma a copy. A PMOS of W/L 1 at 10 uA needs 1.58 V of gate drive at tt, so the reference gate sat at 0.22 V and the NMOS copy under it left saturation. Each channel got 9.17 and 9.14 uA instead of 10 uA at tt, and the pair's supply read 4.06 mA against 4.37 mA (iq_system at tt, and the same deck with an ammeter in each output). The matching study's tramp_bias mirrors (16/8 um PMOS, W/L 2) had the same fault in a milder form. Fix: every PMOS of both bias blocks is W/L 8 at L = 8 um and every NMOS W/L 2 (24/12 um in the splitter, 16/8 um in tramp_bias). The reference gates now sit at 0.30 V or more at ss_cold, and the splitter gives 0.969 to 1.007 of 10 uA over the corners (bias chain record bench).
+
+## iq_match: CPU of the trim search
+
+The first iq_match ran the controller's six-point trim search by operating points on both channels at once, then the AC analysis at each code, and took 24.0 s of CPU a run at tt on the extracted core, over the 20 s that the plan allows. Device bypass brought it to 21.5 s. Nodesets on 52 bias and CMFB nodes of both channels left Newton at 27 iterations a point and doubled the analysis time, and nodesets on all 1,309 nodes cut it to 9 iterations but took 3.7 s for the first point. Fix: each channel's trim is interpolated from two operating points (trim 32 and 48) and rounded, 17.4 to 18.3 s a run. On five mismatch samples at tt the code matched the six-point search or was the next one, and IRR moved by at most 0.03 dB.
+
+## iq_match: identical channels
+
+Without mismatch both channels are the same netlist, the image term 1 - 2g cos p + g^2 is exactly zero and ngspice stopped on the division. Fix: 1e-20 is added to it, which caps the printed IRR near 206 dB in a run without mismatch.
+
+## Offset sample set after the two-finger bias diode
+
+In the sign-off run after the OTA's bias diode was drawn with two fingers, the untrimmed offset's sigma rose from 2.47 to 2.57 mV over the corners to 3.19 to 3.32 mV, and trim_range from 0.147 to 0.195. On the core's schematic, where the device order does not change, the offset bench gave trim_range 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each). The rise is the extraction's new device order, which gives the fixed seeds other devices, and not the bias change.
+
 ## Model: one load for the core's gain
 
 The first model took the core's open-loop gain from one DC transfer under the stage's own string. Stage 2's input (about 4.9 kohm at tap 7) also loads stage 1, so the model's gain at code 14 came out 0.25 dB above the transistors' at tt. Fix: the DC transfer is simulated under two loads, which give the core's output resistance (4.3 kohm at tt), and the model lowers each stage's A0 with its load while holding the gain-bandwidth. The worst difference fell to 0.10 dB at tt.
