@@ -1,7 +1,7 @@
 Tramp drift: trim search at code 14 at 27 C, then the input-referred residual at 27, -40 and 85 C with that trim held
 .include spice/tramp_pga.spice
 
-.param k1=7 k2=7 trim=32 half=1 short=1 vdiff=0
+.param k1=7 k2=7 trim=32 half=1 short=1 dcoc_en=0 dcoc_fast=0 vdiff=0
 
 * supply and bench bias
 Vdd VDD 0 {vdd}
@@ -18,7 +18,7 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
 + CC1_0 CC1_1 CC1_2 CC1_3 CC1_4 CC1_5 CC1_6
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP tramp_pga
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP DCOC_EN DCOC_FAST tramp_pga
 
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p

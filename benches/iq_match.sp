@@ -1,7 +1,7 @@
 Tramp iq_match: gain and phase of Q against I, and the image rejection, at every code after both trim searches
 .include spice/tramp_iq.spice
 
-.param k1=7 k2=7 trim=32 trim_q=32 half=1 short=1
+.param k1=7 k2=7 trim=32 trim_q=32 half=1 short=1 dcoc_en=0 dcoc_fast=0
 
 * supply and bench bias
 Vdd VDD 0 {vdd}
@@ -24,7 +24,7 @@ xiq VDD 0 IBIAS INP_I INN_I OUTP_I OUTN_I INP_Q INN_Q OUTP_Q OUTN_Q
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
 + TRIM_I0 TRIM_I1 TRIM_I2 TRIM_I3 TRIM_I4 TRIM_I5
 + TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5
-+ HALF SHORT CLK CMP_EN COMP_I COMP_Q tramp_iq
++ HALF SHORT CLK CMP_EN COMP_I COMP_Q DCOC_EN DCOC_FAST tramp_iq
 
 * next blocks' inputs
 Cloadpi OUTP_I 0 1p

@@ -40,6 +40,10 @@ Rgain1 gain1_drive GAIN1 1k
 Rgain2 gain2_drive GAIN2 1k
 Rgain3 gain3_drive GAIN3 1k
 
+* offset loop off, as every locked row runs
+Vdcoc_en dcoc_en_drive 0 0
+Rdcoc_en dcoc_en_drive DCOC_EN 1k
+
 xctrl VDD 0 CLK RST_N GAIN0 GAIN1 GAIN2 GAIN3 COMP_I COMP_Q
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
@@ -56,7 +60,7 @@ xiq VDD 0 IBIAS INP_I INN_I OUTP_I OUTN_I INP_Q INN_Q OUTP_Q OUTN_Q
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
 + TRIM_I0 TRIM_I1 TRIM_I2 TRIM_I3 TRIM_I4 TRIM_I5
 + TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5
-+ HALF SHORT CLK CMP_EN COMP_I COMP_Q tramp_iq
++ HALF SHORT CLK CMP_EN COMP_I COMP_Q DCOC_EN DCOC_FAST tramp_iq
 
 Cloadpi OUTP_I 0 1p
 Cloadni OUTN_I 0 1p

@@ -2,7 +2,7 @@ Tramp start-up: power-up in the reset state, then each stage's gain and the supp
 .include spice/tramp_pga.spice
 
 * code 14, mid-scale trim with the half step and the input short on, as after reset
-.param k1=7 k2=7 trim=32 half=1 short=1
+.param k1=7 k2=7 trim=32 half=1 short=1 dcoc_en=0 dcoc_fast=0
 
 * Timeline (s). The supply and the control lines rise from 0 over t_ramp. The bench bias rises
 * as long from bias_start: 0 for a bias that comes up with the supply, 13 us for a reference
@@ -34,7 +34,7 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
 + CC1_0 CC1_1 CC1_2 CC1_3 CC1_4 CC1_5 CC1_6
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP tramp_pga
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP DCOC_EN DCOC_FAST tramp_pga
 
 * next block's input
 Cloadp OUTP 0 1p

@@ -34,6 +34,10 @@ Rgain1 gain1_drive GAIN1 1k
 Rgain2 gain2_drive GAIN2 1k
 Rgain3 gain3_drive GAIN3 1k
 
+* offset loop off, as every locked row runs
+Vdcoc_en dcoc_en_drive 0 0
+Rdcoc_en dcoc_en_drive DCOC_EN 1k
+
 * One channel: the Q search reads the same comparator, and its trim is left open.
 xctrl VDD 0 CLK RST_N GAIN0 GAIN1 GAIN2 GAIN3 COMP COMP
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7
@@ -49,7 +53,7 @@ xpga VDD 0 IBIAS INP INN OUTP OUTN
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7
 + CC1_0 CC1_1 CC1_2 CC1_3 CC1_4 CC1_5 CC1_6
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP tramp_pga
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF SHORT CLK CMP_EN COMP DCOC_EN DCOC_FAST tramp_pga
 
 Cloadp OUTP 0 1p
 Cloadn OUTN 0 1p

@@ -1,0 +1,191 @@
+* Tramp offset servo, one per stage
+
+* Logic NMOS are 0.18 um long, as in the other leaves.
+.subckt tramp_dcoc_inv IN OUT VDD VSS
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends tramp_dcoc_inv
+
+* weight switches, near VDD/2 on the string side
+.subckt tramp_dcoc_switch A B ON ON_B VDD VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm at ss_cold, under a tenth of the shortest string
+xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tramp_dcoc_switch
+
+.subckt tramp_dcoc_fast_enable A B ON ON_B VDD VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ twice the tap switch, in series with one
+xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+.ends tramp_dcoc_fast_enable
+
+.subckt tramp_dcoc_fast_switch A B ON ON_B VDD VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ the ladder's tap switch, under 1 kohm at ss_cold
+xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+.ends tramp_dcoc_fast_switch
+
+* Input string of one side, virtual ground to sense end. The resistance from tap k to the
+* virtual ground follows the stage's noise gain at code k, 1 / (tap fraction), times 37.5 kohm,
+* so the servo's corner stays put over the codes.
+.subckt tramp_dcoc_string VG TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 SENSE VSS
+xr0 VG TAP0 VSS sky130_fd_pr__res_high_po w=0.35 l=74.41 $ 75.0 kohm, noise gain 2.00
+xr1 TAP0 TAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=14.51 $ to 90.4 kohm, 2.41
+xr2 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.84 $ to 112.1 kohm, 2.99
+xr3 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.29 $ to 143.2 kohm, 3.82
+xr4 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=0.35 l=42.85 $ to 186.8 kohm, 4.98
+xr5 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=0.35 l=60.74 $ to 248.2 kohm, 6.62
+xr6 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=0.35 l=86.17 $ to 334.9 kohm, 8.93
+xr7 TAP6 SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=122.25 $ to 457.5 kohm, 12.20
+.ends tramp_dcoc_string
+
+* The fast string is a thirteenth of the input string and sits in parallel with it. With the
+* switches' resistance the weight rises about tenfold at every code.
+.subckt tramp_dcoc_fast_string VG TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS
+xr0 VG TAP0 VSS sky130_fd_pr__res_high_po w=1.41 l=23.87 $ 5.77 kohm
+xr1 TAP0 TAP1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.93 $ to 6.95 kohm
+xr2 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=1.41 l=6.04 $ to 8.62 kohm
+xr3 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.18 $ to 11.02 kohm
+xr4 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=1.41 l=13.36 $ to 14.37 kohm
+xr5 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=1.41 l=19.32 $ to 19.09 kohm
+xr6 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=1.41 l=27.78 $ to 25.76 kohm
+xr7 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=1.41 l=39.79 $ to 35.19 kohm
+.ends tramp_dcoc_fast_string
+
+.subckt tramp_dcoc VDD VSS IB SENSEP SENSEN XP XN EN FAST SHORT CC0 CC1 CC2 CC3 CC4 CC5 CC6
+
+* mode logic
+xinv_en EN en_b VDD VSS tramp_dcoc_inv
+xinv_en_buf en_b enable VDD VSS tramp_dcoc_inv
+xinv_short SHORT short_b VDD VSS tramp_dcoc_inv
+xinv_short_buf short_b short_on VDD VSS tramp_dcoc_inv
+xinv_fast FAST fast_b VDD VSS tramp_dcoc_inv
+xinv_fast_buf fast_b fast_on VDD VSS tramp_dcoc_inv
+
+* code lines, buffered
+xinv_cc0 CC0 code0_b VDD VSS tramp_dcoc_inv
+xinv_cc1 CC1 code1_b VDD VSS tramp_dcoc_inv
+xinv_cc2 CC2 code2_b VDD VSS tramp_dcoc_inv
+xinv_cc3 CC3 code3_b VDD VSS tramp_dcoc_inv
+xinv_cc4 CC4 code4_b VDD VSS tramp_dcoc_inv
+xinv_cc5 CC5 code5_b VDD VSS tramp_dcoc_inv
+xinv_cc6 CC6 code6_b VDD VSS tramp_dcoc_inv
+xbuf_cc0 code0_b code0 VDD VSS tramp_dcoc_inv
+xbuf_cc1 code1_b code1 VDD VSS tramp_dcoc_inv
+xbuf_cc2 code2_b code2 VDD VSS tramp_dcoc_inv
+xbuf_cc3 code3_b code3 VDD VSS tramp_dcoc_inv
+xbuf_cc4 code4_b code4 VDD VSS tramp_dcoc_inv
+xbuf_cc5 code5_b code5 VDD VSS tramp_dcoc_inv
+xbuf_cc6 code6_b code6 VDD VSS tramp_dcoc_inv
+
+* bias, cut with EN low
+* Every tail mirrors the core's own bias diode (4/1 um fingers at 10 uA), so the injector's
+* current follows gm1 and the correction range holds over the corners.
+xbias_pass IB enable nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_off nbias en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* integrator amplifier
+* With EN low the loads are cut from VDD, so no current reaches the stage outputs through the
+* sense resistors and the held integrator.
+xamp_supply amp_supply en_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xamp_tail amp_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 uA, gm to hold the virtual ground at 2.5 MHz
+xamp_inp intn vgp amp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 32 um2, its offset sets the stage's output DC
+xamp_inn intp vgn amp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xamp_loadp intp amp_cm amp_supply VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt, output common mode a little above X
+xamp_loadn intn amp_cm amp_supply VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xamp_sensep intp amp_cm VSS sky130_fd_pr__res_high_po w=0.35 l=401.0 $ 400 kohm, sets the loads' gates to the output common mode
+xamp_sensen intn amp_cm VSS sky130_fd_pr__res_high_po w=0.35 l=401.0
+
+* integrating capacitors and their hold switches
+* Through the capacitor the amplifier's own signal at 2.5 MHz reaches the injector in phase, a
+* real loop gain of about the servo's corner over gm/C that moved the in-band gain by about
+* 0.07 dB a stage at 10 pF. The capacitor is therefore 5 pF and carries a series resistor near
+* 1/gm, which cancels that feedthrough as a Miller zero is nulled. The bottom plate is on the
+* virtual-ground side.
+xcap_p intp zero_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xcap_n intn zero_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xzero_p zero_p vgn VSS sky130_fd_pr__res_high_po w=0.35 l=3.2 $ 4.1 kohm, nulls the feedthrough at tt
+xzero_n zero_n vgp VSS sky130_fd_pr__res_high_po w=0.35 l=3.2
+* The integrator runs only with EN high and SHORT low. Each condition closes its own pair of
+* switches, because with a NAND of the two the operating points at ff fell back to gmin stepping.
+xhold_p intp vgn short_on short_b VDD VSS tramp_dcoc_switch
+xhold_n intn vgp short_on short_b VDD VSS tramp_dcoc_switch
+xoff_p intp vgn en_b enable VDD VSS tramp_dcoc_switch
+xoff_n intn vgp en_b enable VDD VSS tramp_dcoc_switch
+
+* input strings, weight by code
+xstring_p vgn tapp0 tapp1 tapp2 tapp3 tapp4 tapp5 tapp6 SENSEP VSS tramp_dcoc_string
+xstring_n vgp tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 SENSEN VSS tramp_dcoc_string
+xweight_p0 SENSEP tapp6 code0 code0_b VDD VSS tramp_dcoc_switch
+xweight_p1 SENSEP tapp5 code1 code1_b VDD VSS tramp_dcoc_switch
+xweight_p2 SENSEP tapp4 code2 code2_b VDD VSS tramp_dcoc_switch
+xweight_p3 SENSEP tapp3 code3 code3_b VDD VSS tramp_dcoc_switch
+xweight_p4 SENSEP tapp2 code4 code4_b VDD VSS tramp_dcoc_switch
+xweight_p5 SENSEP tapp1 code5 code5_b VDD VSS tramp_dcoc_switch
+xweight_p6 SENSEP tapp0 code6 code6_b VDD VSS tramp_dcoc_switch
+xweight_n0 SENSEN tapn6 code0 code0_b VDD VSS tramp_dcoc_switch
+xweight_n1 SENSEN tapn5 code1 code1_b VDD VSS tramp_dcoc_switch
+xweight_n2 SENSEN tapn4 code2 code2_b VDD VSS tramp_dcoc_switch
+xweight_n3 SENSEN tapn3 code3 code3_b VDD VSS tramp_dcoc_switch
+xweight_n4 SENSEN tapn2 code4 code4_b VDD VSS tramp_dcoc_switch
+xweight_n5 SENSEN tapn1 code5 code5_b VDD VSS tramp_dcoc_switch
+xweight_n6 SENSEN tapn0 code6 code6_b VDD VSS tramp_dcoc_switch
+
+* fast strings
+* A fast tap is reached through its code switch and the shared FAST switch in series, so no
+* gate combines the code lines with FAST.
+xfast_string_p vgn fastp0 fastp1 fastp2 fastp3 fastp4 fastp5 fastp6 fast_inp VSS tramp_dcoc_fast_string
+xfast_string_n vgp fastn0 fastn1 fastn2 fastn3 fastn4 fastn5 fastn6 fast_inn VSS tramp_dcoc_fast_string
+xfast_p SENSEP fast_inp fast_on fast_b VDD VSS tramp_dcoc_fast_enable
+xfast_p0 fast_inp fastp6 code0 code0_b VDD VSS tramp_dcoc_fast_switch
+xfast_p1 fast_inp fastp5 code1 code1_b VDD VSS tramp_dcoc_fast_switch
+xfast_p2 fast_inp fastp4 code2 code2_b VDD VSS tramp_dcoc_fast_switch
+xfast_p3 fast_inp fastp3 code3 code3_b VDD VSS tramp_dcoc_fast_switch
+xfast_p4 fast_inp fastp2 code4 code4_b VDD VSS tramp_dcoc_fast_switch
+xfast_p5 fast_inp fastp1 code5 code5_b VDD VSS tramp_dcoc_fast_switch
+xfast_p6 fast_inp fastp0 code6 code6_b VDD VSS tramp_dcoc_fast_switch
+xfast_n SENSEN fast_inn fast_on fast_b VDD VSS tramp_dcoc_fast_enable
+xfast_n0 fast_inn fastn6 code0 code0_b VDD VSS tramp_dcoc_fast_switch
+xfast_n1 fast_inn fastn5 code1 code1_b VDD VSS tramp_dcoc_fast_switch
+xfast_n2 fast_inn fastn4 code2 code2_b VDD VSS tramp_dcoc_fast_switch
+xfast_n3 fast_inn fastn3 code3 code3_b VDD VSS tramp_dcoc_fast_switch
+xfast_n4 fast_inn fastn2 code4 code4_b VDD VSS tramp_dcoc_fast_switch
+xfast_n5 fast_inn fastn1 code5 code5_b VDD VSS tramp_dcoc_fast_switch
+xfast_n6 fast_inn fastn0 code6 code6_b VDD VSS tramp_dcoc_fast_switch
+
+* injector
+* A fixed transconductance of about a twentieth of gm1, so the held correction means the same
+* current at every code. The source resistors keep it linear over the 40 uA range.
+xinj_tail inj_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 uA
+xinj_degen_p inj_sp inj_tail VSS sky130_fd_pr__res_high_po w=0.35 l=8.88 $ 9.8 kohm
+xinj_degen_n inj_sn inj_tail VSS sky130_fd_pr__res_high_po w=0.35 l=8.88
+xinj_p XP intp inj_sp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xinj_n XN intn inj_sn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* common-mode return
+* The PMOS sources put back the injector's mean current. Without them the core's CMFB let the
+* stage outputs rise by 75 mV when the loop was turned on (tt, code 0).
+* Their gm/ID is low, so their noise at X stays a small part of the input pair's.
+xret_sink ret_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xret_diode ret_ref ret_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt and overdrive near 0.3 V, saturated with X 0.4 V below VDD
+xret_p XP ret_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA, 4 um long: at 2 um they moved the gain at 2.5 MHz by 0.03 dB a stage at ff_hot
+xret_n XN ret_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* wire-load estimates
+cw_vgp zero_n VSS 0.1p $ bottom plate
+cw_vgp_string vgp VSS 0.05p
+cw_vgn zero_p VSS 0.1p
+cw_vgn_string vgn VSS 0.05p
+cw_intp intp VSS 20f
+cw_intn intn VSS 20f
+cw_xp XP VSS 10f $ route to the core
+cw_xn XN VSS 10f
+cw_nbias nbias VSS 5f
+
+* starting point
+* Every string node sits at the stage output's common mode. Without these starts the operating
+* points with the loop on fell back to gmin stepping at tt, ss_hot and ff. A nodeset only sets
+* where Newton starts.
+.nodeset v(vgp)={vdd/2} v(vgn)={vdd/2} v(zero_p)={vdd/2} v(zero_n)={vdd/2}
+.nodeset v(tapp0)={vdd/2} v(tapp1)={vdd/2} v(tapp2)={vdd/2} v(tapp3)={vdd/2} v(tapp4)={vdd/2} v(tapp5)={vdd/2} v(tapp6)={vdd/2}
+.nodeset v(fastp0)={vdd/2} v(fastp1)={vdd/2} v(fastp2)={vdd/2} v(fastp3)={vdd/2} v(fastp4)={vdd/2} v(fastp5)={vdd/2} v(fastp6)={vdd/2} v(fast_inp)={vdd/2}
+.nodeset v(tapn0)={vdd/2} v(tapn1)={vdd/2} v(tapn2)={vdd/2} v(tapn3)={vdd/2} v(tapn4)={vdd/2} v(tapn5)={vdd/2} v(tapn6)={vdd/2}
+.nodeset v(fastn0)={vdd/2} v(fastn1)={vdd/2} v(fastn2)={vdd/2} v(fastn3)={vdd/2} v(fastn4)={vdd/2} v(fastn5)={vdd/2} v(fastn6)={vdd/2} v(fast_inn)={vdd/2}
+.ends tramp_dcoc
