@@ -1,16 +1,19 @@
-// Tramp offset calibration and gain decode
+// Tramp offset calibration, gain decode and offset servo speed-up
 //
-// COMP and TRIM are the I channel's comparator and trim, COMP_Q and TRIM_Q the
-// Q channel's (a single channel ties COMP_Q to COMP). After every reset we short
-// the inputs, force gain code 14 and search both 6-bit trims side by side by
-// successive approximation from bit 5 down, with the half-step cell on so that
-// each held code is the nearest level. Each bit gets five clocks: the trial bit
-// is set in both trims at edge E0, CMP_EN is high from E3 to E4, both
-// comparators evaluate on the rising CLK edge E4 (their gate latches take CMP_EN
-// during the low phase before E4), and at E5 each trim keeps or clears its trial
-// bit by its channel's decision as the next trial bit is set. After bit 0 we
-// release HALF and SHORT, assert CAL_DONE and decode GAIN (15 as 14) into
-// one-hot tap selects and thermometer compensation lines for both stages.
+// After every reset we short the inputs, force gain code 14 and search both
+// 6-bit trims side by side by successive approximation from bit 5 down, TRIM on
+// the I channel's COMP and TRIM_Q on the Q channel's COMP_Q (a single channel
+// ties COMP_Q to COMP), with the half-step cell on so that each held code is the
+// nearest level. Each bit gets five clocks: the trial bit is set in both trims
+// at edge E0, CMP_EN is high from E3 to E4, both comparators evaluate on the
+// rising CLK edge E4 (their gate latches take CMP_EN during the low phase before
+// E4), and at E5 each trim keeps or clears its trial bit by its channel's
+// decision as the next trial bit is set. After bit 0 we release HALF and SHORT,
+// assert CAL_DONE and decode GAIN (15 as 14) into one-hot tap selects and
+// thermometer compensation lines for both stages. DCOC_FAST then raises the
+// offset servos' corner for FAST_CLOCKS clocks, from the CAL_DONE edge and again
+// from every edge that changes the applied code, so GAIN moving between 14 and
+// 15 leaves it alone.
 
 module tramp_ctrl (
     input  logic       CLK,
@@ -27,7 +30,8 @@ module tramp_ctrl (
     output logic       HALF,
     output logic       SHORT,
     output logic       CMP_EN,
-    output logic       CAL_DONE
+    output logic       CAL_DONE,
+    output logic       DCOC_FAST
 );
 
     localparam logic [1:0] WAIT   = 2'd0;
@@ -38,6 +42,9 @@ module tramp_ctrl (
     localparam logic [2:0] ENABLE_STEP = 3'd2;
     localparam logic [2:0] EVAL_STEP   = 3'd3;
     localparam logic [2:0] READ_STEP   = 3'd4;
+
+    localparam int FAST_CLOCKS = 8;
+    localparam int FAST_BITS   = $clog2(FAST_CLOCKS);
 
     logic [1:0] state;
     logic [2:0] timer;
@@ -100,10 +107,14 @@ module tramp_ctrl (
     logic [3:0] code;
     logic [2:0] stage1_code;
     logic [2:0] stage2_code;
+    logic [7:0] sel1_next;
+    logic [7:0] sel2_next;
 
     assign code = (!CAL_DONE || GAIN == 4'd15) ? 4'd14 : GAIN;
     assign stage1_code = code[3] ? 3'd7 : code[2:0];
     assign stage2_code = code[3] ? code[2:0] + 3'd1 : 3'd0;
+    assign sel1_next = 8'h01 << stage1_code;
+    assign sel2_next = 8'h01 << stage2_code;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -112,10 +123,32 @@ module tramp_ctrl (
             CC1  <= 7'h00;
             CC2  <= 7'h00;
         end else begin
-            SEL1 <= 8'h01 << stage1_code;
-            SEL2 <= 8'h01 << stage2_code;
+            SEL1 <= sel1_next;
+            SEL2 <= sel2_next;
             CC1  <= 7'h7f >> stage1_code;
             CC2  <= 7'h7f >> stage2_code;
+        end
+    end
+
+    // Fast settling window
+    logic calibration_ends;
+    logic code_changes;
+    logic [FAST_BITS - 1:0] fast_left;
+
+    assign calibration_ends = state == SEARCH && timer == READ_STEP && bit_index == 3'd0;
+    assign code_changes = CAL_DONE && (sel1_next != SEL1 || sel2_next != SEL2);
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            DCOC_FAST <= 1'b0;
+            fast_left <= '0;
+        end else if (calibration_ends || code_changes) begin
+            DCOC_FAST <= 1'b1;
+            fast_left <= FAST_BITS'(FAST_CLOCKS - 1);
+        end else if (fast_left != '0) begin
+            fast_left <= fast_left - 1'b1;
+        end else begin
+            DCOC_FAST <= 1'b0;
         end
     end
 
