@@ -33,6 +33,7 @@ module logic_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [3:0] gain = 4'd14;
+    logic       dcoc_en = 1'b0;
     real        vin = 0.0;
     real        vin_q = 0.0;
     real        vout;
@@ -51,6 +52,7 @@ module logic_tb;
     logic       short_input;
     logic       cmp_en;
     logic       cal_done;
+    logic       dcoc_fast;
 
     tramp_system_iq #(.STEP_NS(STEP_NS)) dut (.*);
 

@@ -21,22 +21,26 @@ module model_tb;
     logic half = 1'b0;
     logic short_input = 1'b0;
     logic cmp_en = 1'b0;
+    logic dcoc_en = 1'b0;
+    logic dcoc_fast = 1'b0;
     logic comp;
 
     tramp_model model (
-        .VIN    (vin),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout),
-        .VMID   (vmid),
-        .COMP   (comp)
+        .VIN       (vin),
+        .CLK       (clk),
+        .SEL1      (sel1),
+        .SEL2      (sel2),
+        .CC1       (cc1),
+        .CC2       (cc2),
+        .TRIM      (trim),
+        .HALF      (half),
+        .SHORT     (short_input),
+        .CMP_EN    (cmp_en),
+        .DCOC_EN   (dcoc_en),
+        .DCOC_FAST (dcoc_fast),
+        .VOUT      (vout),
+        .VMID      (vmid),
+        .COMP      (comp)
     );
 
     // Gain law as the controller decodes it (15 as 14)

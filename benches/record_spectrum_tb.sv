@@ -17,6 +17,7 @@ module record_spectrum_tb #(
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [3:0] gain = 4'd14;
+    logic       dcoc_en = 1'b0;
     real        vin = 0.0;
     real        vout;
     real        vmid;
@@ -30,6 +31,7 @@ module record_spectrum_tb #(
     logic       short_input;
     logic       cmp_en;
     logic       cal_done;
+    logic       dcoc_fast;
 
     tramp_system #(.STEP_NS(STEP_NS)) dut (.*);
 

@@ -7,6 +7,7 @@ module tramp_system_iq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic [3:0] gain,
+    input  logic       dcoc_en,
     input  real        vin,
     input  real        vin_q,
     output real        vout,
@@ -24,59 +25,65 @@ module tramp_system_iq #(
     output logic       half,
     output logic       short_input,
     output logic       cmp_en,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       dcoc_fast
 );
 
     tramp_ctrl controller (
-        .CLK      (clk),
-        .RST_N    (rst_n),
-        .GAIN     (gain),
-        .COMP     (comp),
-        .COMP_Q   (comp_q),
-        .SEL1     (sel1),
-        .SEL2     (sel2),
-        .CC1      (cc1),
-        .CC2      (cc2),
-        .TRIM     (trim),
-        .TRIM_Q   (trim_q),
-        .HALF     (half),
-        .SHORT    (short_input),
-        .CMP_EN   (cmp_en),
-        .CAL_DONE (cal_done)
+        .CLK       (clk),
+        .RST_N     (rst_n),
+        .GAIN      (gain),
+        .COMP      (comp),
+        .COMP_Q    (comp_q),
+        .SEL1      (sel1),
+        .SEL2      (sel2),
+        .CC1       (cc1),
+        .CC2       (cc2),
+        .TRIM      (trim),
+        .TRIM_Q    (trim_q),
+        .HALF      (half),
+        .SHORT     (short_input),
+        .CMP_EN    (cmp_en),
+        .CAL_DONE  (cal_done),
+        .DCOC_FAST (dcoc_fast)
     );
 
     // I channel
     tramp_model #(.STEP_NS(STEP_NS)) model (
-        .VIN    (vin),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout),
-        .VMID   (vmid),
-        .COMP   (comp)
+        .VIN       (vin),
+        .CLK       (clk),
+        .SEL1      (sel1),
+        .SEL2      (sel2),
+        .CC1       (cc1),
+        .CC2       (cc2),
+        .TRIM      (trim),
+        .HALF      (half),
+        .SHORT     (short_input),
+        .CMP_EN    (cmp_en),
+        .DCOC_EN   (dcoc_en),
+        .DCOC_FAST (dcoc_fast),
+        .VOUT      (vout),
+        .VMID      (vmid),
+        .COMP      (comp)
     );
 
     // Q channel
     tramp_model #(.STEP_NS(STEP_NS)) model_q (
-        .VIN    (vin_q),
-        .CLK    (clk),
-        .SEL1   (sel1),
-        .SEL2   (sel2),
-        .CC1    (cc1),
-        .CC2    (cc2),
-        .TRIM   (trim_q),
-        .HALF   (half),
-        .SHORT  (short_input),
-        .CMP_EN (cmp_en),
-        .VOUT   (vout_q),
-        .VMID   (vmid_q),
-        .COMP   (comp_q)
+        .VIN       (vin_q),
+        .CLK       (clk),
+        .SEL1      (sel1),
+        .SEL2      (sel2),
+        .CC1       (cc1),
+        .CC2       (cc2),
+        .TRIM      (trim_q),
+        .HALF      (half),
+        .SHORT     (short_input),
+        .CMP_EN    (cmp_en),
+        .DCOC_EN   (dcoc_en),
+        .DCOC_FAST (dcoc_fast),
+        .VOUT      (vout_q),
+        .VMID      (vmid_q),
+        .COMP      (comp_q)
     );
 
 endmodule

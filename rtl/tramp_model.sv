@@ -26,6 +26,8 @@ module tramp_model #(
     input  logic       HALF,
     input  logic       SHORT,
     input  logic       CMP_EN,
+    input  logic       DCOC_EN,
+    input  logic       DCOC_FAST,
     output real        VOUT,
     output real        VMID,
     output logic       COMP
