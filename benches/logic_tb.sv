@@ -9,6 +9,7 @@ module logic_tb;
     localparam int CAL_CLOCKS = 38;
     localparam int SETTLE_CLOCKS = 2;
     localparam int HOLD_CLOCKS = 4;
+    localparam int FAST_CLOCKS = 8;
     localparam real TIE_LSB = 0.02;
     localparam real WATCHDOG_NS = 2.0e7;
 
@@ -64,6 +65,23 @@ module logic_tb;
     always @(clk or cmp_en) if (clk === 1'b0) enable_seen = cmp_en;
     always @(posedge clk) if (enable_seen === 1'b1) evaluations++;
 
+    // Fast settling window, timed by its edges and by the edges of CAL_DONE and the applied code
+    realtime fast_rose_at = -1.0;
+    realtime fast_fell_at = -1.0;
+    realtime cal_done_rose_at = -1.0;
+    realtime code_moved_at = -1.0;
+    int fast_rises = 0;
+    int fast_before_done = 0;
+
+    always @(posedge dcoc_fast) begin
+        fast_rose_at = $realtime;
+        fast_rises++;
+    end
+    always @(negedge dcoc_fast) fast_fell_at = $realtime;
+    always @(posedge cal_done) cal_done_rose_at = $realtime;
+    always @(sel1 or sel2 or cc1 or cc2) code_moved_at = $realtime;
+    always @(negedge clk) if (cal_done !== 1'b1 && dcoc_fast !== 1'b0) fast_before_done++;
+
     // Checks
     int checks = 0;
     int failures = 0;
@@ -106,6 +124,29 @@ module logic_tb;
               {label, ": TRIM 32, HALF and SHORT high, CMP_EN and CAL_DONE low in reset"});
         check(decodes(14), {label, ": code 14 in reset"});
         check(trim_q === 6'd32, {label, ": TRIM_Q 32 in reset"});
+        check(dcoc_fast === 1'b0, {label, ": DCOC_FAST low in reset"});
+    endtask
+
+    function automatic bit same_time(input realtime a, input realtime b);
+        return magnitude(a - b) < 1e-3;
+    endfunction
+
+    // Waits for the window to close, then checks that it was one pulse since rises_before, from
+    // the edge first_at to FAST_CLOCKS clocks after the edge last_at
+    task automatic close_window(input string label, input realtime first_at, input realtime last_at,
+                                input int rises_before);
+        int waited;
+        waited = 0;
+        while ($realtime < last_at) @(negedge clk);
+        while (dcoc_fast !== 1'b0 && waited < 3 * FAST_CLOCKS) begin
+            @(negedge clk);
+            waited++;
+        end
+        check(dcoc_fast === 1'b0 && fast_rises == rises_before + 1 && same_time(fast_rose_at, first_at)
+              && same_time(fast_fell_at, last_at + FAST_CLOCKS * PERIOD_NS),
+              $sformatf("%s: DCOC_FAST high from %.1f to %.1f ns in %0d pulses, expected %.1f to %.1f ns in one",
+                        label, fast_rose_at, fast_fell_at, fast_rises - rises_before, first_at,
+                        last_at + FAST_CLOCKS * PERIOD_NS));
     endtask
 
     // Channel access, I when q is 0 and Q when it is 1
@@ -167,6 +208,8 @@ module logic_tb;
         return null_offset[q] - dut.model.trim_lsb_v * (position - dut.model.trim_center);
     endfunction
 
+    int calibration_rises;
+
     // One calibration from reset release; GAIN changes on every clock until CAL_DONE
     task automatic calibrate(input string label);
         int clocks;
@@ -177,6 +220,7 @@ module logic_tb;
         ignored = 0;
         @(negedge clk);
         evaluations = 0;
+        calibration_rises = fast_rises;
         rst_n = 1'b1;
         while (cal_done !== 1'b1 && clocks < 4 * CAL_CLOCKS) begin
             @(negedge clk);
@@ -198,6 +242,11 @@ module logic_tb;
                         evaluations));
         check(short_input === 1'b0 && half === 1'b0 && cmp_en === 1'b0,
               {label, ": SHORT, HALF and CMP_EN low at CAL_DONE"});
+        check(fast_before_done == 0,
+              $sformatf("%s: DCOC_FAST low from reset to CAL_DONE (%0d clocks high)", label, fast_before_done));
+        check(dcoc_fast === 1'b1 && fast_rises == calibration_rises + 1 && same_time(fast_rose_at, cal_done_rose_at),
+              {label, ": DCOC_FAST rises with CAL_DONE"});
+        fast_before_done = 0;
     endtask
 
     // One channel's code and residual after a calibration; a position within TIE_LSB of a half
@@ -261,6 +310,7 @@ module logic_tb;
         repeat (HOLD_CLOCKS) @(negedge clk);
         check(trim === held && trim_q === held_q && cal_done === 1'b1 && cmp_en === 1'b0 && short_input === 1'b0
               && half === 1'b0, {label, ": TRIM and TRIM_Q held after CAL_DONE"});
+        close_window({label, ", window from CAL_DONE"}, cal_done_rose_at, cal_done_rose_at, calibration_rises);
     endtask
 
     // In the groups the Q channel sits at the I channel's position mirrored about mid-scale, so
@@ -306,6 +356,8 @@ module logic_tb;
         logic [5:0] trim_then;
         logic [5:0] trim_q_then;
         logic done_then;
+        logic fast_then;
+        realtime reset_at;
         rst_n = 1'b0;
         set_parameter(0, "offset1_v", offset_at(0, first));
         set_parameter(1, "offset1_v", offset_at(1, MIRROR - first));
@@ -327,11 +379,15 @@ module logic_tb;
         trim_then = trim;
         trim_q_then = trim_q;
         done_then = cal_done;
+        fast_then = dcoc_fast;
         rst_n = 1'b0;
+        reset_at = $realtime;
         #(PERIOD_NS / 5.0);
-        $display("reset %-30s at %0.1f ns, TRIM was %0d, TRIM_Q %0d, CAL_DONE %b", label, $realtime, trim_then,
-                 trim_q_then, done_then);
+        $display("reset %-30s at %0.1f ns, TRIM was %0d, TRIM_Q %0d, CAL_DONE %b, DCOC_FAST %b", label, $realtime,
+                 trim_then, trim_q_then, done_then, fast_then);
         check_reset_values({"reset ", label});
+        if (fast_then === 1'b1)
+            check(same_time(fast_fell_at, reset_at), {"reset ", label, ": DCOC_FAST cleared as reset falls"});
         group_label = {"restart after reset ", label};
         planted(second);
     endtask
@@ -357,6 +413,111 @@ module logic_tb;
         end
     endtask
 
+    // Fast settling after GAIN changes
+    //
+    // GAIN is set on a falling edge, so a change of the applied code opens the window on the next
+    // rising edge, together with the new selects.
+    task automatic gain_step(input int to, input bit accepted);
+        string label;
+        int rises_before;
+        realtime edge_at;
+        label = $sformatf("GAIN %0d to %0d", gain, to);
+        rises_before = fast_rises;
+        @(negedge clk) gain = to[3:0];
+        edge_at = $realtime + PERIOD_NS / 2.0;
+        if (accepted) begin
+            close_window(label, edge_at, edge_at, rises_before);
+            check(same_time(code_moved_at, edge_at), {label, ": DCOC_FAST rises with the new code"});
+        end else begin
+            repeat (FAST_CLOCKS + 2) @(negedge clk);
+            check(dcoc_fast === 1'b0 && fast_rises == rises_before, {label, ": no window without a code change"});
+        end
+    endtask
+
+    // A second step some clocks into the window of a first one
+    task automatic step_in_window(input int first, input int second, input int clocks, input bit accepted);
+        string label;
+        int rises_before;
+        realtime first_at;
+        realtime second_at;
+        label = $sformatf("GAIN %0d to %0d, then to %0d %0d clocks later", gain, first, second, clocks);
+        rises_before = fast_rises;
+        @(negedge clk) gain = first[3:0];
+        first_at = $realtime + PERIOD_NS / 2.0;
+        repeat (clocks) @(negedge clk);
+        gain = second[3:0];
+        second_at = $realtime + PERIOD_NS / 2.0;
+        if (clocks <= FAST_CLOCKS) begin
+            close_window(label, first_at, accepted ? second_at : first_at, rises_before);
+        end else begin
+            close_window(label, second_at, second_at, rises_before + 1);
+            check(fast_rises == rises_before + 2, {label, ": two windows"});
+        end
+    endtask
+
+    task automatic fast_after_gain();
+        string label;
+        int rises_before;
+        realtime reset_at;
+
+        // Let the decode test's last window close
+        repeat (FAST_CLOCKS + 2) @(negedge clk);
+        check(dcoc_fast === 1'b0 && cal_done === 1'b1, "DCOC_FAST low after the decode test's last window");
+
+        // Accepted steps and steps that leave the applied code alone
+        gain_step(14, 0);
+        gain_step(3, 1);
+        gain_step(3, 0);
+        gain_step(14, 1);
+        gain_step(15, 0);
+        gain_step(14, 0);
+        gain_step(15, 0);
+        gain_step(0, 1);
+        gain_step(7, 1);
+        gain_step(8, 1);
+        gain_step(15, 1);
+        gain_step(13, 1);
+
+        // Steps inside a window
+        step_in_window(2, 9, 1, 1);
+        step_in_window(11, 4, 4, 1);
+        step_in_window(6, 12, FAST_CLOCKS - 1, 1);
+        step_in_window(1, 10, FAST_CLOCKS, 1);
+        step_in_window(5, 0, FAST_CLOCKS + 1, 1);
+        step_in_window(14, 15, 3, 0);
+        step_in_window(13, 13, 2, 0);
+
+        // Reset between clock edges inside a window, then a calibration with DCOC_FAST low until CAL_DONE
+        rises_before = fast_rises;
+        label = $sformatf("GAIN %0d to 6, reset 3 clocks later", gain);
+        @(negedge clk) gain = 4'd6;
+        repeat (3) @(negedge clk);
+        #(PERIOD_NS / 5.0);
+        check(dcoc_fast === 1'b1 && fast_rises == rises_before + 1, {label, ": DCOC_FAST high before the reset"});
+        rst_n = 1'b0;
+        reset_at = $realtime;
+        #(1.0);
+        check(dcoc_fast === 1'b0 && same_time(fast_fell_at, reset_at), {label, ": DCOC_FAST cleared at once"});
+        check_reset_values("reset inside a GAIN window");
+        group_label = "restart after reset inside a GAIN window";
+        planted(26.4);
+
+        // GAIN away from 14 at CAL_DONE: the window opens with CAL_DONE and restarts one clock
+        // later with the first decoded code
+        rst_n = 1'b0;
+        gain = 4'd3;
+        #(2.0 * PERIOD_NS);
+        @(negedge clk) rst_n = 1'b1;
+        rises_before = fast_rises;
+        @(posedge cal_done);
+        @(negedge clk);
+        check(fast_before_done == 0, "GAIN 3 through calibration: DCOC_FAST low until CAL_DONE");
+        fast_before_done = 0;
+        close_window("GAIN 3 through calibration", cal_done_rose_at, cal_done_rose_at + PERIOD_NS, rises_before);
+        check(decodes(3) && same_time(code_moved_at, cal_done_rose_at + PERIOD_NS),
+              "GAIN 3 through calibration: code 3 one clock after CAL_DONE");
+    endtask
+
     // Reset test: a second controller whose inputs are all unknown before reset
     logic       probe_clk = 1'bx;
     logic       probe_rst_n = 1'bx;
@@ -373,32 +534,34 @@ module logic_tb;
     logic       probe_short;
     logic       probe_cmp_en;
     logic       probe_cal_done;
+    logic       probe_dcoc_fast;
 
     tramp_ctrl probe (
-        .CLK      (probe_clk),
-        .RST_N    (probe_rst_n),
-        .GAIN     (probe_gain),
-        .COMP     (probe_comp),
-        .COMP_Q   (probe_comp_q),
-        .SEL1     (probe_sel1),
-        .SEL2     (probe_sel2),
-        .CC1      (probe_cc1),
-        .CC2      (probe_cc2),
-        .TRIM     (probe_trim),
-        .TRIM_Q   (probe_trim_q),
-        .HALF     (probe_half),
-        .SHORT    (probe_short),
-        .CMP_EN   (probe_cmp_en),
-        .CAL_DONE (probe_cal_done)
+        .CLK       (probe_clk),
+        .RST_N     (probe_rst_n),
+        .GAIN      (probe_gain),
+        .COMP      (probe_comp),
+        .COMP_Q    (probe_comp_q),
+        .SEL1      (probe_sel1),
+        .SEL2      (probe_sel2),
+        .CC1       (probe_cc1),
+        .CC2       (probe_cc2),
+        .TRIM      (probe_trim),
+        .TRIM_Q    (probe_trim_q),
+        .HALF      (probe_half),
+        .SHORT     (probe_short),
+        .CMP_EN    (probe_cmp_en),
+        .CAL_DONE  (probe_cal_done),
+        .DCOC_FAST (probe_dcoc_fast)
     );
 
     function automatic int unknown_bits();
-        logic [45:0] outputs;
+        logic [46:0] outputs;
         int count;
         outputs = {probe_sel1, probe_sel2, probe_cc1, probe_cc2, probe_trim, probe_trim_q, probe_half, probe_short,
-                   probe_cmp_en, probe_cal_done};
+                   probe_cmp_en, probe_cal_done, probe_dcoc_fast};
         count = 0;
-        for (int i = 0; i < 46; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
+        for (int i = 0; i < $bits(outputs); i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
         return count;
     endfunction
 
@@ -417,7 +580,7 @@ module logic_tb;
         probe_clk = 1'b0;
         repeat (16) #(PERIOD_NS / 2.0) probe_clk = ~probe_clk;
         running = unknown_bits();
-        $display("reset test: %0d of 46 output bits unknown before reset, %0d after reset without a clock, %0d with the clock running",
+        $display("reset test: %0d of 47 output bits unknown before reset, %0d after reset without a clock, %0d with the clock running",
                  before_reset, stopped, running);
         reset_unknowns = stopped + running;
         reset_test_done = 1;
@@ -523,6 +686,8 @@ module logic_tb;
             check(decodes((c == 15) ? 14 : c),
                   $sformatf("GAIN %0d: SEL1 %b SEL2 %b CC1 %b CC2 %b", c, sel1, sel2, cc1, cc2));
         end
+        fast_after_gain();
+
         check(dut.model.select_faults == select_faults && dut.model_q.select_faults == select_faults_q,
               "both models saw one-hot tap selects after the first reset");
 
