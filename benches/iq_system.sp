@@ -47,7 +47,7 @@ xctrl VDD 0 CLK RST_N GAIN0 GAIN1 GAIN2 GAIN3 COMP_I COMP_Q
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
 + TRIM_I0 TRIM_I1 TRIM_I2 TRIM_I3 TRIM_I4 TRIM_I5
 + TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5
-+ HALF SHORT CMP_EN CAL_DONE tramp_ctrl_cosim
++ HALF SHORT CMP_EN CAL_DONE DCOC_FAST tramp_ctrl_cosim
 
 xiq VDD 0 IBIAS INP_I INN_I OUTP_I OUTN_I INP_Q INN_Q OUTP_Q OUTN_Q
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7

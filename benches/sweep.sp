@@ -42,7 +42,7 @@ xctrl VDD 0 CLK RST_N GAIN0 GAIN1 GAIN2 GAIN3 COMP COMP
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIM_Q0_UNUSED TRIM_Q1_UNUSED TRIM_Q2_UNUSED TRIM_Q3_UNUSED TRIM_Q4_UNUSED TRIM_Q5_UNUSED
-+ HALF SHORT CMP_EN CAL_DONE tramp_ctrl_cosim
++ HALF SHORT CMP_EN CAL_DONE DCOC_FAST tramp_ctrl_cosim
 
 xpga VDD 0 IBIAS INP INN OUTP OUTN
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7

@@ -7,7 +7,7 @@
 + CC2_0 CC2_1 CC2_2 CC2_3 CC2_4 CC2_5 CC2_6
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5
-+ HALF SHORT CMP_EN CAL_DONE
++ HALF SHORT CMP_EN CAL_DONE DCOC_FAST
 
 * signoff replaces $ROOT with the root of the project copy that it runs, whatever
 * the depth of the run folder. A deck run outside signoff must substitute it first.
@@ -28,7 +28,7 @@ ACTRL [clk_d rst_n_d gain0_d gain1_d gain2_d gain3_d comp_d comp_q_d]
 + cc2_0_d cc2_1_d cc2_2_d cc2_3_d cc2_4_d cc2_5_d cc2_6_d
 + trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
 + trim_q0_d trim_q1_d trim_q2_d trim_q3_d trim_q4_d trim_q5_d
-+ half_d short_d cmp_en_d cal_done_d] ctrl_logic
++ half_d short_d cmp_en_d cal_done_d dcoc_fast_d] ctrl_logic
 
 * outputs
 ACTRLOUT [sel1_0_d sel1_1_d sel1_2_d sel1_3_d sel1_4_d sel1_5_d sel1_6_d sel1_7_d
@@ -37,14 +37,14 @@ ACTRLOUT [sel1_0_d sel1_1_d sel1_2_d sel1_3_d sel1_4_d sel1_5_d sel1_6_d sel1_7_
 + cc2_0_d cc2_1_d cc2_2_d cc2_3_d cc2_4_d cc2_5_d cc2_6_d
 + trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
 + trim_q0_d trim_q1_d trim_q2_d trim_q3_d trim_q4_d trim_q5_d
-+ half_d short_d cmp_en_d cal_done_d]
++ half_d short_d cmp_en_d cal_done_d dcoc_fast_d]
 + [sel1_0_a sel1_1_a sel1_2_a sel1_3_a sel1_4_a sel1_5_a sel1_6_a sel1_7_a
 + sel2_0_a sel2_1_a sel2_2_a sel2_3_a sel2_4_a sel2_5_a sel2_6_a sel2_7_a
 + cc1_0_a cc1_1_a cc1_2_a cc1_3_a cc1_4_a cc1_5_a cc1_6_a
 + cc2_0_a cc2_1_a cc2_2_a cc2_3_a cc2_4_a cc2_5_a cc2_6_a
 + trim0_a trim1_a trim2_a trim3_a trim4_a trim5_a
 + trim_q0_a trim_q1_a trim_q2_a trim_q3_a trim_q4_a trim_q5_a
-+ half_a short_a cmp_en_a cal_done_a] ctrl_out
++ half_a short_a cmp_en_a cal_done_a dcoc_fast_a] ctrl_out
 
 * source impedance of the pads
 RSEL1_0 sel1_0_a SEL1_0 500
@@ -93,5 +93,6 @@ RHALF half_a HALF 500
 RSHORT short_a SHORT 500
 RCMP_EN cmp_en_a CMP_EN 500
 RCAL_DONE cal_done_a CAL_DONE 500
+RDCOC_FAST dcoc_fast_a DCOC_FAST 500
 
 .ends tramp_ctrl_cosim
