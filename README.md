@@ -10,7 +10,7 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
  VSN --/\/\-- INN --+   (input short)     |                                   |                +-- OUTN -- 1 pF
                                           +-- tramp_trim (on XN1, XP1)        |                +-- tramp_comp --> COMP
  IBIAS --> tramp_bias ---> both cores, trim DAC                                          CLK, CMP_EN --^
- tramp_ctrl: GAIN[3:0] RST_N CLK COMP COMP_Q --> SEL1 SEL2 CC1 CC2 TRIM TRIM_Q HALF SHORT CMP_EN CAL_DONE
+ tramp_ctrl: GAIN[3:0] RST_N CLK COMP COMP_Q --> SEL1 SEL2 CC1 CC2 TRIM TRIM_Q HALF SHORT CMP_EN CAL_DONE DCOC_FAST
 
  tramp_iq:  IBIAS --> tramp_bias_iq --> IBIAS_I --> tramp_pga (I): INP_I INN_I --> OUTP_I OUTN_I, COMP_I, TRIM_I[5:0]
                                    --> IBIAS_Q --> tramp_pga (Q): INP_Q INN_Q --> OUTP_Q OUTN_Q, COMP_Q, TRIM_Q[5:0]

@@ -65,7 +65,7 @@ The bench `switch_ron` sweeps the common mode over the stated range with a small
 
 ## Calibration
 
-After reset the controller shorts the input, forces code 14, sets TRIM to 32 and raises HALF. It waits 8 clocks, then tries each bit from bit 5 down: the trial bit is set, the amplifier settles for 4 clocks, the comparator decides once, and the bit is kept while OUTP is still above OUTN. HALF shifts the trim by half a step during the search and is released at the end, so the held code is the nearest level and the residual lies within half a step. Calibration ends 38 clocks after reset (9.5 us at 4 MHz, CAL_DONE at 10.35 us in the system bench with reset released at 1 us). GAIN is ignored until CAL_DONE.
+After reset the controller shorts the input, forces code 14, sets TRIM to 32 and raises HALF. It waits 8 clocks, then tries each bit from bit 5 down: the trial bit is set, the amplifier settles for 4 clocks, the comparator decides once, and the bit is kept while OUTP is still above OUTN. HALF shifts the trim by half a step during the search and is released at the end, so the held code is the nearest level and the residual lies within half a step. Calibration ends 38 clocks after reset (9.5 us at 4 MHz, CAL_DONE at 10.35 us in the system bench with reset released at 1 us). GAIN is ignored until CAL_DONE. DCOC_FAST rises with CAL_DONE and stays high for 8 clocks (2 us), and every later change of the applied code raises it again on the edge that loads the new SEL and CC lines, restarting the count if it is still high. GAIN moving between 14 and 15 changes no code and leaves it low, and reset clears it at once.
 
 ![One calibration on the model at tt, 3 mV input offset: output, trim code and CAL_DONE](img/calibration.png)
 
@@ -240,7 +240,7 @@ A low-IF receiver takes its channel from the I and Q paths together, so Tramp sh
 | TRIM_I[5:0], TRIM_Q[5:0] | logic in | each channel's trim code |
 | COMP_I, COMP_Q | logic out | each channel's comparator decision |
 
-The controller tramp_ctrl has a second comparator input and a second trim register:
+The controller tramp_ctrl has a second comparator input and a second trim register, and an output that speeds up the offset servos:
 
 | Port of tramp_ctrl | Direction | Function |
 |---|---|---|
@@ -248,8 +248,9 @@ The controller tramp_ctrl has a second comparator input and a second trim regist
 | COMP_Q | in | Q channel's comparator, tied to COMP on a single channel |
 | TRIM[5:0] | out | I channel's trim, 32 in reset |
 | TRIM_Q[5:0] | out | Q channel's trim, 32 in reset |
+| DCOC_FAST | out | Offset servos' fast mode, high for 8 clocks from CAL_DONE and from every change of the applied code, low in reset and during calibration |
 
-Both trims are searched in the same 38 clocks. At each trial bit both comparators decide at the same clock edge, and TRIM keeps or clears its bit from COMP while TRIM_Q does so from COMP_Q. The d_cosim wrapper now presents 8 input bits and two 23-bit output vectors, since the shim's bit masks are int and no vector may exceed 31 bits.
+Both trims are searched in the same 38 clocks. At each trial bit both comparators decide at the same clock edge, and TRIM keeps or clears its bit from COMP while TRIM_Q does so from COMP_Q. The d_cosim wrapper now presents 8 input bits and two output vectors of 23 and 24 bits, since the shim's bit masks are int and no vector may exceed 31 bits.
 
 ### Bias splitter
 
