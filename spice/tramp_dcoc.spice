@@ -6,21 +6,19 @@ xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218
 xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends tramp_dcoc_inv
 
-* weight switches, near VDD/2 on the string side
-.subckt tramp_dcoc_switch A B ON ON_B VDD VSS
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm at ss_cold, under a tenth of the shortest string
-xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Weight switches sit near VDD/2, so lvt NMOS alone conduct with the gate at VDD, down to
+* 0.8 V of gate drive at ss_cold. Their resistance only trims the servo's corner.
+.subckt tramp_dcoc_switch A B ON VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kohm at ss_cold, a few percent of the shortest string
 .ends tramp_dcoc_switch
 
-.subckt tramp_dcoc_fast_enable A B ON ON_B VDD VSS
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ twice the tap switch, in series with one
-xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-.ends tramp_dcoc_fast_enable
-
-.subckt tramp_dcoc_fast_switch A B ON ON_B VDD VSS
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ the ladder's tap switch, under 1 kohm at ss_cold
-xp A ON_B B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+.subckt tramp_dcoc_fast_switch A B ON VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ the ladder's tap NMOS
 .ends tramp_dcoc_fast_switch
+
+.subckt tramp_dcoc_fast_enable A B ON VSS
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ twice the tap switch, in series with one
+.ends tramp_dcoc_fast_enable
 
 * Input string of one side, virtual ground to sense end. The resistance from tap k to the
 * virtual ground follows the stage's noise gain at code k, 1 / (tap fraction), times 37.5 kohm,
@@ -52,33 +50,14 @@ xr7 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=1.41 l=39.79 $ to 35.19 kohm
 .subckt tramp_dcoc VDD VSS IB SENSEP SENSEN XP XN EN FAST SHORT CC0 CC1 CC2 CC3 CC4 CC5 CC6
 
 * mode logic
+* The code lines and FAST drive NMOS switch gates directly, so only EN and SHORT need inverters.
 xinv_en EN en_b VDD VSS tramp_dcoc_inv
-xinv_en_buf en_b enable VDD VSS tramp_dcoc_inv
 xinv_short SHORT short_b VDD VSS tramp_dcoc_inv
-xinv_short_buf short_b short_on VDD VSS tramp_dcoc_inv
-xinv_fast FAST fast_b VDD VSS tramp_dcoc_inv
-xinv_fast_buf fast_b fast_on VDD VSS tramp_dcoc_inv
-
-* code lines, buffered
-xinv_cc0 CC0 code0_b VDD VSS tramp_dcoc_inv
-xinv_cc1 CC1 code1_b VDD VSS tramp_dcoc_inv
-xinv_cc2 CC2 code2_b VDD VSS tramp_dcoc_inv
-xinv_cc3 CC3 code3_b VDD VSS tramp_dcoc_inv
-xinv_cc4 CC4 code4_b VDD VSS tramp_dcoc_inv
-xinv_cc5 CC5 code5_b VDD VSS tramp_dcoc_inv
-xinv_cc6 CC6 code6_b VDD VSS tramp_dcoc_inv
-xbuf_cc0 code0_b code0 VDD VSS tramp_dcoc_inv
-xbuf_cc1 code1_b code1 VDD VSS tramp_dcoc_inv
-xbuf_cc2 code2_b code2 VDD VSS tramp_dcoc_inv
-xbuf_cc3 code3_b code3 VDD VSS tramp_dcoc_inv
-xbuf_cc4 code4_b code4 VDD VSS tramp_dcoc_inv
-xbuf_cc5 code5_b code5 VDD VSS tramp_dcoc_inv
-xbuf_cc6 code6_b code6 VDD VSS tramp_dcoc_inv
 
 * bias, cut with EN low
 * Every tail mirrors the core's own bias diode (4/1 um fingers at 10 uA), so the injector's
 * current follows gm1 and the correction range holds over the corners.
-xbias_pass IB enable nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_pass IB EN nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_off nbias en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrator amplifier
@@ -103,52 +82,53 @@ xcap_p intp zero_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcap_n intn zero_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xzero_p zero_p vgn VSS sky130_fd_pr__res_high_po w=0.35 l=3.2 $ 4.1 kohm, nulls the feedthrough at tt
 xzero_n zero_n vgp VSS sky130_fd_pr__res_high_po w=0.35 l=3.2
-* The integrator runs only with EN high and SHORT low. Each condition closes its own pair of
-* switches, because with a NAND of the two the operating points at ff fell back to gmin stepping.
-xhold_p intp vgn short_on short_b VDD VSS tramp_dcoc_switch
-xhold_n intn vgp short_on short_b VDD VSS tramp_dcoc_switch
-xoff_p intp vgn en_b enable VDD VSS tramp_dcoc_switch
-xoff_n intn vgp en_b enable VDD VSS tramp_dcoc_switch
+
+* The integrator runs only with EN high and SHORT low, and is held at zero otherwise. The
+* integrator's nodes sit from 0.9 to 1.5 V over the corners, where an lvt PMOS with its gate
+* at ground conducts well. Each condition has its own pair of switches.
+xhold_p intp short_b vgn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on with SHORT high
+xhold_n intn short_b vgp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_p intp EN vgn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on with EN low
+xoff_n intn EN vgp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input strings, weight by code
 xstring_p vgn tapp0 tapp1 tapp2 tapp3 tapp4 tapp5 tapp6 SENSEP VSS tramp_dcoc_string
 xstring_n vgp tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 SENSEN VSS tramp_dcoc_string
-xweight_p0 SENSEP tapp6 code0 code0_b VDD VSS tramp_dcoc_switch
-xweight_p1 SENSEP tapp5 code1 code1_b VDD VSS tramp_dcoc_switch
-xweight_p2 SENSEP tapp4 code2 code2_b VDD VSS tramp_dcoc_switch
-xweight_p3 SENSEP tapp3 code3 code3_b VDD VSS tramp_dcoc_switch
-xweight_p4 SENSEP tapp2 code4 code4_b VDD VSS tramp_dcoc_switch
-xweight_p5 SENSEP tapp1 code5 code5_b VDD VSS tramp_dcoc_switch
-xweight_p6 SENSEP tapp0 code6 code6_b VDD VSS tramp_dcoc_switch
-xweight_n0 SENSEN tapn6 code0 code0_b VDD VSS tramp_dcoc_switch
-xweight_n1 SENSEN tapn5 code1 code1_b VDD VSS tramp_dcoc_switch
-xweight_n2 SENSEN tapn4 code2 code2_b VDD VSS tramp_dcoc_switch
-xweight_n3 SENSEN tapn3 code3 code3_b VDD VSS tramp_dcoc_switch
-xweight_n4 SENSEN tapn2 code4 code4_b VDD VSS tramp_dcoc_switch
-xweight_n5 SENSEN tapn1 code5 code5_b VDD VSS tramp_dcoc_switch
-xweight_n6 SENSEN tapn0 code6 code6_b VDD VSS tramp_dcoc_switch
+xweight_p0 SENSEP tapp6 CC0 VSS tramp_dcoc_switch
+xweight_p1 SENSEP tapp5 CC1 VSS tramp_dcoc_switch
+xweight_p2 SENSEP tapp4 CC2 VSS tramp_dcoc_switch
+xweight_p3 SENSEP tapp3 CC3 VSS tramp_dcoc_switch
+xweight_p4 SENSEP tapp2 CC4 VSS tramp_dcoc_switch
+xweight_p5 SENSEP tapp1 CC5 VSS tramp_dcoc_switch
+xweight_p6 SENSEP tapp0 CC6 VSS tramp_dcoc_switch
+xweight_n0 SENSEN tapn6 CC0 VSS tramp_dcoc_switch
+xweight_n1 SENSEN tapn5 CC1 VSS tramp_dcoc_switch
+xweight_n2 SENSEN tapn4 CC2 VSS tramp_dcoc_switch
+xweight_n3 SENSEN tapn3 CC3 VSS tramp_dcoc_switch
+xweight_n4 SENSEN tapn2 CC4 VSS tramp_dcoc_switch
+xweight_n5 SENSEN tapn1 CC5 VSS tramp_dcoc_switch
+xweight_n6 SENSEN tapn0 CC6 VSS tramp_dcoc_switch
 
 * fast strings
-* A fast tap is reached through its code switch and the shared FAST switch in series, so no
-* gate combines the code lines with FAST.
+* A fast tap is reached through its code switch and the shared FAST switch in series.
 xfast_string_p vgn fastp0 fastp1 fastp2 fastp3 fastp4 fastp5 fastp6 fast_inp VSS tramp_dcoc_fast_string
 xfast_string_n vgp fastn0 fastn1 fastn2 fastn3 fastn4 fastn5 fastn6 fast_inn VSS tramp_dcoc_fast_string
-xfast_p SENSEP fast_inp fast_on fast_b VDD VSS tramp_dcoc_fast_enable
-xfast_p0 fast_inp fastp6 code0 code0_b VDD VSS tramp_dcoc_fast_switch
-xfast_p1 fast_inp fastp5 code1 code1_b VDD VSS tramp_dcoc_fast_switch
-xfast_p2 fast_inp fastp4 code2 code2_b VDD VSS tramp_dcoc_fast_switch
-xfast_p3 fast_inp fastp3 code3 code3_b VDD VSS tramp_dcoc_fast_switch
-xfast_p4 fast_inp fastp2 code4 code4_b VDD VSS tramp_dcoc_fast_switch
-xfast_p5 fast_inp fastp1 code5 code5_b VDD VSS tramp_dcoc_fast_switch
-xfast_p6 fast_inp fastp0 code6 code6_b VDD VSS tramp_dcoc_fast_switch
-xfast_n SENSEN fast_inn fast_on fast_b VDD VSS tramp_dcoc_fast_enable
-xfast_n0 fast_inn fastn6 code0 code0_b VDD VSS tramp_dcoc_fast_switch
-xfast_n1 fast_inn fastn5 code1 code1_b VDD VSS tramp_dcoc_fast_switch
-xfast_n2 fast_inn fastn4 code2 code2_b VDD VSS tramp_dcoc_fast_switch
-xfast_n3 fast_inn fastn3 code3 code3_b VDD VSS tramp_dcoc_fast_switch
-xfast_n4 fast_inn fastn2 code4 code4_b VDD VSS tramp_dcoc_fast_switch
-xfast_n5 fast_inn fastn1 code5 code5_b VDD VSS tramp_dcoc_fast_switch
-xfast_n6 fast_inn fastn0 code6 code6_b VDD VSS tramp_dcoc_fast_switch
+xfast_p SENSEP fast_inp FAST VSS tramp_dcoc_fast_enable
+xfast_p0 fast_inp fastp6 CC0 VSS tramp_dcoc_fast_switch
+xfast_p1 fast_inp fastp5 CC1 VSS tramp_dcoc_fast_switch
+xfast_p2 fast_inp fastp4 CC2 VSS tramp_dcoc_fast_switch
+xfast_p3 fast_inp fastp3 CC3 VSS tramp_dcoc_fast_switch
+xfast_p4 fast_inp fastp2 CC4 VSS tramp_dcoc_fast_switch
+xfast_p5 fast_inp fastp1 CC5 VSS tramp_dcoc_fast_switch
+xfast_p6 fast_inp fastp0 CC6 VSS tramp_dcoc_fast_switch
+xfast_n SENSEN fast_inn FAST VSS tramp_dcoc_fast_enable
+xfast_n0 fast_inn fastn6 CC0 VSS tramp_dcoc_fast_switch
+xfast_n1 fast_inn fastn5 CC1 VSS tramp_dcoc_fast_switch
+xfast_n2 fast_inn fastn4 CC2 VSS tramp_dcoc_fast_switch
+xfast_n3 fast_inn fastn3 CC3 VSS tramp_dcoc_fast_switch
+xfast_n4 fast_inn fastn2 CC4 VSS tramp_dcoc_fast_switch
+xfast_n5 fast_inn fastn1 CC5 VSS tramp_dcoc_fast_switch
+xfast_n6 fast_inn fastn0 CC6 VSS tramp_dcoc_fast_switch
 
 * injector
 * A fixed transconductance of about a twentieth of gm1, so the held correction means the same
