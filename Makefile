@@ -81,7 +81,7 @@ record-drift: layout
 
 controls: benches/static_controls.spice benches/startup_controls.spice benches/stb_nodesets.spice \
 	benches/code14_start.spice benches/iq_controls.spice benches/startup_iq_controls.spice \
-	benches/iq_code14_start.spice
+	benches/iq_code14_start.spice benches/dcoc_step_controls.spice
 
 benches/static_controls.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py $@
@@ -103,6 +103,9 @@ benches/startup_iq_controls.spice: scripts/gen_static_controls.py
 
 benches/iq_code14_start.spice: scripts/gen_static_controls.py
 	$(PYTHON) scripts/gen_static_controls.py --iq --code14 $@
+
+benches/dcoc_step_controls.spice: scripts/gen_static_controls.py
+	$(PYTHON) scripts/gen_static_controls.py --step $@
 
 clean:
 	rm -rf build

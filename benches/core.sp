@@ -1,4 +1,5 @@
 Tramp core stability: one stage closed by res_high_po feedback at bank codes 0 and 7
+.include spice/tramp_dcoc.spice
 
 * supply and bias, IB is a diode to VSS inside the core
 vsupply vdd 0 {vdd}
@@ -34,6 +35,10 @@ ginject0n 0 ret0n test 0 0
 cload0p ret0p 0 1p
 cload0n ret0n 0 1p
 
+* offset servo off, its loads on X and on the outputs
+xdcoc0 vdd 0 ib0 ret0p ret0n xp0 xn0 0 0 0
++ high high high high high high high tramp_dcoc
+
 * code 7
 ibias7 vdd ib7 20u
 vstring7p sourcep feed7p 0
@@ -52,6 +57,10 @@ ginject7p 0 ret7p test 0 0
 ginject7n 0 ret7n test 0 0
 cload7p ret7p 0 1p
 cload7n ret7n 0 1p
+
+* offset servo off, its loads on X and on the outputs
+xdcoc7 vdd 0 ib7 ret7p ret7n xp7 xn7 0 0 0
++ 0 0 0 0 0 0 0 tramp_dcoc
 
 .control
 set failed = 0

@@ -59,6 +59,11 @@ eprobe2n SENSE2N OUTN test 0 0
 * starting point, as in the ac bench
 .nodeset v(xpga.xp1)={vdd-0.6} v(xpga.xn1)={vdd-0.6} v(xpga.xp2)={vdd-0.6} v(xpga.xn2)={vdd-0.6}
 .nodeset v(midp)={vdd/2} v(midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+* With the loop on Newton does not find the integrators' state from the default start at ff_hot,
+* and the operating points fall back to gmin stepping. Each servo's virtual grounds and outputs
+* start at mid-supply.
+.nodeset v(xpga.xdcoc1.vgp)={vdd/2} v(xpga.xdcoc1.vgn)={vdd/2} v(xpga.xdcoc2.vgp)={vdd/2} v(xpga.xdcoc2.vgn)={vdd/2}
+.nodeset v(xpga.xdcoc1.intp)={vdd/2} v(xpga.xdcoc1.intn)={vdd/2} v(xpga.xdcoc2.intp)={vdd/2} v(xpga.xdcoc2.intn)={vdd/2}
 
 .include benches/static_controls.spice
 

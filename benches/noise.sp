@@ -43,6 +43,9 @@ let level = 0
 let vdd_level = @vdd[dc]
 let gain_if = 0
 let vn_nv = 0
+let loop_run = @vdcoc_en[dc] > vdd_level / 2
+let vn_loop_nv = 0
+let vn_shift_nv = 0
 
 * trim search by operating points, as the controller does it, with alter on the trim sources
 * so that the circuit is not parsed again
@@ -72,6 +75,7 @@ while bit lt 6
 end
 alter vhalf dc = 0
 alter vshort dc = 0
+alter vdcoc_en dc = 0
 ac lin 1 2.5meg 2.5meg
 let gain_if = abs(v(outp) - v(outn))
 noise v(outp, outn) vsp lin 1 2.5meg 2.5meg 1
@@ -82,5 +86,17 @@ echo "vn_nv = $&vn_nv"
 let passband_gain = gain_if
 set filetype = ascii
 write noise.raw
+
+* With dcoc_en set, the same again with the offset loop running
+if loop_run
+  alter vdcoc_en dc = $&vdd_level
+  ac lin 1 2.5meg 2.5meg
+  let gain_if = abs(v(outp) - v(outn))
+  noise v(outp, outn) vsp lin 1 2.5meg 2.5meg 1
+  let vn_loop_nv = onoise_spectrum / gain_if * 1e9
+  let vn_shift_nv = abs(vn_loop_nv - vn_nv)
+  echo "vn_loop_nv = $&vn_loop_nv"
+  echo "vn_loop_shift_nv = $&vn_shift_nv"
+end
 .endc
 .end

@@ -64,6 +64,10 @@ let out_step = 0
 let gain_code = 0
 let residual = 0
 let residual_worst = 0
+let loop_run = @vdcoc_en[dc] > 0
+let out_loop = 0
+let out_loop_worst = 0
+let out_off = 0
 
 * the deck's own state is the search's first trial
 op
@@ -100,6 +104,7 @@ while bit lt 6
 end
 alter vhalf dc = 0
 alter vshort dc = 0
+alter vdcoc_en dc = 0
 while code lt 15
   let stage1 = min(code, 7)
   let stage2 = code - stage1
@@ -138,10 +143,26 @@ while code lt 15
   let gain_code = (out_step - out_zero) / 1e-3
   let residual = abs(out_zero / gain_code) * 1e3
   echo "residual_c{$&code}_mv = $&residual"
+  let out_off = out_zero * 1e3
+  echo "out_dc_c{$&code}_mv = $&out_off"
   let residual_worst = max(residual_worst, residual)
+
+  * With dcoc_en set, the output DC with the offset loop running, the trim still held
+  if loop_run
+    alter vsp dc = $&vmid
+    alter vdcoc_en dc = $&vdd_level
+    op
+    let out_loop = (v(outp) - v(outn)) * 1e3
+    echo "out_dc_loop_c{$&code}_mv = $&out_loop"
+    let out_loop_worst = max(out_loop_worst, abs(out_loop))
+    alter vdcoc_en dc = 0
+  end
   let code = code + 1
 end
 echo "trim_code = $&held"
 echo "residual_worst_mv = $&residual_worst"
+if loop_run
+  echo "out_dc_loop_max_mv = $&out_loop_worst"
+end
 .endc
 .end

@@ -51,12 +51,14 @@ Cloadn OUTN 0 1p
 .control
 let tolerance = 5m
 let idd_op = 0
+let loop_run = @vdcoc_en[dc] > 0
 
 * operating point of the reset state with the supply and the bias at their final values
 op
 let idd_op = -i(vdd)
 
 save v(vdd) v(xpga.midp) v(xpga.midn) v(outp) v(outn) i(vdd) @ibias[current]
+save v(xpga.xdcoc1.intp) v(xpga.xdcoc1.intn) v(xpga.xdcoc2.intp) v(xpga.xdcoc2.intn)
 tran 10n $&t_end uic
 
 * supply and bias in range, within 1% of their final values
@@ -105,9 +107,18 @@ let after_from = t_end - 1u
 let vmid = v(xpga.midp) - v(xpga.midn)
 let vout = v(outp) - v(outn)
 meas tran mid_before avg vmid from=$&before_from to=$&t_step
-meas tran mid_after avg vmid from=$&after_from to=$&t_end
+* With the offset loop running the step droops at the loop's corner, about 5% in 200 ns at
+* 40 kHz, so that case reads the step 100 to 300 ns after it.
+if loop_run
+  let after_from = t_step + 100n
+  let after_to = t_step + 300n
+else
+  let after_to = t_end
+end
+meas tran mid_before avg vmid from=$&before_from to=$&t_step
+meas tran mid_after avg vmid from=$&after_from to=$&after_to
 meas tran out_before avg vout from=$&before_from to=$&t_step
-meas tran out_after avg vout from=$&after_from to=$&t_end
+meas tran out_after avg vout from=$&after_from to=$&after_to
 * a stage that does not move reads -120 dB rather than stopping the deck
 let move1 = max(abs(mid_after - mid_before), 1e-9)
 let move2 = max(abs(out_after - out_before), 1e-9)
@@ -117,7 +128,19 @@ let gain1_err_db = gain1_db - nominal1_db
 let gain2_err_db = gain2_db - nominal2_db
 let gains_ok = (abs(gain1_err_db) le 1) & (abs(gain2_err_db) le 1)
 
-let passed = settled & cm_ok & idd_ok & gains_ok
+* Both servos' integrators must stay at zero from the supply's arrival until the short is
+* released. 10 mV at an integrator's output is about 0.5 mV at its core's input.
+let held_ok = 1
+if loop_run
+  let int1 = v(xpga.xdcoc1.intp) - v(xpga.xdcoc1.intn)
+  let int2 = v(xpga.xdcoc2.intp) - v(xpga.xdcoc2.intn)
+  let inside = (time ge t_ready) & (time lt t_release)
+  let held_mv = max(vecmax(abs(int1) * inside), vecmax(abs(int2) * inside)) * 1e3
+  let held_ok = held_mv le 10
+  echo "dcoc_held_mv = $&held_mv"
+end
+
+let passed = settled & cm_ok & idd_ok & gains_ok & held_ok
 let t_ready_us = t_ready * 1e6
 let settle_us = settle * 1e6
 let idd_op_ma = idd_op * 1e3

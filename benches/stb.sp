@@ -49,6 +49,12 @@ cloadp ret2p 0 1p
 cloadn ret2n 0 1p
 xcomparator vdd 0 clock enable ret2p ret2n decision tramp_comp
 
+* offset servos off, as every locked row runs them, with their loads on X and on the outputs
+xdcoc1 vdd 0 ib1 ret1p ret1n xp1 xn1 0 0 short
++ cc1_0 cc1_1 cc1_2 cc1_3 cc1_4 cc1_5 cc1_6 tramp_dcoc
+xdcoc2 vdd 0 ib2 ret2p ret2n xp2 xn2 0 0 short
++ cc2_0 cc2_1 cc2_2 cc2_3 cc2_4 cc2_5 cc2_6 tramp_dcoc
+
 * starting point
 * From the all-zero start Newton does not find the bias of the two OTAs, and every operating
 * point would fall back to gmin stepping. A nodeset only sets where Newton starts.

@@ -60,6 +60,13 @@ xinv_short SHORT short_b VDD VSS tramp_dcoc_inv
 xbias_pass IB EN nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_off nbias en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* With EN low every node of the unbiased servo is tied to a rail, so that it does not float
+* between off devices and slow Newton down in every bench that runs with the loop off.
+xkeep_amp amp_tail EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_inj inj_tail EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_ret ret_ref EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_supply amp_supply en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * integrator amplifier
 * With EN low the loads are cut from VDD, so no current reaches the stage outputs through the
 * sense resistors and the held integrator.
@@ -159,13 +166,4 @@ cw_xp XP VSS 10f $ route to the core
 cw_xn XN VSS 10f
 cw_nbias nbias VSS 5f
 
-* starting point
-* Every string node sits at the stage output's common mode. Without these starts the operating
-* points with the loop on fell back to gmin stepping at tt, ss_hot and ff. A nodeset only sets
-* where Newton starts.
-.nodeset v(vgp)={vdd/2} v(vgn)={vdd/2} v(zero_p)={vdd/2} v(zero_n)={vdd/2}
-.nodeset v(tapp0)={vdd/2} v(tapp1)={vdd/2} v(tapp2)={vdd/2} v(tapp3)={vdd/2} v(tapp4)={vdd/2} v(tapp5)={vdd/2} v(tapp6)={vdd/2}
-.nodeset v(fastp0)={vdd/2} v(fastp1)={vdd/2} v(fastp2)={vdd/2} v(fastp3)={vdd/2} v(fastp4)={vdd/2} v(fastp5)={vdd/2} v(fastp6)={vdd/2} v(fast_inp)={vdd/2}
-.nodeset v(tapn0)={vdd/2} v(tapn1)={vdd/2} v(tapn2)={vdd/2} v(tapn3)={vdd/2} v(tapn4)={vdd/2} v(tapn5)={vdd/2} v(tapn6)={vdd/2}
-.nodeset v(fastn0)={vdd/2} v(fastn1)={vdd/2} v(fastn2)={vdd/2} v(fastn3)={vdd/2} v(fastn4)={vdd/2} v(fastn5)={vdd/2} v(fastn6)={vdd/2} v(fast_inn)={vdd/2}
 .ends tramp_dcoc
