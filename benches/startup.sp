@@ -107,21 +107,34 @@ let after_from = t_end - 1u
 let vmid = v(xpga.midp) - v(xpga.midn)
 let vout = v(outp) - v(outn)
 meas tran mid_before avg vmid from=$&before_from to=$&t_step
-* With the offset loop running the step droops at the loop's corner, about 5% in 200 ns at
-* 40 kHz, so that case reads the step 100 to 300 ns after it.
-if loop_run
-  let after_from = t_step + 100n
-  let after_to = t_step + 300n
-else
-  let after_to = t_end
-end
-meas tran mid_before avg vmid from=$&before_from to=$&t_step
-meas tran mid_after avg vmid from=$&after_from to=$&after_to
 meas tran out_before avg vout from=$&before_from to=$&t_step
-meas tran out_after avg vout from=$&after_from to=$&after_to
+meas tran mid_after avg vmid from=$&after_from to=$&t_end
+meas tran out_after avg vout from=$&after_from to=$&t_end
 * a stage that does not move reads -120 dB rather than stopping the deck
 let move1 = max(abs(mid_after - mid_before), 1e-9)
 let move2 = max(abs(out_after - out_before), 1e-9)
+
+* With the offset loop running the step decays at each servo's corner, 40 kHz or so. That case
+* reads the step in two windows, 100 to 150 and 250 to 300 ns after it, and takes each stage's
+* move back to the step's edge along its exponential.
+if loop_run
+  let early_from = t_step + 100n
+  let early_to = t_step + 150n
+  let late_from = t_step + 250n
+  let late_to = t_step + 300n
+  meas tran mid_early avg vmid from=$&early_from to=$&early_to
+  meas tran mid_late avg vmid from=$&late_from to=$&late_to
+  meas tran out_early avg vout from=$&early_from to=$&early_to
+  meas tran out_late avg vout from=$&late_from to=$&late_to
+  let early1 = max(abs(mid_early - mid_before), 1e-9)
+  let late1 = max(abs(mid_late - mid_before), 1e-9)
+  let early2 = max(abs(out_early - out_before), 1e-9) / early1
+  let late2 = max(abs(out_late - out_before), 1e-9) / late1
+  let move1 = early1 * (early1 / late1) ^ (125 / 150)
+  let move2 = move1 * early2 * (early2 / late2) ^ (125 / 150)
+  let decay1_pct = (1 - late1 / early1) * 100
+  echo "dcoc_decay1_pct = $&decay1_pct"
+end
 let gain1_db = db(move1 / step_vdiff)
 let gain2_db = db(move2 / move1)
 let gain1_err_db = gain1_db - nominal1_db
