@@ -2,7 +2,7 @@
 
 Tramp is the baseband programmable-gain amplifier of a 2.4 GHz IEEE 802.15.4 low-IF receiver on SKY130. It amplifies the channel filter's differential output at a 2.5 MHz IF by 0 to 42 dB in 3 dB steps, set by a 4-bit code (code 15 repeats code 14), and nulls its own input offset at start-up. It runs from 1.8 V (1.62 to 1.98 V) over -40 to 85 C. The top level tramp_iq pairs two identical channels (I and Q) on one bias splitter, with one controller that calibrates both, for the receiver's two paths.
 
-The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a fully differential two-stage Miller OTA with continuous-time resistive-sense CMFB, inside a res_high_po string whose tap sets the gain. A thermometer bank of cap_mim_m3_1 capacitors follows each stage's code, so that every code crosses over near the same frequency. A signed 6-bit current-steering DAC trims stage 1's offset, a StrongARM comparator senses the output, and a SystemVerilog controller searches the trim code at start-up with the input shorted.
+The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a fully differential two-stage Miller OTA with continuous-time resistive-sense CMFB, inside a res_high_po string whose tap sets the gain. A thermometer bank of cap_mim_m3_1 capacitors follows each stage's code, so that every code crosses over near the same frequency. A signed 6-bit current-steering DAC trims stage 1's offset, a StrongARM comparator senses the output, and a SystemVerilog controller searches the trim code at start-up with the input shorted. A continuous offset loop, enabled by DCOC_EN, puts a servo on each stage that integrates the stage's output DC and corrects it at its core's X nodes, with a fast mode (DCOC_FAST) that the controller raises after every gain change.
 
 ```
           500R               stage 1                          stage 2
@@ -10,6 +10,7 @@ The signal passes two cascaded closed-loop stages of 0 to 21 dB. Each stage is a
  VSN --/\/\-- INN --+   (input short)     |                                   |                +-- OUTN -- 1 pF
                                           +-- tramp_trim (on XN1, XP1)        |                +-- tramp_comp --> COMP
  IBIAS --> tramp_bias ---> both cores, trim DAC                                          CLK, CMP_EN --^
+ tramp_dcoc (one a stage): stage output --> integrator --> injector into the core's X nodes; DCOC_EN, DCOC_FAST
  tramp_ctrl: GAIN[3:0] RST_N CLK COMP COMP_Q --> SEL1 SEL2 CC1 CC2 TRIM TRIM_Q HALF SHORT CMP_EN CAL_DONE DCOC_FAST
 
  tramp_iq:  IBIAS --> tramp_bias_iq --> IBIAS_I --> tramp_pga (I): INP_I INN_I --> OUTP_I OUTN_I, COMP_I, TRIM_I[5:0]
@@ -105,7 +106,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, `tramp_bias_iq` (the pair's splitter), and the levels above (`tramp_stage`, `tramp_pga`, `tramp_iq`) |
+| `spice/` | One subcircuit a file: the leaves `tramp_core` (including `tramp_ota` and `tramp_ccomp`), `tramp_ladder_in`, `tramp_ladder`, `tramp_trim`, `tramp_comp`, `tramp_bias`, `tramp_bias_iq` (the pair's splitter), `tramp_dcoc` (the offset servo), and the levels above (`tramp_stage`, `tramp_pga`, `tramp_iq`) |
 | `layout/` | Magic scripts of the drawn core: `tramp_ota.tcl`, `tramp_ccomp.tcl` and `tramp_core.tcl`, which places both and writes the GDS |
 | `rtl/` | The calibration controller `tramp_ctrl.sv`, its d_cosim wrapper and the real-number model `tramp_model.sv` |
 | `benches/` | Plain ngspice decks, one a bench, the parts they share, the model bench's block decks in `model/`, `crossings.toml` (the configuration of the one-off runs at the crossings of the specification's ranges), `drift.toml` (the drift record's configuration), `bias_chain.toml` (the pair's bias chain record), and the SystemVerilog testbenches of the model bench, the logic bench and the records on the model |
@@ -116,4 +117,4 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | `tests/` | Tests of the measurement scripts (`cases/` holds their inputs and the logic bench's model parameters), and planted faults in `faults/` |
 | `doc/` | Datasheet, design review table and design failures |
 
-The leaf netlists in `spice/` are not generated. Seven bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/startup_controls.spice` (the same lines rising with the supply, for the start-up bench), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates), and for the I/Q pair `benches/iq_controls.spice`, `benches/startup_iq_controls.spice` and `benches/iq_code14_start.spice`.
+The leaf netlists in `spice/` are not generated. Eight bench files are made by `scripts/gen_static_controls.py` (`make controls`) and say so in their first line: `benches/static_controls.spice` (the static control lines), `benches/startup_controls.spice` (the same lines rising with the supply, for the start-up bench), `benches/code14_start.spice` and `benches/stb_nodesets.spice` (nodesets on the logic gates), for the I/Q pair `benches/iq_controls.spice`, `benches/startup_iq_controls.spice` and `benches/iq_code14_start.spice`, and for the offset loop's step bench `benches/dcoc_step_controls.spice`.

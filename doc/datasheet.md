@@ -20,6 +20,8 @@ The core tramp_core is drawn, both stages use it, and every figure of the whole 
 | CLK | logic in | Comparator clock, 4 MHz from the bench |
 | CMP_EN | logic in | Enables one comparator decision |
 | COMP | logic out | Comparator decision, high when OUTP was above OUTN |
+| DCOC_EN | logic in | Continuous offset loop on (see Continuous offset loop), static |
+| DCOC_FAST | logic in | Offset loop's fast mode, from the controller |
 
 Every logic input enters through a transistor inverter inside the IP. The controller `tramp_ctrl` drives all the logic inputs from CLK, RST_N (active low), GAIN[3:0] and COMP, and raises CAL_DONE when calibration ends. Its second comparator input COMP_Q and trim output TRIM_Q serve the Q channel of the pair, and a single channel ties COMP_Q to COMP.
 
@@ -239,6 +241,7 @@ A low-IF receiver takes its channel from the I and Q paths together, so Tramp sh
 | SEL1[7:0], SEL2[7:0], CC1[6:0], CC2[6:0], HALF, SHORT, CLK, CMP_EN | logic in | shared by both channels |
 | TRIM_I[5:0], TRIM_Q[5:0] | logic in | each channel's trim code |
 | COMP_I, COMP_Q | logic out | each channel's comparator decision |
+| DCOC_EN, DCOC_FAST | logic in | shared by both channels' offset servos (see Continuous offset loop) |
 
 The controller tramp_ctrl has a second comparator input and a second trim register, and an output that speeds up the offset servos:
 
@@ -278,6 +281,8 @@ The bench iq_match runs AC of tramp_iq at 1.3, 2.5 and 3.7 MHz (the band edges a
 | Largest phase difference (deg) | 0.82 | 0.83 | 0.84 | 0.87 | 0.84 | 0.83 | 0.83 | 0.84 | 0.84 | 0.85 | 0.85 | 0.89 | 0.90 | 0.90 | 0.87 |
 
 Every worst case is a tt sample (samples 17, 21 and 24). The worst IRR is 40.86 dB (tt sample 21, code 6 at 1.3 MHz, set by a gain difference of 0.157 dB), the median over the 30 samples at tt is 44.7 dB, and the worst at the other corners is 42.84 dB (ss_cold sample 2). At tt the phase difference at 3.7 MHz has a sigma of 0.33 to 0.35 degrees over the codes and the gain difference at 2.5 MHz 0.046 dB (code 0) to 0.069 dB (code 14). Both the 35 dB rows and the 40 dB stretch rows are met in this run. The stretch holds by 0.86 dB only, so another sample set can miss it.
+
+The offset servos of the continuous offset loop come last in tramp_pga, after the channel's other devices. In tramp_iq the Q channel follows the I channel's servos, so with the servos in place the Q channel's devices draw other fixed-seed values and the pair's samples are a new set, while a single channel's draws are unchanged (its residual and trim_range rows read as before). In the sign-off run of commit 31aeafe, with the servos off, the new set gave 38.44 dB at worst at tt (sample 16) and 39.72 dB at the other corners (ss_cold sample 1). The 35 dB rows are met, and both 40 dB stretch rows, which gate nothing, are missed in this set.
 
 The phase difference grows linearly with frequency, because for f well below a stage's closed-loop bandwidth its phase lag is close to f over that bandwidth. At code 14 and 3.7 MHz a channel lags by 21.9 degrees at tt, 24.0 at ss_cold and 29.3 at ss_hot, so a 1% difference of both stages' crossover between the channels gives about 0.21, 0.22 and 0.26 degrees there (first order, from those lags), which alone is 54.7 dB of IRR at tt. A 1% difference between the channels' bias currents gave 0.16 degrees at tt, 0.10 at ss_cold and 0.14 at ss_hot, and a gain difference under 0.01 dB (iq_match on the schematic core, each channel fed by its own ideal source, Q 1% high). A 1% tap-ratio error is a 0.086 dB gain difference, 46 dB of IRR alone. The 35 dB rows thus allow about a 10% crossover difference or a 3.6% tap-ratio error alone, and the 40 dB stretch a 5.5% or a 2% one.
 
@@ -327,6 +332,88 @@ A copy of tramp_iq with the Q channel's bias pin on a net that nothing drives (t
 ### Run time
 
 One run at tt, its deck from the sign-off run rerun alone by ngspice on one thread, takes 18.3 s of CPU for iq_match and 54.5 s for iq_system, against 21.8 s for the single channel's system bench, so the pair's system run takes 2.5 times one channel's, above the twice that the plan allowed. A startup_iq run takes 34 s with the bias on time and 52 s with it late. The pair's start-up decks converge directly, with the same iteration counts as one channel, and the extra time is the circuit's size. One operating point of the 42 iq_match runs of the sign-off run (ss_cold sample 1) fell back to gmin stepping.
+
+## Continuous offset loop
+
+The start-up trim nulls Tramp's own offset with the input shorted, but it cannot see the DC that the mixer and the channel filter bring to the input, nor the drift after calibration. At code 14 a 5 mV input offset is the whole output swing. Each stage of each channel therefore has an offset servo, tramp_dcoc (`spice/tramp_dcoc.spice`), that integrates its stage's output DC and feeds a differential correction current into its core's X nodes, where the trim already acts in stage 1. The loop is a mode beside the calibrated amplifier: with DCOC_EN low the servos are unbiased and held at zero, and every specification row runs the channel with the servos in it and DCOC_EN low.
+
+```
+ stage k output (MID or OUT) --+--> ladder / next stage
+                               |
+                               +--> input string (code-switched) --+--> active-RC integrator --> injector gm --> core k's X nodes
+                               +--> fast string (FAST)  -----------+        ^ held at zero while SHORT is high or EN is low
+```
+
+| Pin of tramp_pga and tramp_iq | Direction | Function |
+|---|---|---|
+| DCOC_EN | logic in, static | High: the servos run after calibration. Low: both servos of each channel are unbiased and held at zero |
+| DCOC_FAST | logic in, from tramp_ctrl | High: each servo's corner about ten times higher, for fast settling after a code change |
+
+The controller raises DCOC_FAST for 8 clocks (2 us at 4 MHz) when CAL_DONE rises and after every change of the applied gain code, and never during calibration (see I/Q pair for its ports). While SHORT is high both integrators are held at zero, so they do not fight the trim search. A system that enables the loop sets DCOC_EN before the reset is released or at any time after CAL_DONE.
+
+### Design
+
+A differential current I into a core's X nodes acts as an input-referred voltage of I/gm1 at that core, so a small current covers a wide range, and the stage's output DC is its noise gain times that voltage. Each servo closes a first-order loop whose corner is the integrator's unity frequency times gm_inj/gm1 times the stage's noise gain, 1/(tap fraction): 2.0 at a stage's code 0 and 12.2 at its code 7. The two servos of a channel act in cascade.
+
+- **Integrator.** We use an active-RC integrator: a fully differential NMOS pair with lvt PMOS loads whose common mode is set through two 400 kohm resistors, 5 pF MIM capacitors, and a res_high_po input string on each side. A Gm-C integrator would load the stage outputs less, but its transconductance must span 60 to 1 over the codes and the fast mode. At the low end it runs on a fraction of a uA and slews for milliseconds after a 10 mV input step. The resistive input stays linear for any DC error, and its weight is a ratio of res_high_po pieces, like the gain itself.
+- **Weight over the codes.** The resistance from each tap of the input string to the virtual ground is 37.5 kohm times the stage's noise gain at that code (75 kohm at code 0, 457.5 kohm at code 7). The stage's CC lines switch the taps through lvt NMOS switches, so the corner stays within 10% over a stage's eight codes. The fast string is a thirteenth of the input string and is switched in by FAST through one more NMOS. The corner is never set by the injector, so the integrator's held state means the same correction current before and after a code change (design review Q-4).
+- **Injector.** An lvt NMOS pair with 9.8 kohm source resistors on a 40 uA tail gives about 85 uS, a twentieth of gm1, and its 40 uA reach about 20 mV at a core's input at tt. lvt PMOS sources put the pair's mean current back into X, so the loop leaves the core's common mode alone.
+- **Feedthrough.** At 2.5 MHz the stage's own signal reaches the injector in phase through the integrating capacitor, a real loop gain of about the corner over gm/C. A 4.1 kohm resistor in series with each capacitor, near 1/gm of the integrator's amplifier, cancels most of it, and the amplifier runs at 40 uA.
+- **Mode and hold.** PMOS switches across the capacitors hold the integrator at zero, one pair on SHORT and one on DCOC_EN. With DCOC_EN low every tail is cut from the core's bias line and every node of the servo is tied to a rail.
+- **Supply.** Both servos of a channel draw 0.17 mA with the loop on (2.358 mA against 2.191 mA for the channel in the reset state, startup bench at tt) and nothing with DCOC_EN low.
+
+### Figures
+
+Extracted, from the sign-off run of commit 31aeafe (plain runs at the five corners unless stated). Each servo's corner is the unity crossing of its loop gain, read with a probe in its sense line on the channel placed leaf by leaf as tramp_pga places it (bench dcoc_ac).
+
+| Corner | Servo corner, normal (kHz) | Servo corner, fast (kHz) | Overall low corner, codes 0 to 14 (kHz) | Gain change at 2.5 MHz, loop on against off, worst code (dB) | Servo phase margin, normal / fast (deg) |
+|---|---|---|---|---|---|
+| tt | 28.6 to 30.9 | 232 to 386 | 47.2 to 56.1 | 0.015 | 92.1 / 91.3 |
+| ss_cold | 16.5 to 18.7 | 138 to 231 | 28.4 to 34.3 | 0.015 | 93.1 / 92.9 |
+| ss_hot | 21.0 to 23.7 | 165 to 289 | 34.5 to 41.3 | 0.028 | 92.4 / 91.5 |
+| ff_cold | 38.2 to 40.9 | 320 to 525 | 62.9 to 75.2 | 0.012 | 92.0 / 91.2 |
+| ff_hot | 39.4 to 42.4 | 306 to 532 | 64.2 to 79.2 | 0.047 | 91.8 / 90.0 |
+
+The limits are the project's: a low corner of at most 100 kHz, a gain change of at most 0.05 dB and a margin of at least 60 degrees, in both modes. The fast corner is 7.8 to 12.8 times the normal one, lowest at a stage's code 0, where the switches' resistance weighs most. The largest gain change, 0.047 dB at ff_hot and code 14, is within 0.003 dB of its limit. It is the injector's presence on X at that corner, which the feedthrough's cancellation, tuned at tt, does not follow.
+
+The step bench dcoc_step starts from the settled state at code 14, applies a 10 mV differential step at the source EMF with DCOC_FAST high for 6 us, then changes the code from 14 to 10 (12 dB) with DCOC_FAST high for the controller's 2 us. The settled states come from operating points of the same deck.
+
+| Corner | Output DC at code 14, 6.7 us after the step (mV) | Output DC 2 us after the code change, from its settled value (mV) | Settled output DC at code 0 with the step (mV) |
+|---|---|---|---|
+| tt | 2.22 | 0.055 | 0.43 |
+| ss_cold | 2.26 | 0.86 | 0.66 |
+| ss_hot | 2.30 | 0.21 | 0.48 |
+| ff_cold | 2.03 | 0.010 | 0.40 |
+| ff_hot | 2.36 | 0.010 | 0.46 |
+
+The limit of each is 10 mV. With the step held, stage 1's output settles near -4.7 mV at tt rather than zero, because the integrator's amplifier has a finite gain of about 40, and stage 2's servo removes what stage 2 amplifies of it. The two servos settle in cascade, so the step's fast window is five of servo 1's fast time constants at ss_cold, its slowest corner. Because the injector is fixed, a code change needs almost no new correction, and the output DC is within 0.9 mV of its settled value 2 us later at every corner. The same change without the fast mode, and a temperature drift after calibration, run on the model (see Model).
+
+### In band, noise and image rejection
+
+At tt with the loop on, from the same run:
+
+| Figure | Loop off | Loop on | Project limit | Run |
+|---|---|---|---|---|
+| Input noise at 2.5 MHz, code 14 | 12.05 nV/rtHz | 12.19 nV/rtHz (0.14 higher) | change at most 1 nV/rtHz | noise bench, tt |
+| HD3 at 0.63 Vppd, code 14 | -84.4 dBc | -79.0 dBc | at most -40 dBc | hd3 bench, tt |
+| I/Q image rejection, worst over codes 0 to 14 at 1.3, 2.5 and 3.7 MHz, samples 1 to 10 | 40.12 dB (sample 9) | 40.16 dB (sample 9) | at least 35 dB | iq_match bench, 10 samples at tt |
+| Output DC, worst code, trim from the search held, 3 samples | 38.5 mV (code 14) | 3.2 mV | at most 10 mV with the loop on | residual bench, 3 samples at tt |
+
+The loop-off noise and HD3 are the same decks' figures with DCOC_EN low in the same runs. With the loop off the output DC follows the residual times the gain, up to 38.5 mV at code 14 and 6.0 mV at code 0 in sample 1, and with the loop on it is set by the servos' own offsets, from 0.2 to 3.2 mV at every code in the three samples:
+
+| Sample (tt) | Loop off, code 0 / 7 / 14 (mV) | Loop on, code 0 / 7 / 14 (mV) |
+|---|---|---|
+| 1 | 5.96 / 6.25 / 38.49 | -2.29 / -2.35 / -3.18 |
+| 2 | 3.94 / -0.37 / -29.28 | 0.20 / 0.23 / 0.40 |
+| 3 | -1.21 / -2.13 / -18.48 | -0.42 / -0.32 / 0.20 |
+
+At 1.3 MHz each servo leads by about 1.3 degrees at tt (by calculation from its corner), and the difference between the I and Q servos' corners adds to the pair's phase difference. Sample by sample over samples 1 to 10, the worst image rejection moved by -0.09 to +0.52 dB with the loop on (design review Q-5).
+
+Start-up with DCOC_EN high (project row startup_dcoc_pass, every corner): both integrators stay within 0.07 mV (tt) to 3.4 mV (ss_cold) of zero from the supply's arrival until the short is released, against a 10 mV bound, and the channel comes up live. Each stage's gain is read from the source step in two windows 100 to 300 ns after it and taken back to the step's edge, because the servos' droop alone moved it by 0.34 dB at ff_hot in one window.
+
+### Run time
+
+One run of each new bench at tt took, from deck to last log line in the sign-off run with eight runs side by side: dcoc_ac 66 s (15 codes, an AC sweep with the loop off, one with it on and two or three loop-gain sweeps a code), dcoc_step 30 s, and a startup run with the loop on 26 s. Alone, three dcoc_step runs took 53 s of CPU. With the loop off, the servos add about 15% to every transient of a channel (the system bench's transient analysis took 28.2 s against 23.9 s without the servos, one ngspice run each) and 9% to iq_match (27.4 s against 25.2 s).
 
 ## Crossings
 
@@ -486,4 +573,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block and the pair's splitter are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection meets its 40 dB stretch rows by 0.86 dB in the sign-off samples, and another sample set can miss them (see I/Q pair). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block and the pair's splitter are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection misses its 40 dB stretch rows in the present sample set (38.44 dB at tt), after meeting them by 0.86 dB in the set before the servos (see I/Q pair). The offset servo is simulated from its schematic, and its gain change at 2.5 MHz reaches 0.047 dB at ff_hot against a 0.05 dB limit (see Continuous offset loop). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
