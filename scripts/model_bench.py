@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
 
@@ -22,6 +24,9 @@ set ngbehavior=hsa
 
 FIT_SWING = 0.6
 SLOPE_SWING = 0.15
+FIT_BAND_HZ = (1e6, 100e6)
+FIT_RMS_LIMIT = 0.2
+SERVO_PHASE_LIMIT_DEG = 10.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
@@ -136,8 +141,8 @@ def fit_transfer(points):
     return a0, sign, v0, vsat, residual
 
 
-# Two poles from the loop crossover: |A| = 1 / f and the phase there, with A0 known
-def fit_poles(rows, column, f, a0):
+# Loop crossover of A f read from the response: |A| = 1 / f, and the phase margin there
+def loop_crossover(rows, column, f):
     response = [(row[0], complex(row[column], row[column + 1])) for row in rows]
     target = 1.0 / f
     for (f_a, a_a), (f_b, a_b) in zip(response, response[1:]):
@@ -161,36 +166,63 @@ def fit_poles(rows, column, f, a0):
     dc_phase = math.pi * round((lowest + math.pi / 2.0) / math.pi)
     lag = (dc_phase - phase) % (2.0 * math.pi)
     if not 0.0 < lag < math.pi:
-        raise BenchError(f"phase lag at the loop crossover is {math.degrees(lag):.1f} deg, outside two poles")
+        raise BenchError(f"phase lag at the loop crossover is {math.degrees(lag):.1f} deg, outside 0 to 180")
+    return crossover, math.degrees(math.pi - lag)
 
-    # theta1 + theta2 = lag and a0 f cos(theta1) cos(theta2) = 1, solved by bisection on theta2.
-    # Where the nulling resistor's zero leaves less lag than one pole alone would give, there is
-    # no second pole to fit below the crossover, and it is put three decades above it.
-    def mismatch(theta2):
-        return a0 * f * math.cos(lag - theta2) * math.cos(theta2) - 1.0
 
-    single = math.acos(min(1.0, 1.0 / (a0 * f)))
-    if lag <= single:
-        p2 = crossover * 1e3
-        p1 = crossover / math.sqrt((a0 * f) ** 2 / (1.0 + 1e-6) - 1.0)
-        return crossover, math.degrees(math.pi - lag), p1, p2
+# The core's open loop as A0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)), A0 known, fitted by damped
+# Gauss-Newton on the log of the response over the band where the stages' loops cross over. The
+# nulling resistor's zero leads below the output pole, so the core shows more than 90 deg of
+# margin under a resistive load, and a zero is needed to follow it.
+def fit_core(rows, column, a0):
+    band = [(row[0], complex(row[column], row[column + 1])) for row in rows
+            if FIT_BAND_HZ[0] <= row[0] <= FIT_BAND_HZ[1]]
+    if len(band) < 10:
+        raise BenchError("too few points of the core's response in the fitted band")
+    frequency = np.array([point[0] for point in band])
+    measured = np.array([point[1] for point in band])
+    if np.any(measured == 0.0):
+        raise BenchError("the core's response is zero inside the fitted band")
 
-    # the dominant pole lags more, so theta2 lies between lag - 90 deg and lag / 2
-    low = max(0.0, lag - math.pi / 2.0) + 1e-9
-    high = lag / 2.0
-    if mismatch(low) * mismatch(high) > 0.0:
-        raise BenchError(f"no two-pole fit at the crossover (f = {f:.4f}, lag {math.degrees(lag):.1f} deg)")
-    for _ in range(100):
-        middle = (low + high) / 2.0
-        if mismatch(low) * mismatch(middle) <= 0.0:
-            high = middle
+    def residual(log_poles):
+        p1, zero, p2 = np.exp(log_poles)
+        s = 1j * frequency
+        error = np.log(a0 * (1.0 + s / zero) / ((1.0 + s / p1) * (1.0 + s / p2)) / measured)
+        return np.concatenate([error.real, error.imag])
+
+    # start: p1 from the gain-bandwidth at the band's lower end, zero and p2 near the band's top
+    start_p1 = frequency[0] / math.sqrt(max((a0 / abs(measured[0])) ** 2 - 1.0, 1e-6))
+    log_poles = np.log([start_p1, FIT_BAND_HZ[1] / 2.0, FIT_BAND_HZ[1] * 2.0])
+    error = residual(log_poles)
+    damping = 1e-3
+    for _ in range(200):
+        jacobian = np.empty((error.size, 3))
+        for j in range(3):
+            shifted = log_poles.copy()
+            shifted[j] += 1e-6
+            jacobian[:, j] = (residual(shifted) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        try:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = residual(log_poles + step)
+        except np.linalg.LinAlgError:
+            step, trial = None, None
+        if step is not None and np.all(np.isfinite(trial)) and trial @ trial < error @ error:
+            log_poles = log_poles + step
+            error = trial
+            damping = max(damping / 10.0, 1e-9)
+            if np.max(np.abs(step)) < 1e-9:
+                break
         else:
-            low = middle
-    theta2 = (low + high) / 2.0
-    theta1 = lag - theta2
-    p1 = crossover / math.tan(theta1)
-    p2 = crossover / math.tan(theta2)
-    return crossover, math.degrees(math.pi - lag), p1, p2
+            damping *= 10.0
+            if damping > 1e9:
+                break
+    p1, zero, p2 = (float(value) for value in np.exp(log_poles))
+    rms = float(np.sqrt(np.mean(error ** 2)))
+    if not rms < FIT_RMS_LIMIT:
+        raise BenchError(f"the core's response leaves {rms:.3f} rms of log error to one zero and two poles")
+    return p1, zero, p2, rms
 
 
 def run_model(workdir, params_path, timeout):
@@ -234,18 +266,21 @@ def main():
     blocks = [header, netlist]
     out = {}
 
-    # ladders: tap fractions, string loads and the input short
+    # ladders: tap fractions, string loads, Thevenin resistance at each tap and the input short
     ladders = run_spice(workdir, "ladders", blocks, {}, args.timeout)
     taps = {stage: [need(ladders, f"tap{stage}_{k}", "ladders") for k in range(8)] for stage in (1, 2)}
     strings = {stage: [need(ladders, f"string{stage}_{k}", "ladders") for k in range(8)] for stage in (1, 2)}
+    rsum = {stage: [need(ladders, f"rsum{stage}_{k}", "ladders") for k in range(8)] for stage in (1, 2)}
     short_pass = need(ladders, "short_pass", "ladders")
     string = {stage: sum(strings[stage]) / 8.0 for stage in (1, 2)}
 
-    # Stage 1's core is loaded by its own string and stage 2's input, heaviest at code 14, and
-    # stage 2's by its string alone. The two loads also give the core's output resistance.
-    load = {1: 1.0 / (1.0 / string[1] + 1.0 / (taps[2][7] * string[2])), 2: string[2]}
+    # Stage 1's core is loaded by its own string and stage 2's input, which follows stage 2's tap,
+    # and stage 2's by its string alone. The heaviest load, at code 14, and stage 2's load give
+    # the core's output resistance.
+    stage1_loads = [1.0 / (1.0 / string[1] + 1.0 / (taps[2][k] * string[2])) for k in range(8)]
+    load = {1: stage1_loads[7], 2: string[2]}
 
-    # core: offsets and trim step
+    # core: offsets, trim step and the input-referred weight of a current at X
     offsets = run_spice(workdir, "core_offset", blocks, {"rload1": load[1], "rload2": load[2]}, args.timeout)
     low = need(offsets, "core1_t0_h0", "core_offset")
     high = need(offsets, "core1_t63_h0", "core_offset")
@@ -260,6 +295,10 @@ def main():
     offset1 = offset2
     trim_center = 32.0 - (middle - offset1) / trim_step
     half_step = (middle_half - middle) / trim_step
+    gm1 = {stage: abs(need(offsets, f"core{stage}_gm1", "core_offset")) for stage in (1, 2)}
+    for stage in (1, 2):
+        if not 1e-5 < gm1[stage] < 1e-1:
+            raise BenchError(f"core_offset: core {stage} reads gm1 = {gm1[stage]:.3g} S")
 
     # comparator: decisions of both signs at 1 mV, and the delay from the clock edge
     comparator = run_spice(workdir, "comparator", blocks, {}, args.timeout)
@@ -278,33 +317,80 @@ def main():
     for stage, column in ((1, 0), (2, 2)):
         transfer[stage] = fit_transfer(sorted((row[column], row[column + 1]) for row in rows))
 
-    # core: open loop at every bank setting, poles fitted at each code's loop crossover
-    ac = run_spice(workdir, "core_ac", blocks, {"rload1": load[1], "rload2": load[2]}, args.timeout)
-    if need(ac, "ac_codes", "core_ac") != 8:
-        raise BenchError("core_ac: not every bank setting was simulated")
-    poles = {1: [], 2: []}
-    for code in range(8):
-        rows = read_columns(workdir / f"core_ac_{code}.txt", [0, 1, 3, 5, 7])
-        for stage, column in ((1, 1), (2, 3)):
-            poles[stage].append(fit_poles(rows, column, taps[stage][code], transfer[stage][0]))
-
     # output resistance from the gains at the two loads: A = a0_open RL / (RL + r_out)
     gain_1, gain_2 = transfer[1][0], transfer[2][0]
     r_out = (gain_2 - gain_1) / (gain_1 / load[1] - gain_2 / load[2])
     a0_open = gain_1 * (load[1] + r_out) / load[1]
 
+    def loaded_gain(resistance):
+        return a0_open * resistance / (resistance + r_out)
+
+    # core: open loop at every bank setting, stage 1 under its load at every code. Stage 1's
+    # parameters follow the code (0 to 14), stage 2's its own bank setting (0 to 7).
+    params = {f"rload1_{k}": stage1_loads[k] for k in range(8)}
+    params["rload2"] = load[2]
+    ac = run_spice(workdir, "core_ac", blocks, params, args.timeout)
+    if need(ac, "ac_codes", "core_ac") != 8 or need(ac, "ac_loads", "core_ac") != 8:
+        raise BenchError("core_ac: not every bank setting and load was simulated")
+    cores = {1: [], 2: []}
+    for code in range(15):
+        bank, tap2 = min(code, 7), code - min(code, 7)
+        if tap2 == 0:
+            rows = read_columns(workdir / f"core_ac_{bank}.txt", [0, 1, 3])
+        else:
+            rows = read_columns(workdir / f"core_ac_load_{tap2}.txt", [0, 1, 3])
+        a0 = loaded_gain(stage1_loads[tap2])
+        cores[1].append((loop_crossover(rows, 1, taps[1][bank]), a0, fit_core(rows, 1, a0)))
+    for bank in range(8):
+        rows = read_columns(workdir / f"core_ac_{bank}.txt", [0, 5, 7])
+        a0 = loaded_gain(load[2])
+        cores[2].append((loop_crossover(rows, 1, taps[2][bank]), a0, fit_core(rows, 1, a0)))
+
+    # summing nodes: capacitance at every tap, with the core's input and the tap switches
+    summing = run_spice(workdir, "summing", blocks, {"rload1": stage1_loads[0], "rload2": load[2]},
+                        args.timeout)
+    if need(summing, "summing_taps", "summing") != 8:
+        raise BenchError("summing: not every tap was simulated")
+    csum = {stage: [need(summing, f"csum{stage}_{k}", "summing") for k in range(8)] for stage in (1, 2)}
+    for stage in (1, 2):
+        for k in range(8):
+            if not (0.0 < csum[stage][k] < 1e-10 and rsum[stage][k] > 0.0):
+                raise BenchError(f"summing node of stage {stage} at tap {k}: {rsum[stage][k]:.4g} ohm, "
+                                 f"{csum[stage][k]:.4g} F")
+
+    # offset servo: DC transadmittance G and weight K at every code, normal and fast
+    servo = run_spice(workdir, "dcoc", blocks, {}, args.timeout)
+    if need(servo, "dcoc_modes", "dcoc") != 2:
+        raise BenchError("dcoc: not both modes were simulated")
+    dcoc = {}
+    for mode in ("", "fast_"):
+        for k in range(8):
+            g = need(servo, f"dcoc_g_{mode}{k}", "dcoc")
+            weight = need(servo, f"dcoc_k_{mode}{k}", "dcoc")
+            phase = need(servo, f"dcoc_phase_{mode}{k}", "dcoc")
+            if abs(abs(phase) - 90.0) > SERVO_PHASE_LIMIT_DEG or not (g > 0.0 and weight > 0.0):
+                raise BenchError(f"dcoc: at code {k}{' fast' if mode else ''} the servo is not an integrator "
+                                 f"at 1 MHz (G {g:.3g} A/V, K {weight:.3g} A/V/s, {phase:.1f} deg)")
+            dcoc[f"dcoc_g_{mode}{k}"] = g
+            dcoc[f"dcoc_k_{mode}{k}"] = weight
+
     # parameter file
     lines = [f"# Tramp model parameters from block simulations at corner {corner}",
              "# written by scripts/model_bench.py"]
-    for stage in (1, 2):
-        for code in range(8):
-            lines.append(f"tap{stage}_{code} = {taps[stage][code]:.9g}")
-        for code in range(8):
-            crossover, margin, p1, p2 = poles[stage][code]
-            lines.append(f"gbw{stage}_{code} = {p1 * transfer[stage][0]:.9g}")
-            lines.append(f"p2_{stage}_{code} = {p2:.9g}")
+    for stage, count in ((1, 15), (2, 8)):
+        for k in range(8):
+            lines.append(f"tap{stage}_{k} = {taps[stage][k]:.9g}")
+            lines.append(f"rsum{stage}_{k} = {rsum[stage][k]:.9g}")
+            lines.append(f"csum{stage}_{k} = {csum[stage][k]:.9g}")
+        for index in range(count):
+            crossing, a0, (p1, zero, p2, rms) = cores[stage][index]
+            lines.append(f"gbw{stage}_{index} = {p1 * a0:.9g}")
+            lines.append(f"zero{stage}_{index} = {zero:.9g}")
+            lines.append(f"p2_{stage}_{index} = {p2:.9g}")
         lines.append(f"vsat_{stage} = {transfer[stage][3]:.9g}")
         lines.append(f"string{stage}_ohm = {string[stage]:.9g}")
+        lines.append(f"gm1_{stage} = {gm1[stage]:.9g}")
+    lines += [f"{key} = {value:.9g}" for key, value in dcoc.items()]
     lines += [f"a0_open = {a0_open:.9g}", f"r_out_ohm = {r_out:.9g}",
               f"offset1_v = {offset1:.9g}", f"offset2_v = {offset2:.9g}", f"trim_lsb_v = {trim_lsb:.9g}",
               f"trim_sign = {trim_sign:.0f}", f"trim_center = {trim_center:.9g}",
@@ -319,12 +405,20 @@ def main():
         out[f"core{stage}_a0"] = a0
         out[f"core{stage}_vsat_v"] = vsat
         out[f"core{stage}_fit_rms_mv"] = residual * 1e3
+        out[f"core{stage}_gm1_ms"] = gm1[stage] * 1e3
         out[f"string{stage}_ohm"] = string[stage]
-        for code in range(8):
-            crossover, margin, p1, p2 = poles[stage][code]
-            out[f"stage{stage}_k{code}_crossover_mhz"] = crossover / 1e6
-            out[f"stage{stage}_k{code}_margin_deg"] = margin
-            out[f"stage{stage}_k{code}_p2_mhz"] = p2 / 1e6
+        for k in range(8):
+            out[f"stage{stage}_k{k}_rsum_ohm"] = rsum[stage][k]
+            out[f"stage{stage}_k{k}_csum_ff"] = csum[stage][k] * 1e15
+            out[f"stage{stage}_k{k}_sum_pole_mhz"] = 1.0 / (2.0 * math.pi * rsum[stage][k] * csum[stage][k]) / 1e6
+        label = "c" if stage == 1 else "k"
+        for index in range(15 if stage == 1 else 8):
+            (crossover, margin), a0, (p1, zero, p2, rms) = cores[stage][index]
+            out[f"stage{stage}_{label}{index}_crossover_mhz"] = crossover / 1e6
+            out[f"stage{stage}_{label}{index}_margin_deg"] = margin
+            out[f"stage{stage}_{label}{index}_zero_mhz"] = zero / 1e6
+            out[f"stage{stage}_{label}{index}_p2_mhz"] = p2 / 1e6
+            out[f"stage{stage}_{label}{index}_fit_rms"] = rms
     out["core_a0_open"] = a0_open
     out["core_r_out_ohm"] = r_out
     out["trim_lsb_mv"] = trim_lsb * 1e3
@@ -336,25 +430,55 @@ def main():
     out["offset2_mv"] = offset2 * 1e3
     out["short_pass_pct"] = short_pass * 100.0
 
+    # Each servo's loop is the noise gain times G / (1 + s G / K) over gm1, so its DC gain and
+    # unity-gain frequency follow from the block figures alone.
+    for mode in ("", "fast_"):
+        for k in range(8):
+            out[f"dcoc_g_{mode}{k}_ua_per_mv"] = dcoc[f"dcoc_g_{mode}{k}"] * 1e3
+            out[f"dcoc_k_{mode}{k}"] = dcoc[f"dcoc_k_{mode}{k}"]
+    for stage in (1, 2):
+        for k in range(8):
+            for mode, name in (("", "servo"), ("fast_", "servo_fast")):
+                g, weight = dcoc[f"dcoc_g_{mode}{k}"], dcoc[f"dcoc_k_{mode}{k}"]
+                dc_loop = g / (taps[stage][k] * gm1[stage])
+                unity = weight / g * math.sqrt(dc_loop ** 2 - 1.0) if dc_loop > 1.0 else 0.0
+                out[f"{name}{stage}_k{k}_unity_khz"] = unity / (2.0 * math.pi) / 1e3
+                if not mode:
+                    out[f"servo{stage}_k{k}_dc_loop"] = dc_loop
+
     if not args.params_only:
         # the whole amplifier on transistors
         gains = run_spice(workdir, "gain", blocks + [ROOT / "spice" / "tramp_pga.spice",
                                                      ROOT / "benches" / "static_controls.spice"],
                           {}, args.timeout)
         circuit = [need(gains, f"circuit_gain_c{code}_db", "gain") for code in range(16)]
+        circuit_bw = [need(gains, f"circuit_bw_c{code}_mhz", "gain") for code in range(16)]
 
         # the model
         model = run_model(workdir, params_path, args.timeout)
         modelled = [need(model, f"model_gain_c{code}_db", "model") for code in range(16)]
+        modelled_bw = [need(model, f"model_bw_c{code}_mhz", "model") for code in range(16)]
+        shifts = [need(model, f"model_dcoc_shift_c{code}_db", "model") for code in range(16)]
         if need(model, "model_select_faults", "model") != 0:
             raise BenchError("the model saw a select that is not one-hot")
+        for code in range(16):
+            if not (circuit_bw[code] > 0.0 and modelled_bw[code] > 0.0):
+                raise BenchError(f"no -3 dB bandwidth at code {code}: transistors {circuit_bw[code]:g} MHz, "
+                                 f"model {modelled_bw[code]:g} MHz")
 
         errors = [m - c for m, c in zip(modelled, circuit)]
+        bw_errors = [100.0 * (m / c - 1.0) for m, c in zip(modelled_bw, circuit_bw)]
         for code in range(16):
             out[f"gain_c{code}_model_db"] = modelled[code]
             out[f"gain_c{code}_circuit_db"] = circuit[code]
             out[f"gain_c{code}_err_db"] = errors[code]
+            out[f"bw_c{code}_model_mhz"] = modelled_bw[code]
+            out[f"bw_c{code}_circuit_mhz"] = circuit_bw[code]
+            out[f"bw_c{code}_err_pct"] = bw_errors[code]
+            out[f"dcoc_shift_c{code}_db"] = shifts[code]
         out["gain_err_db"] = max(abs(e) for e in errors)
+        out["bw_err_pct"] = max(abs(e) for e in bw_errors)
+        out["model_dcoc_shift_db"] = max(abs(e) for e in shifts)
         steps = [modelled[k + 1] - modelled[k] for k in range(14)]
         out["model_step_min_db"] = min(steps)
         out["model_step_max_db"] = max(steps)

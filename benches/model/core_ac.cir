@@ -1,8 +1,18 @@
 * Tramp model block: open-loop response of the core at every bank setting, under each stage's load
 * One gigahenry closes the loop at DC only, so the operating point holds while the AC drive
-* through one farad sees the open loop.
+* through one farad sees the open loop. Core 1's load is its own string in parallel with stage 2's
+* input, which follows stage 2's tap: every bank setting is run with stage 2 at tap 0 (codes 0 to
+* 7), and bank setting 7 again with stage 2 at taps 1 to 7 (codes 8 to 14).
 
 .param vcm={vdd/2}
+.csparam rload1_0={rload1_0}
+.csparam rload1_1={rload1_1}
+.csparam rload1_2={rload1_2}
+.csparam rload1_3={rload1_3}
+.csparam rload1_4={rload1_4}
+.csparam rload1_5={rload1_5}
+.csparam rload1_6={rload1_6}
+.csparam rload1_7={rload1_7}
 
 Vdd VDD 0 {vdd}
 Ib1 VDD ib1 20u
@@ -17,8 +27,8 @@ L1p out1p in1n 1G
 L1n out1n in1p 1G
 C1p acp in1p 1
 C1n acn in1n 1
-Rload1p out1p cm {rload1}
-Rload1n out1n cm {rload1}
+Rload1p out1p cm {rload1_0}
+Rload1n out1n cm {rload1_0}
 Cload1p out1p 0 1p
 Cload1n out1n 0 1p
 
@@ -52,6 +62,17 @@ let code = 0
 let line = 0
 let level = 0
 let supply = 0
+let load = 0
+let resistance = 0
+compose loads values 0 0 0 0 0 0 0 0
+let loads[0] = rload1_0
+let loads[1] = rload1_1
+let loads[2] = rload1_2
+let loads[3] = rload1_3
+let loads[4] = rload1_4
+let loads[5] = rload1_5
+let loads[6] = rload1_6
+let loads[7] = rload1_7
 op
 let supply = v(vdd)
 while code lt 8
@@ -72,4 +93,19 @@ while code lt 8
   let code = code + 1
 end
 echo "ac_codes = $&code"
+
+* bank setting 7 is still applied
+let load = 1
+while load lt 8
+  let resistance = loads[load]
+  alter rload1p = $&resistance
+  alter rload1n = $&resistance
+  ac dec 40 100k 1g
+  let a1 = (v(out1p) - v(out1n)) / (v(in1p) - v(in1n))
+  let a1re = real(a1)
+  let a1im = imag(a1)
+  wrdata core_ac_load_{$&load}.txt a1re a1im
+  let load = load + 1
+end
+echo "ac_loads = $&load"
 .endc

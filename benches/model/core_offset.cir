@@ -1,6 +1,8 @@
 * Tramp model block: input offsets of both cores and the trim's step, by operating points
 * Each core is held in unity feedback by ideal sources (vid = -vod), so its differential output
 * equals its input-referred offset. Core 1 carries the trim DAC on its X nodes as in the amplifier.
+* A last operating point at TRIM 32 puts a 1 uA test current across each core's X nodes, into XP
+* and out of XN, so that the offset it adds gives the current's input-referred weight 1/gm1.
 
 .param vcm={vdd/2}
 
@@ -25,6 +27,10 @@ Bin2p in2p 0 V = vcm + 0.5 * (V(out2n) - V(out2p))
 Bin2n in2n 0 V = vcm - 0.5 * (V(out2n) - V(out2p))
 Rload2p out2p cm {rload2}
 Rload2n out2n cm {rload2}
+
+* test currents
+Igm1 x1n x1p 0
+Igm2 x2n x2p 0
 
 Vcm cm 0 {vcm}
 Vb0 b0 0 0
@@ -51,6 +57,9 @@ let trim_code = 0
 let half_on = 0
 let vos1 = 0
 let vos2 = 0
+let itest = 1u
+let gm1 = 0
+let gm2 = 0
 compose state_trim values 32 0 63 32
 compose state_half values 0 0 0 1
 
@@ -74,4 +83,17 @@ while state lt 4
   echo "core2_t{$&trim_code}_h{$&half_on} = $&vos2"
   let state = state + 1
 end
+
+* test currents at TRIM 32, HALF low; the offset moves by -I/gm1
+alter vhalf dc = 0
+op
+let vos1 = v(out1p) - v(out1n)
+let vos2 = v(out2p) - v(out2n)
+alter igm1 dc = $&itest
+alter igm2 dc = $&itest
+op
+let gm1 = itest / (vos1 - v(out1p) + v(out1n))
+let gm2 = itest / (vos2 - v(out2p) + v(out2n))
+echo "core1_gm1 = $&gm1"
+echo "core2_gm1 = $&gm2"
 .endc

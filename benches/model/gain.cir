@@ -1,6 +1,7 @@
-* Tramp model check: the whole amplifier's gain at 2.5 MHz on transistors at every code
+* Tramp model check: the whole amplifier's gain at 2.5 MHz and its -3 dB bandwidth on transistors at every code
+* The bandwidth is read as the ac bench reads it, 3 dB below the gain at 100 kHz.
 
-.param k1=0 k2=0 trim=32 half=0 short=0
+.param k1=0 k2=0 trim=32 half=0 short=0 dcoc_en=0 dcoc_fast=0
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS 10u
@@ -37,6 +38,10 @@ let decoded = 0
 let stage1 = 0
 let stage2 = 0
 let gain = 0
+let low = 0
+let corner3db = 0
+let f_3db = -1
+let bw = 0
 let j = 0
 let level = 0
 let last1 = 0
@@ -79,6 +84,14 @@ while code lt 16
   ac lin 1 2.5meg 2.5meg
   let gain = db(v(outp) - v(outn))
   echo "circuit_gain_c{$&code}_db = $&gain"
+  ac dec 20 100k 100meg
+  let gdb = db(v(outp) - v(outn))
+  meas ac low find gdb at=100k
+  let corner3db = low - 3
+  let f_3db = -1
+  meas ac f_3db when gdb=$&corner3db fall=1
+  let bw = f_3db / 1e6
+  echo "circuit_bw_c{$&code}_mhz = $&bw"
   let code = code + 1
 end
 .endc

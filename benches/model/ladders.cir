@@ -1,6 +1,8 @@
 * Tramp model block: tap fractions of both ladders and the input short, by operating points
 * Each string is driven from its input with the output held at mid-supply, so the summing node
 * sits at (1 - f) of the input step. Stage 1 sees the source's 500 ohm as the amplifier does.
+* A differential test current into the summing nodes then gives the Thevenin resistance at the
+* tap, tap switch included, one side.
 
 .param vcm={vdd/2} step=0.1
 
@@ -21,6 +23,10 @@ Vin2n in2n 0 {vcm - step/2}
 Vout2p out2p 0 {vcm}
 Vout2n out2n 0 {vcm}
 xladder2 VDD 0 in2p in2n out2p out2n sum2p sum2n s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 tramp_ladder
+
+* test currents, into SUMP and out of SUMN
+Itest1 sum1n sum1p 0
+Itest2 sum2n sum2p 0
 
 * selects, one tap of each ladder at a time
 Vs1_0 s1_0 0 0
@@ -50,6 +56,11 @@ let r1 = 0
 let r2 = 0
 let pass = 0
 let supply = 0
+let itest = 1u
+let sum1 = 0
+let sum2 = 0
+let rsum1 = 0
+let rsum2 = 0
 
 op
 let supply = v(vdd)
@@ -66,6 +77,17 @@ while tap lt 8
   echo "tap2_{$&tap} = $&f2"
   echo "string1_{$&tap} = $&r1"
   echo "string2_{$&tap} = $&r2"
+  let sum1 = v(sum1p) - v(sum1n)
+  let sum2 = v(sum2p) - v(sum2n)
+  alter itest1 dc = $&itest
+  alter itest2 dc = $&itest
+  op
+  let rsum1 = (v(sum1p) - v(sum1n) - sum1) / (2 * itest)
+  let rsum2 = (v(sum2p) - v(sum2n) - sum2) / (2 * itest)
+  echo "rsum1_{$&tap} = $&rsum1"
+  echo "rsum2_{$&tap} = $&rsum2"
+  alter itest1 dc = 0
+  alter itest2 dc = 0
   alter vs1_{$&tap} dc = 0
   alter vs2_{$&tap} dc = 0
   let tap = tap + 1
