@@ -14,9 +14,9 @@ module logic_tb;
     localparam real WATCHDOG_NS = 2.0e7;
 
     // Extremes of the model bench's figures over the five corners, at core 1's input
-    localparam real CORNER_LSB_MIN_MV = 0.401;
+    localparam real CORNER_LSB_MIN_MV = 0.398;
     localparam string CORNER_LSB_MIN_AT = "ff_cold";
-    localparam real CORNER_LSB_MAX_MV = 0.570;
+    localparam real CORNER_LSB_MAX_MV = 0.542;
     localparam string CORNER_LSB_MAX_AT = "ss_hot";
     localparam real CORNER_OFFSET1_MAX_MV = 1.0e-6;
     localparam string CORNER_OFFSET1_MAX_AT = "every corner";
@@ -64,6 +64,39 @@ module logic_tb;
     int evaluations = 0;
     always @(clk or cmp_en) if (clk === 1'b0) enable_seen = cmp_en;
     always @(posedge clk) if (enable_seen === 1'b1) evaluations++;
+
+    // Offset servos
+    //
+    // All four servo currents (two stages of each channel) must be exactly zero while SHORT is
+    // high or DCOC_EN is low. They are sampled half a model step after each step, and a change of
+    // either line is given one step to reach the models.
+    int hold_samples = 0;
+    int hold_breaks = 0;
+    bit hold_before = 1'b1;
+
+    function automatic bit servos_zero();
+        return dut.model.servo1 == 0.0 && dut.model.servo2 == 0.0 && dut.model_q.servo1 == 0.0
+               && dut.model_q.servo2 == 0.0;
+    endfunction
+
+    function automatic bit servos_running();
+        return dut.model.servo1 != 0.0 && dut.model.servo2 != 0.0 && dut.model_q.servo1 != 0.0
+               && dut.model_q.servo2 != 0.0;
+    endfunction
+
+    initial begin
+        bit hold;
+        #(STEP_NS / 2.0);
+        forever begin
+            hold = (short_input !== 1'b0 || dcoc_en !== 1'b1);
+            if (hold && hold_before) begin
+                hold_samples++;
+                if (!servos_zero()) hold_breaks++;
+            end
+            hold_before = hold;
+            #(STEP_NS);
+        end
+    end
 
     // Fast settling window, timed by its edges and by the edges of CAL_DONE and the applied code
     realtime fast_rose_at = -1.0;
@@ -215,10 +248,14 @@ module logic_tb;
         int clocks;
         int enables;
         int ignored;
+        int samples_before;
+        int breaks_before;
         clocks = 0;
         enables = 0;
         ignored = 0;
         @(negedge clk);
+        samples_before = hold_samples;
+        breaks_before = hold_breaks;
         evaluations = 0;
         calibration_rises = fast_rises;
         rst_n = 1'b1;
@@ -246,6 +283,9 @@ module logic_tb;
               $sformatf("%s: DCOC_FAST low from reset to CAL_DONE (%0d clocks high)", label, fast_before_done));
         check(dcoc_fast === 1'b1 && fast_rises == calibration_rises + 1 && same_time(fast_rose_at, cal_done_rose_at),
               {label, ": DCOC_FAST rises with CAL_DONE"});
+        check(hold_breaks == breaks_before && hold_samples > samples_before + CAL_CLOCKS,
+              $sformatf("%s: servos at zero through the calibration (%0d of %0d samples off zero)", label,
+                        hold_breaks - breaks_before, hold_samples - samples_before));
         fast_before_done = 0;
     endtask
 
@@ -310,6 +350,7 @@ module logic_tb;
         repeat (HOLD_CLOCKS) @(negedge clk);
         check(trim === held && trim_q === held_q && cal_done === 1'b1 && cmp_en === 1'b0 && short_input === 1'b0
               && half === 1'b0, {label, ": TRIM and TRIM_Q held after CAL_DONE"});
+        if (dcoc_en !== 1'b1) check(servos_zero(), {label, ": servos at zero after CAL_DONE with DCOC_EN low"});
         close_window({label, ", window from CAL_DONE"}, cal_done_rose_at, cal_done_rose_at, calibration_rises);
     endtask
 
@@ -518,6 +559,58 @@ module logic_tb;
               "GAIN 3 through calibration: code 3 one clock after CAL_DONE");
     endtask
 
+    // A calibration with DCOC_EN high from reset must find the codes that it finds with DCOC_EN
+    // low, with the servos held through it. After CAL_DONE all four servos run and pull both
+    // outputs' offsets down, DCOC_EN low stops them at once, and a reset holds them again.
+    localparam int SERVO_CLOCKS = 40;
+    localparam real SERVO_FALL = 0.5;
+
+    task automatic servo_case(input real position);
+        string label;
+        logic [5:0] held;
+        logic [5:0] held_q;
+        real start [2];
+        real settled [2];
+
+        group_label = "tt, servos off";
+        dcoc_en = 1'b0;
+        planted(position);
+        held = trim;
+        held_q = trim_q;
+
+        label = $sformatf("tt, servos on, I %.2f, Q %.2f", position, MIRROR - position);
+        rst_n = 1'b0;
+        dcoc_en = 1'b1;
+        #(2.0 * PERIOD_NS);
+        calibrate(label);
+        for (int q = 0; q < 2; q++) start[q] = output_of(q);
+        check(trim === held && trim_q === held_q,
+              $sformatf("%s: TRIM %0d and TRIM_Q %0d, as with the servos off (%0d, %0d)", label, trim, trim_q,
+                        held, held_q));
+        @(negedge clk);
+        check(servos_running(), {label, ": all four servos run after CAL_DONE"});
+        repeat (SERVO_CLOCKS) @(negedge clk);
+        for (int q = 0; q < 2; q++) begin
+            settled[q] = output_of(q);
+            $display("servo %-40s %s output %8.3f mV at CAL_DONE, %8.3f mV %0d clocks later", label, channel(q),
+                     start[q] * 1e3, settled[q] * 1e3, SERVO_CLOCKS);
+            check(magnitude(start[q]) > 1e-3 && magnitude(settled[q]) < SERVO_FALL * magnitude(start[q]),
+                  $sformatf("%s: %s output offset from %.3f to %.3f mV", label, channel(q), start[q] * 1e3,
+                            settled[q] * 1e3));
+        end
+
+        dcoc_en = 1'b0;
+        #(2.0 * STEP_NS);
+        check(servos_zero(), {label, ": servos at zero a step after DCOC_EN falls"});
+        dcoc_en = 1'b1;
+        repeat (2) @(negedge clk);
+        check(servos_running(), {label, ": servos run again with DCOC_EN high"});
+        rst_n = 1'b0;
+        #(2.0 * STEP_NS);
+        check(servos_zero() && short_input === 1'b1, {label, ": servos at zero a step after reset raises SHORT"});
+        dcoc_en = 1'b0;
+    endtask
+
     // Reset test: a second controller whose inputs are all unknown before reset
     logic       probe_clk = 1'bx;
     logic       probe_rst_n = 1'bx;
@@ -687,6 +780,17 @@ module logic_tb;
                   $sformatf("GAIN %0d: SEL1 %b SEL2 %b CC1 %b CC2 %b", c, sel1, sel2, cc1, cc2));
         end
         fast_after_gain();
+
+        // Offset servos with DCOC_EN high, at positions about 0.4 LSB off a level
+        group_label = "tt";
+        set_group(lsb_base, comp_offset_base, comp_delay_base);
+        measure_null();
+        servo_case(12.4);
+        servo_case(40.65);
+        servo_case(27.35);
+        check(hold_breaks == 0 && hold_samples > 0,
+              $sformatf("servos at zero whenever SHORT was high or DCOC_EN low (%0d of %0d samples off zero)",
+                        hold_breaks, hold_samples));
 
         check(dut.model.select_faults == select_faults && dut.model_q.select_faults == select_faults_q,
               "both models saw one-hot tap selects after the first reset");
