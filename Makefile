@@ -6,7 +6,8 @@ CONFIG := signoff/tramp.toml
 CORE_CONFIG := signoff/tramp_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all simulate check test-scripts signoff flow controls plots record-calibration record-spectrum record-drift clean
+.PHONY: all simulate check test-scripts signoff flow controls plots record-calibration record-spectrum record-drift \
+	record-settling record-loop-drift clean
 
 all: simulate
 
@@ -70,6 +71,13 @@ record-spectrum: layout
 	$(PYTHON) scripts/record_spectrum.py --params $(RECORD_PARAMS) --corner $(CORNER) \
 		--work build/records/spectrum_$(CORNER) --plot $(RECORD_IMG)/model_spectrum$(RECORD_SUFFIX).png
 
+# Offset servos on the model: the output DC after 12 dB GAIN steps with and without the fast mode
+record-settling: layout
+	$(model_params)
+	$(PYTHON) scripts/record_settling.py --params $(RECORD_PARAMS) --corner $(CORNER) \
+		--work build/records/settling_$(CORNER) --table build/records/settling_$(CORNER).md \
+		--plot $(RECORD_IMG)/settling$(RECORD_SUFFIX).png
+
 # Offset drift after calibration, on the transistors: 30 mismatch samples at tt, each trimmed at
 # 27 C and read at 27, -40 and 85 C with the trim held.
 DRIFT_RUN = build/records/drift
@@ -78,6 +86,14 @@ JOBS ?= 2
 record-drift: layout
 	$(SIGNOFF) sim benches/drift.toml drift --corner tt --samples 30 -j $(JOBS) --out $(DRIFT_RUN)
 	$(PYTHON) scripts/record_drift.py $(DRIFT_RUN) --samples 30 --table $(DRIFT_RUN)/drift_table.md
+
+# The drift record's residuals on the model after a calibration at 27 C, servos on and off. It
+# reads the drift record's run and makes that first if it is missing.
+record-loop-drift: layout
+	@test -s $(DRIFT_RUN)/drift_table.md || $(MAKE) record-drift
+	$(model_params)
+	$(PYTHON) scripts/record_loop_drift.py --params $(RECORD_PARAMS) --corner $(CORNER) --drift-run $(DRIFT_RUN) \
+		--work build/records/loop_drift_$(CORNER) --table build/records/loop_drift_$(CORNER).md
 
 controls: benches/static_controls.spice benches/startup_controls.spice benches/stb_nodesets.spice \
 	benches/code14_start.spice benches/iq_controls.spice benches/startup_iq_controls.spice \

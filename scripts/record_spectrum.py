@@ -2,6 +2,7 @@
 """Spectrum record: a long coherent 2.5 MHz tone through the model at code 14."""
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
