@@ -93,9 +93,11 @@ make flow     # places and routes the controller with the stock OpenROAD flow un
 make record-calibration   # 1,000 seeded calibrations on the model at CORNER (tt unless given), histogram and waveform plots
 make record-spectrum      # long coherent spectrum of the model at code 14, 0.6 Vppd at 2.5 MHz
 make record-drift         # offset drift on the transistors: 30 mismatch samples at tt, trimmed at 27 C, residual at code 14 read at 27, -40 and 85 C
+make record-settling      # output DC of the model after 12 dB GAIN steps with the offset servos, with and without the fast mode
+make record-loop-drift    # the drift record's residuals on the model after a calibration at 27 C, offset servos on and off
 ```
 
-The three records are not part of `make check`. The two on the model first run the model bench at their corner for the model's parameters, which takes about three minutes. The drift record runs `benches/drift.toml` on two cores (`JOBS`) in about three CPU-minutes. The pair's bias chain record is one command, `signoff sim benches/bias_chain.toml bias_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (add `--samples 100` for the I/Q difference), and takes seconds.
+The five records are not part of `make check`. The four on the model first run the model bench at their corner for the model's parameters, which takes about 70 s of CPU, and record-loop-drift runs record-drift first if its run is missing. The drift record runs `benches/drift.toml` on two cores (`JOBS`) in about three CPU-minutes. The pair's bias chain record is one command, `signoff sim benches/bias_chain.toml bias_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (add `--samples 100` for the I/Q difference), and takes seconds.
 
 The project needs these tools on the path: `signoff` (the sign-off command, version 1.6 or later), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with its built-in slang frontend, OpenROAD and OpenROAD-flow-scripts (its flow directory in `$FLOW_HOME`), GNU make and Python 3 with NumPy and pytest (the plots also need matplotlib, and the layout picture KLayout's Python module in `$PYTHON_EXE`). The PDK is SKY130 (sky130A) under `$PDK_ROOT`.
 

@@ -381,46 +381,97 @@ The floorplan is sized for 40% of the synthesised area, and the port and hold bu
 
 ## Model
 
-`rtl/tramp_model.sv` is a real-number model of the whole amplifier for system and logic simulation. It has the amplifier's logic pins, a real differential input (the source EMF) and real outputs at stage 1 (VMID) and at the output (VOUT), and runs at a fixed time step (1 ns by default). Each stage is the inverting ladder amplifier around one core. With tap fraction f, counted from the driving source, the summing node sees (1 - f) of the input and f of the output, so the ideal gain is -(1 - f)/f, and the core's open-loop gain closes the loop through f:
+`rtl/tramp_model.sv` is a real-number model of the whole amplifier for system and logic simulation. It has the amplifier's logic pins, a real differential input (the source EMF) and real outputs at stage 1 (VMID) and at the output (VOUT), and runs at a fixed time step (1 ns by default). Each stage is the inverting ladder amplifier around one core. With tap fraction f, counted from the driving source, the summing node sees (1 - f) of the input and f of the output through the tap's resistance and the node's capacitance, so the ideal gain is -(1 - f)/f, and the core's open-loop gain closes the loop:
 
 | Quantity | Model |
 |---|---|
-| Core open-loop gain | A(s) = A0 / ((1 + s/p1) (1 + s/p2)) |
+| Summing node | x = ((1 - f) vin + f y) / (1 + s rsum csum), with rsum the ladder's Thevenin resistance at the tap (tap switch included) and csum the node's capacitance |
+| Core open-loop gain | A(s) = A0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)), driven by the core's offsets less x |
 | Gain at DC under load RL | A0 = a0_open RL / (RL + r_out), with RL of stage 1 its own string in parallel with stage 2's input (f2 times stage 2's string) |
 | Dominant pole | p1 = gbw / A0, so that the Miller gain-bandwidth holds whatever the load |
 | Output compression | y = vsat tanh(u / vsat), inside the loop, solved by Newton at every step |
+| Offset servo, one a stage | a current I into the core's X nodes with dI/dt = K y - (K / G) I, which acts as -I / gm1 at the core's input, and I = 0 while SHORT is high or DCOC_EN is low |
 | Trim, at core 1's input | trim_sign x LSB x (TRIM - trim_center + trim_half_lsb x HALF) |
 | Input short | the input reaches stage 1 times short_pass while SHORT is high |
 | Comparator | takes CMP_EN while CLK is low, decides VOUT + comp_offset > 0 on the rising edge, comp_delay later |
 
-The bank setting (CC lines) picks gbw and p2, and the tap (SEL lines) picks f, so a select that is not one-hot leaves a stage open and is counted. The two poles are integrated by the trapezoidal rule.
+The bank setting (CC lines) picks the core's gbw, z and p2 and the servo's K and G, which also follow DCOC_FAST, and the tap (SEL lines) picks f, rsum and csum. Stage 1's core is loaded by stage 2's input, so its parameters follow the code (0 to 14) and not its bank setting alone. A select that is not one-hot leaves a stage open and is counted. Each stage is integrated by the trapezoidal rule and the servos by explicit steps, since their time constants are microseconds.
 
-Every parameter comes from a block simulation of the leaves at the same corner, never from the whole circuit's gain. The model bench (command bench `model`, `scripts/model_bench.py` with the decks in `benches/model/`) runs them through the extracted tramp_core and the leaves' netlists and writes the parameter file `tramp_model.params` in its run folder:
+Every parameter comes from a block simulation of the leaves at the same corner, never from a figure of the whole circuit. The model bench (command bench `model`, `scripts/model_bench.py` with the decks in `benches/model/`) runs them through the extracted tramp_core and the leaves' netlists and writes the parameter file `tramp_model.params` in its run folder:
 
 | Deck | Simulation | Parameters |
 |---|---|---|
-| `ladders.cir` | operating point of both ladders at every tap, stage 1 behind the 500 ohm source, output held at mid-supply; then the input short at tap 7 | tap fractions, string resistances, short_pass |
-| `core_offset.cir` | operating points of core 1 with the trim DAC on its X nodes and of core 2 alone, each in unity feedback by ideal sources, at TRIM 0, 32 and 63 and with HALF | core offsets, trim LSB, sign, centre and half step |
+| `ladders.cir` | operating point of both ladders at every tap, stage 1 behind the 500 ohm source, output held at mid-supply, then with 1 uA into the summing nodes; then the input short at tap 7 | tap fractions, string resistances, rsum, short_pass |
+| `summing.cir` | AC of each ladder with its ends held and its tap on a core's inputs, the core at its operating point through 1 GH, a differential current into the summing nodes at 10 MHz | csum at every tap |
+| `core_offset.cir` | operating points of core 1 with the trim DAC on its X nodes and of core 2 alone, each in unity feedback by ideal sources, at TRIM 0, 32 and 63 and with HALF, then with 1 uA across each core's X nodes | core offsets, trim LSB, sign, centre and half step, gm1 |
 | `comparator.cir` | transient of three decisions at plus and minus 1 mV | comp_delay (comp_offset is 0, since there is no mismatch) |
 | `core_dc.cir` | DC sweep of both cores in a weak loop (1/50) under stage 1's load at code 14 and stage 2's load | A0 at the two loads, hence a0_open and r_out, and vsat fitted over plus and minus 0.6 V differential |
-| `core_ac.cir` | open loop at every bank setting, closed at DC only through 1 GH, under the same loads | gbw and p2 from the magnitude and phase where the loop gain A f crosses 1 |
-| `gain.cir` | the whole amplifier on transistors at 2.5 MHz, codes 0 to 15 | none, this is the comparison |
+| `core_ac.cir` | open loop, closed at DC only through 1 GH: core 1 at every bank setting with stage 2's input at tap 0 (codes 0 to 7) and at bank setting 7 with stage 2's input at taps 1 to 7 (codes 8 to 14), core 2 at every bank setting under its string | gbw, z and p2 fitted to the response from 1 to 100 MHz |
+| `dcoc.cir` | AC of tramp_dcoc alone at every code, normal and fast, biased from a copy of the core's bias diode at 20 uA, X held at VDD - 0.6 V, a differential drive on the sense inputs at VDD/2 | G, the transadmittance at 1 Hz, and K from one pole through G and the reading at 1 MHz |
+| `gain.cir` | the whole amplifier on transistors with the servos off, codes 0 to 15: gain at 2.5 MHz and the -3 dB bandwidth below the gain at 100 kHz, as the ac bench reads it | none, this is the comparison |
 
-The bench then runs the model in Icarus (`benches/model_tb.sv`), reads its gain at 2.5 MHz at every code from a sine with a single-bin DFT, and prints each code's pair, the worst difference (gain_err_db, row model_gain), the model's own smallest and largest step (model_step_min_db, held to 2.6 dB by the project row model_step_min) and its HD3 at 0.6 Vppd and code 14. A stage 1 segment drawn too short (`tests/faults/ladder_in_segment_model.patch`) reaches the model only through the ladder's simulation and takes its smallest step to 2.34 dB at tt while model_gain stays at 0.10 dB (fault check of the sign-off run).
+The bench then runs the model in Icarus (`benches/model_tb.sv`). It reads the gain at 2.5 MHz at every code from a sine with a single-bin DFT, the -3 dB bandwidth at every code (the DC gain from two input levels, then a bisection on the period in whole model steps from 2.5 MHz up) and the gain at 2.5 MHz with the servos running against without. It prints each code's pairs, the worst gain difference (gain_err_db, row model_gain), the worst relative bandwidth difference (bw_err_pct, held to 10% by the project row model_bandwidth), the model's own smallest and largest step (model_step_min_db, held to 2.6 dB by the project row model_step_min), the servos' largest shift at 2.5 MHz (model_dcoc_shift_db) and the HD3 at 0.6 Vppd and code 14. A stage 1 segment drawn too short (`tests/faults/ladder_in_segment_model.patch`) reaches the model only through the ladder's simulation and takes its smallest step to 2.34 dB at tt while model_gain stays at 0.10 dB (fault check of the sign-off run of commit 9b7cd6d). Applied to a copy of commit bb74b4b, the same patch gives 2.33 dB, with model_gain at 0.047 dB and model_bandwidth at 8.0% (`signoff sim signoff/tramp.toml model --corner tt` on the copy).
 
-The core's open loop under a resistive load shows more than 92 degrees of phase margin at every crossover, because the nulling resistor's zero leads, so a fit of two poles to the crossover finds no second pole below it. The bench then places p2 three decades above the crossover, and the model has one pole inside each stage's loop. The closed-loop peaking that the summing node's capacitance gives the circuit is not in the model, so its bandwidth is not quoted. At 2.5 MHz the gain depends on the loop gain's magnitude, and the model follows the transistors within 0.2 dB at every code and corner.
+Worst figures at each corner, from `signoff sim signoff/tramp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on commit f83d2c7. The worst gain and bandwidth differences are both at code 14 at every corner.
 
-Worst figures at each corner, from the model bench in the sign-off run named in the Performance section:
+| Corner | gain_err_db | bw_err_pct | Bandwidth at codes 0 and 14, model against transistors (MHz) | Model step, smallest to largest (dB) | Model HD3 (dBc) | Trim LSB at core 1 (mV) | a0_open, r_out | Comparator delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.048 | 8.0 | 16.83 / 16.61, 8.76 / 9.53 | 2.889 to 2.983 | -66.5 | 0.468 | 612, 4.21 kohm | 1.7 |
+| ss_cold | 0.044 | 6.6 | 13.66 / 13.24, 8.29 / 8.87 | 2.912 to 2.992 | -64.3 | 0.432 | 690, 3.68 kohm | 3.6 |
+| ss_hot | 0.073 | 7.4 | 11.92 / 11.74, 6.64 / 7.17 | 2.872 to 2.980 | -56.4 | 0.542 | 561, 4.43 kohm | 2.7 |
+| ff_cold | 0.026 | 7.9 | 24.25 / 23.85, 12.11 / 13.14 | 2.869 to 2.984 | -75.1 | 0.398 | 668, 3.81 kohm | 1.1 |
+| ff_hot | 0.016 | 7.8 | 20.01 / 19.90, 9.56 / 10.36 | 2.848 to 2.973 | -67.4 | 0.487 | 444, 4.46 kohm | 1.2 |
 
-| Corner | gain_err_db (code) | Model step, smallest to largest (dB) | Model HD3 (dBc) | Trim LSB at core 1 (mV) | a0_open, r_out | Comparator delay (ns) |
-|---|---|---|---|---|---|---|
-| tt | 0.104 (0) | 2.910 to 2.994 | -66.9 | 0.468 | 612, 4.21 kohm | 1.7 |
-| ss_cold | 0.164 (14) | 2.926 to 3.003 | -65.1 | 0.432 | 690, 3.68 kohm | 3.6 |
-| ss_hot | 0.170 (14) | 2.900 to 3.002 | -56.5 | 0.542 | 561, 4.43 kohm | 2.7 |
-| ff_cold | 0.076 (0) | 2.873 to 2.991 | -75.8 | 0.398 | 668, 3.81 kohm | 1.1 |
-| ff_hot | 0.128 (0) | 2.862 to 2.984 | -67.6 | 0.487 | 444, 4.46 kohm | 1.2 |
+The run takes 6 CPU-minutes for the five corners, about 71 s a corner against 36 s before. At tt the transistors' gain and bandwidth deck takes 30 s of CPU (15 s for the gain alone) and the model in Icarus 17 s.
 
 The model's HD3 is 17 to 18 dB above the transistors' at every corner (hd3 bench at 0.63 Vppd, -93.5 to -73.6 dBc) because the model compresses each core's output after both poles, while in the circuit the Miller capacitor's local loop holds the output stage's curvature down at 2.5 MHz. The fit itself is close: it leaves at most 0.83 mV rms over the fitted range (ss_hot), with vsat from 1.5 V (ss_hot) to 3.7 V (ff_cold). The model's HD3 is therefore an upper bound, and `signoff/pending` lists it.
+
+### Bandwidth
+
+Under a resistive load the core shows 100 to 110 degrees of phase margin at tt, because the nulling resistor's zero leads below the output pole, and a zero is what the model needed most. The first model fitted two poles at each loop crossover, found no second pole and put it three decades up. We evaluated that model's equations in the frequency domain with the bench's parameters at tt (a scratch script, not part of the bench). Its bandwidth came out from 28% below the transistors' at code 0 to 17% above them at code 14, and with the summing node's pole added it came out 28 to 50% above them at every code. The bench now fits the core's response from 1 to 100 MHz with one zero and two poles, which leaves at most 0.056 of rms log error (about 6%) at any corner, with z from 21 to 75 MHz and p2 from 68 to 194 MHz. Stage 1's core also needs its own load at every code, 15.8 kohm with stage 2 at tap 0 and 4.3 kohm with stage 2 at tap 7 (tt). The bench took the core's response under the heavier load for every code before, and the lighter load raises the model's bandwidth at codes 0 to 7 by 4 to 6% (the same scratch evaluation). With the zero, the summing node's pole and the load at every code, the model lies within 3.6% of the transistors at codes 0 to 7 and 6.6 to 8.0% below them at code 14, at every corner.
+
+That remaining error follows the tap. The lumped rsum csum carries the summing node's own capacitance but not the strings'. At tap 7 the feedback reaches the summing node through 55 kohm of string (stage 2) with its own distributed capacitance, which delays the feedback more than the short segment from the input delays the input, and reduced feedback at high frequency widens the closed loop. Put into the scratch evaluation at tt, the ladders' transfer from each end, simulated with the core on the summing node, left the model 2.2 to 2.6% above the transistors at every code. This is the pole the model lacks, and it was not added, since the row holds with 2% to spare at every corner.
+
+### Offset servos
+
+Both servos are the same cell on the same bias, so the model takes one set of block figures for both. The integrator's amplifier has a finite gain, so the servo's transadmittance levels off below a few kHz at G, 1.54 mA/V at tt (1.23 to 1.90 mA/V over the corners), the same at every code and in both modes. Above that it integrates with the weight K. A stage's servo loop is then NG G / gm1 at DC, with NG = 1/f, and crosses unity at (K / G) sqrt((NG G / gm1)^2 - 1). At tt, with gm1 = 0.848 mS:
+
+| Stage code k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| K, normal (A/V/s) | 78.4 | 65.8 | 53.6 | 42.4 | 32.8 | 24.9 | 18.5 | 13.7 |
+| K, fast (A/V/s) | 638 | 573 | 502 | 426 | 352 | 282 | 221 | 171 |
+| DC loop gain | 3.6 | 4.4 | 5.4 | 6.9 | 9.0 | 12.0 | 16.2 | 22.2 |
+| Stage 1 loop unity, model's figures, normal and fast (kHz) | 28.3, 230 | 29.0, 252 | 29.6, 277 | 30.1, 302 | 30.5, 327 | 30.8, 350 | 31.0, 370 | 31.3, 392 |
+| Stage 1 servo crossover on transistors, normal and fast (kHz) | 28.6, 232 | 29.3, 254 | 29.9, 279 | 30.2, 303 | 30.5, 327 | 30.7, 350 | 30.8, 369 | 30.9, 386 |
+
+The transistors' crossovers are from `signoff sim signoff/tramp.toml dcoc_ac --corner tt` on commit 16a1c60, and stage 2's agree in the same way. The finite DC loop gain means that a stage keeps 1/(1 + NG G / gm1) of its output offset, a fifth at code 0 and a twenty-third at code 7. Over the corners the normal loop crosses from 15.7 kHz (ss_cold) to 44.4 kHz (ff_hot) and the fast one from 130 to 557 kHz.
+
+With the servos running the model's gain at 2.5 MHz rises by 0.012 dB (code 0) to 0.027 dB (code 14) at tt and by 0.037 dB at worst (ff_hot), against 0.007 to 0.016 dB on the transistors (dcoc_ac's gain_shift at tt). The rise comes from the servo's current, in quadrature with the output, meeting the core's own quadrature loop gain at 2.5 MHz, which lowers the real part of the loop's denominator. The model has no servo offset, no limit on the servo's current, and servo figures that do not move with temperature within a run.
+
+### Settling and drift with the servos
+
+`make record-settling` (`scripts/record_settling.py` with `benches/record_settling_tb.sv`) first runs the model bench at CORNER. The controller then calibrates with 10 mV of DC at the source EMF (the end of the plan's range) and DCOC_EN high, holds the first code for 100 us, and GAIN steps by 12 dB. The output is sampled every 50 ns for 100 us after the step, once with DCOC_FAST as the controller drives it and once with DCOC_FAST held low at the model, and its final value is the mean over the last 5 us. The record runs at a 10 ns model step, and at tt a 5 ns step gave the same settling times to within one sample and the same largest errors to within 0.4 mV. The figures are from `make record-settling` and `make record-settling CORNER=ss_cold`, the corner with the slowest servos, on commit bb74b4b, about 1.5 CPU-minutes each. The tables of the error at 0.5 to 50 us are left in `build/records/settling_CORNER.md`.
+
+| Code step | Largest error, tt (mV) | Within 10 mV after, fast and normal, tt (us) | Largest error, ss_cold (mV) | Within 10 mV after, fast and normal, ss_cold (us) |
+|---|---|---|---|---|
+| 0 to 4 | 15.2, 17.2 | 0.23, 1.48 | 16.4, 17.6 | 0.33, 2.52 |
+| 4 to 0 | 7.0, 7.8 | 0, 0 | 7.7, 8.2 | 0, 0 |
+| 5 to 9 | 21.8, 25.0 | 0.28, 2.38 | 25.5, 27.7 | 0.48, 4.42 |
+| 9 to 5 | 7.2, 8.1 | 0, 0 | 8.5, 9.1 | 0, 0 |
+| 10 to 14 | 11.8, 13.0 | 0.18, 1.43 | 16.7, 17.7 | 0.48, 5.03 |
+| 14 to 10 | 3.8, 4.1 | 0, 0 | 5.3, 5.7 | 0, 0 |
+
+Without the fast mode the output DC is within 10 mV of its final value 5.0 us after the step at worst (ss_cold, 10 to 14), inside the plan's 20 us, and with it 0.48 us, inside the plan's 2 us. The held servo currents keep their correction across the step, so only the residual that the leaky loops leave is multiplied by the new gain, and a step down never leaves the band. The error changes sign once before it settles, since the two stages' loops act in cascade. No plots were drawn, because matplotlib is not installed on this machine.
+
+`make record-loop-drift` (`scripts/record_loop_drift.py` with `benches/record_loop_drift_tb.sv`) takes the 30 samples of the drift record (`make record-drift`, see Offset drift after calibration), which it makes first if its run is missing. For each sample the controller calibrates the model at code 14 and 27 C with the servos on. Core 1's offset is then set so that the input-referred residual is the sample's at 27 C, and moves straight to its value at -40 C, to its value at 85 C and back, in stairs of 0.5 C at 67 C per 50 us of model time with 50 us held at each end. The same residuals are then read with DCOC_EN low. The figures are from `make record-loop-drift` on commit bb74b4b, which read a drift record run by `make record-drift` on this branch with the circuit of commit 16a1c60 (worst residual -0.843 mV at -40 C and 0.571 mV at 85 C, both sample 14, 2 of 30 samples beyond 0.6 mV at -40 C), in about 3 CPU-minutes.
+
+| Temperature | Servos off, worst output (mV) | Input-referred (uV) | Servos on, worst output (mV) | Input-referred (uV) |
+|---|---|---|---|---|
+| 27 C | 33.48 (sample 22) | 282.5 | 0.066 (sample 22) | 0.6 |
+| -40 C | -99.94 (sample 14) | -843.2 | -0.193 (sample 14) | -1.6 |
+| 85 C | 67.68 (sample 14) | 571.0 | 0.130 (sample 14) | 1.1 |
+
+The servos take the worst output at code 14 from 99.9 mV to 0.19 mV, about 520 times less, close to the 540 that the two stages' loops give at code 7 (1 + 22.2 each, multiplied). While the temperature moves the output reaches 4.0 mV at worst (sample 14), but the model's ramp is about a million times faster than a die's temperature changes, so that lag bounds the real one from above. In the circuit the servos' own offsets, which the model does not have, will set the output DC that is left.
 
 ## Records on the model
 
@@ -430,11 +481,13 @@ The real-number model `rtl/tramp_model.sv` stands for the whole amplifier in Ica
 
 The command bench `logic` (`scripts/logic_bench.sh` with the testbench `benches/logic_tb.sv`) runs tramp_ctrl around the model, so the controller drives the model and the model's comparator drives COMP, at a model step of 5 ns. It plants offsets whose null lies 0.05, 0.5 and 0.95 LSB above trim levels from 0 to 63, on both sides of mid-scale, and offsets beyond both ends of the range. For each it checks the final code and the residual read from the model's own output, which must lie within half a step inside the range and beyond it outside. Every calibration also checks its 38 clocks and six comparisons, and that GAIN, changed on every clock, is ignored until CAL_DONE. Eleven resets are asserted at points of the search (while waiting, on a trial edge, mid-bit with CMP_EN high, during a decision, on the edge that reads a bit, on the edge of CAL_DONE and after it), each followed by a fresh calibration at another offset, and every GAIN code is decoded after CAL_DONE, code 15 as 14. The controller drives two models, I and Q, whose offsets differ. In every case the Q channel sits at the mirrored position (63 - p) with the opposite comparator offset, and its code is checked as well. A further group puts one channel beyond either end of the range while the other is inside it, and holds each channel at one offset while the other sweeps from -40 to 103 LSB, so that each code is shown not to depend on the other channel. The reset test drives a second controller whose inputs (CLK, RST_N, GAIN, COMP and COMP_Q) are all unknown, asserts reset, and counts the output bits still X or Z, first with the clock stopped and then with it running.
 
-The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt of commit a69dbc0, where the file was added, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
+The four servo currents (both stages of both models) are sampled half a model step after every step, and each must be exactly zero whenever SHORT is high or DCOC_EN is low, with one step allowed for a change of either line to reach the models. Every calibration checks that none of its samples was off zero, and every case run with DCOC_EN low checks the servos at zero after CAL_DONE. Three cases then calibrate with DCOC_EN high from reset, at offsets about 0.4 LSB off a level. Each must find the codes found with DCOC_EN low, all four servos must run one clock after CAL_DONE and must take both outputs' offsets below half their value at CAL_DONE within 40 clocks, and they must be back at zero a step after DCOC_EN falls and a step after a reset raises SHORT. At tt the outputs fall from 10 to 15 mV at CAL_DONE to 0.1 mV or less in magnitude.
+
+The bench has no corner, so it drives the model over ranges wider than the model bench's figures at all five corners, read from `signoff sim signoff/tramp.toml model --corner CORNER` at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its base file, `tests/cases/tramp_model_tt.params`, is the model bench's file at tt of commit 062533c, where the servos, the summing-node pole and the core's zero were added to the model, and each group of cases overrides the trim LSB and the comparator's offset or delay. LSB and offsets are at core 1's input, where the trim acts.
 
 | Parameter | Driven | Model bench, five corners |
 |---|---|---|
-| Trim LSB | 0.25, 0.476 (base file) and 0.90 mV | 0.398 mV (ff_cold) to 0.542 mV (ss_hot), sign-off run of commit e54553f |
+| Trim LSB | 0.25, 0.468 (base file) and 0.90 mV | 0.398 mV (ff_cold) to 0.542 mV (ss_hot), model bench on commit f83d2c7 |
 | Core 1 offset | -71.3 to +71.7 LSB about the trim's centre, 2.3 times the trim range each way (plus or minus 18 mV at the smallest LSB, 64 mV at the largest) | 0 mV (no mismatch) |
 | Comparator offset, at the output | -20, 0 and +20 mV | 0 mV |
 | Comparator delay | 1.7 (tt) and 200 ns | 1.1 ns (ff_cold) to 3.6 ns (ss_cold), the same run |
@@ -442,11 +495,11 @@ The bench has no corner, so it drives the model over ranges wider than the model
 
 The block simulations have no mismatch, so the corners' core and comparator offsets are zero. The untrimmed sigma from the offset bench is 2.2 mV at the input, about 2.0 mV at core 1's input, and the comparator's offset is driven to four times the 5 mV sigma of the residual budget. The controller is built for one trim sign, fixed by the DAC's wiring, so the bench runs +1 only and checks that its base file has it.
 
-`signoff sim signoff/tramp.toml logic` on commit 8adf73a runs 1,736 checks in about a minute and gives failures = 0 and reset_unknowns = 0 over the 46 output bits. With the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the I channel's comparator polarity taken the wrong way round) the same command gives failures = 329, and with `tests/faults/ctrl_trim_q_from_comp_i.patch` (the Q trim register fed from COMP) failures = 294. The sign-off run's fault check applies both.
+`signoff sim signoff/tramp.toml logic` on commit f83d2c7 runs 2,793 checks in 83 s of CPU and gives failures = 0 and reset_unknowns = 0 over the 47 output bits, where commit 16a1c60 ran 2,342. A scratch copy of the model whose servos ignore SHORT failed 10 of the new checks (not a planted fault of the project). On commit 8adf73a, with 1,736 checks, the planted fault `tests/faults/ctrl_comparator_polarity.patch` (the I channel's comparator polarity taken the wrong way round) gave failures = 329, and `tests/faults/ctrl_trim_q_from_comp_i.patch` (the Q trim register fed from COMP) failures = 294. The sign-off run's fault check applies both, and they were not run again with the servo checks.
 
 ### Calibration and spectrum
 
-Two records run on the model outside CI, as `make record-calibration` and `make record-spectrum` with `CORNER=tt` unless another corner is given. Each first runs `signoff sim signoff/tramp.toml model --corner CORNER --out build/records/model_CORNER` for the parameters. The figures below come from those commands at tt and ss_hot on commit 8069b3e, whose model and model bench are those of the sign-off run.
+Two records run on the model outside CI, as `make record-calibration` and `make record-spectrum` with `CORNER=tt` unless another corner is given. Each first runs `signoff sim signoff/tramp.toml model --corner CORNER --out build/records/model_CORNER` for the parameters. The figures below come from those commands at tt and ss_hot on commit 8069b3e, whose model and model bench are those of the sign-off run. They were not taken again after the servos, the summing-node pole and the core's zero were added to the model. Both scripts draw their plots with matplotlib unconditionally, and matplotlib is not installed on this machine, so neither record runs here as it stands.
 
 The calibration record (`scripts/record_calibration.py`, testbench `benches/record_calibration_tb.sv`) draws 1,000 input offsets from a normal distribution of 2.2 mV sigma with seed 1, plants each at core 1's input as the offset times (1 - tap1_7), lets the controller calibrate, and reads the residual at code 14 as the model's output over its DC gain. It runs at a 10 ns model step, which gave the same codes and residuals as 5 ns over 40 runs. The model has no comparator offset or noise, so the residual is the trim's quantization alone.
 
@@ -486,4 +539,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block and the pair's splitter are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection meets its 40 dB stretch rows by 0.86 dB in the sign-off samples, and another sample set can miss them (see I/Q pair). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch, noise or bandwidth figure of its own. The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block and the pair's splitter are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection meets its 40 dB stretch rows by 0.86 dB in the sign-off samples, and another sample set can miss them (see I/Q pair). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch or noise. Its bandwidth lies 6.6 to 8.0% below the transistors' at code 14, because the strings' own capacitance is not in it, and its servos have no offset, no current limit and one corner's figures within a run (see Model). The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.

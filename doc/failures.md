@@ -195,6 +195,14 @@ The first model took the core's open-loop gain from one DC transfer under the st
 
 Fitted at the loop crossover, the core's open loop shows more than 92 degrees of phase margin, because the nulling resistor's zero leads, so two poles with the measured gain have no solution. Fix: the bench puts p2 three decades above the crossover, and the datasheet says that the model's bandwidth is not a figure.
 
+## Model bench: gain deck without the servo's control lines
+
+The servo's placement gave `benches/static_controls.spice` the lines DCOC_EN and DCOC_FAST, set from the parameters dcoc_en and dcoc_fast, and the model bench's `gain.cir` defined neither. ngspice stopped on the undefined parameters, so the bench gave no figure at any corner (run at tt on commit 16a1c60). Fix: `gain.cir` sets both to 0, the servos off, as every bench of the locked rows does.
+
+## Model: bandwidth without the core's zero and stage 1's load
+
+With the summing node's pole added to the model, a frequency-domain evaluation of the model's equations with the bench's parameters at tt put the model's bandwidth 28 to 50% above the transistors'. Without that pole it lay from 28% below them at code 0 to 17% above them at code 14. Two things were missing. The core's nulling zero leads below its output pole, and the fit at the crossover had dropped it along with the second pole, so the core's response from 1 to 100 MHz is now fitted with one zero and two poles. Stage 1's core was also taken under its load at code 14 for every code, 4.3 kohm where codes 0 to 7 see 15.8 kohm (tt). Fix: core_ac.cir runs core 1 under its load at every code. The model bench then reads the model's bandwidth within 3.6% of the transistors' at codes 0 to 7 and 6.6 to 8.0% below them at code 14 (model bench at five corners on commit f83d2c7). The rest is the strings' own capacitance, which the lumped pole at the summing node does not carry. Not fixed: the project row model_bandwidth holds at 10% with 2% to spare.
+
 ## Model: trim without effect in Icarus
 
 The logic bench's calibrations all ended at code 0 or 63. Icarus 13 reads `$isunknown` of a concatenation of a function's arguments as 1, so the model's trim was always 0. Fix: each argument is tested alone.
