@@ -30,7 +30,9 @@ Cloadn OUTN 0 1p
 
 .control
 * Each AC plot would otherwise hold every node, and the loop below slows down with every plot
-* kept. Saving only the outputs took this run from 8.4 s to 3.7 s at tt, with the same figures.
+* kept, so only the outputs are saved, which took the gain run from 8.4 s to 3.7 s at tt when it
+* was measured. With the servos placed the gain run takes 15 s of CPU at tt, and 30 s with the
+* bandwidth sweep.
 save v(outp) v(outn)
 
 let code = 0
