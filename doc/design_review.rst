@@ -170,5 +170,5 @@ The plan was reviewed before any design work, by reviewers who had only the spec
    * - Q-6
      - The d_cosim wrapper presented two 20-bit output vectors, and the controller with a second trim register has 46 output bits. The shim builds its bit masks as int, so a vector wider than 31 bits reads the wrong bits.
      - Wrong trims in the pair's system bench
-     - The wrapper presents 8 input bits and two 23-bit output vectors.
-     - iq_system reads each channel's trim back as its own code (27 and 28, 32 and 30, 30 and 37 in the three samples at tt), the logic bench checks both codes over 1,736 checks, and the planted fault ``ctrl_trim_q_from_comp_i.patch`` (the Q trim fed from COMP) must fail logic_bench.
+     - The wrapper presents 8 input bits and two 23-bit output vectors, and with DCOC_FAST two vectors of 23 and 24 bits.
+     - iq_system reads each channel's trim back as its own code (27 and 28, 32 and 30, 30 and 37 in the three samples at tt), the logic bench checks both codes (2,793 checks with the servos' checks), and the planted fault ``ctrl_trim_q_from_comp_i.patch`` (the Q trim fed from COMP) must fail logic_bench.

@@ -87,8 +87,8 @@ xamp_sensen intn amp_cm VSS sky130_fd_pr__res_high_po w=0.35 l=401.0
 * virtual-ground side.
 xcap_p intp zero_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcap_n intn zero_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xzero_p zero_p vgn VSS sky130_fd_pr__res_high_po w=0.35 l=3.2 $ 4.1 kohm, nulls the feedthrough at tt
-xzero_n zero_n vgp VSS sky130_fd_pr__res_high_po w=0.35 l=3.2
+xzero_p zero_p vgn VSS sky130_fd_pr__res_high_po w=0.35 l=2.7 $ 3.65 kohm, the gain change balanced between ss_hot and ff_hot
+xzero_n zero_n vgp VSS sky130_fd_pr__res_high_po w=0.35 l=2.7
 
 * The integrator runs only with EN high and SHORT low, and is held at zero otherwise. The
 * integrator's nodes sit from 0.9 to 1.5 V over the corners, where an lvt PMOS with its gate
@@ -98,29 +98,37 @@ xhold_n intn short_b vgp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58
 xoff_p intp EN vgn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on with EN low
 xoff_n intn EN vgp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* input isolation
+* With EN low these open, so that the stage's signal does not drive the unbiased servo's strings
+* and switches. Driven, they took a third more Newton iterations in every transient with a
+* tone (hd3 bench at tt, 12009 against 8058). Their resistance is a few percent of the fast
+* string's shortest path.
+xiso_p SENSEP EN sense_inp VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xiso_n SENSEN EN sense_inn VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
 * input strings, weight by code
-xstring_p vgn tapp0 tapp1 tapp2 tapp3 tapp4 tapp5 tapp6 SENSEP VSS tramp_dcoc_string
-xstring_n vgp tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 SENSEN VSS tramp_dcoc_string
-xweight_p0 SENSEP tapp6 CC0 VSS tramp_dcoc_switch
-xweight_p1 SENSEP tapp5 CC1 VSS tramp_dcoc_switch
-xweight_p2 SENSEP tapp4 CC2 VSS tramp_dcoc_switch
-xweight_p3 SENSEP tapp3 CC3 VSS tramp_dcoc_switch
-xweight_p4 SENSEP tapp2 CC4 VSS tramp_dcoc_switch
-xweight_p5 SENSEP tapp1 CC5 VSS tramp_dcoc_switch
-xweight_p6 SENSEP tapp0 CC6 VSS tramp_dcoc_switch
-xweight_n0 SENSEN tapn6 CC0 VSS tramp_dcoc_switch
-xweight_n1 SENSEN tapn5 CC1 VSS tramp_dcoc_switch
-xweight_n2 SENSEN tapn4 CC2 VSS tramp_dcoc_switch
-xweight_n3 SENSEN tapn3 CC3 VSS tramp_dcoc_switch
-xweight_n4 SENSEN tapn2 CC4 VSS tramp_dcoc_switch
-xweight_n5 SENSEN tapn1 CC5 VSS tramp_dcoc_switch
-xweight_n6 SENSEN tapn0 CC6 VSS tramp_dcoc_switch
+xstring_p vgn tapp0 tapp1 tapp2 tapp3 tapp4 tapp5 tapp6 sense_inp VSS tramp_dcoc_string
+xstring_n vgp tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 sense_inn VSS tramp_dcoc_string
+xweight_p0 sense_inp tapp6 CC0 VSS tramp_dcoc_switch
+xweight_p1 sense_inp tapp5 CC1 VSS tramp_dcoc_switch
+xweight_p2 sense_inp tapp4 CC2 VSS tramp_dcoc_switch
+xweight_p3 sense_inp tapp3 CC3 VSS tramp_dcoc_switch
+xweight_p4 sense_inp tapp2 CC4 VSS tramp_dcoc_switch
+xweight_p5 sense_inp tapp1 CC5 VSS tramp_dcoc_switch
+xweight_p6 sense_inp tapp0 CC6 VSS tramp_dcoc_switch
+xweight_n0 sense_inn tapn6 CC0 VSS tramp_dcoc_switch
+xweight_n1 sense_inn tapn5 CC1 VSS tramp_dcoc_switch
+xweight_n2 sense_inn tapn4 CC2 VSS tramp_dcoc_switch
+xweight_n3 sense_inn tapn3 CC3 VSS tramp_dcoc_switch
+xweight_n4 sense_inn tapn2 CC4 VSS tramp_dcoc_switch
+xweight_n5 sense_inn tapn1 CC5 VSS tramp_dcoc_switch
+xweight_n6 sense_inn tapn0 CC6 VSS tramp_dcoc_switch
 
 * fast strings
 * A fast tap is reached through its code switch and the shared FAST switch in series.
 xfast_string_p vgn fastp0 fastp1 fastp2 fastp3 fastp4 fastp5 fastp6 fast_inp VSS tramp_dcoc_fast_string
 xfast_string_n vgp fastn0 fastn1 fastn2 fastn3 fastn4 fastn5 fastn6 fast_inn VSS tramp_dcoc_fast_string
-xfast_p SENSEP fast_inp FAST VSS tramp_dcoc_fast_enable
+xfast_p sense_inp fast_inp FAST VSS tramp_dcoc_fast_enable
 xfast_p0 fast_inp fastp6 CC0 VSS tramp_dcoc_fast_switch
 xfast_p1 fast_inp fastp5 CC1 VSS tramp_dcoc_fast_switch
 xfast_p2 fast_inp fastp4 CC2 VSS tramp_dcoc_fast_switch
@@ -128,7 +136,7 @@ xfast_p3 fast_inp fastp3 CC3 VSS tramp_dcoc_fast_switch
 xfast_p4 fast_inp fastp2 CC4 VSS tramp_dcoc_fast_switch
 xfast_p5 fast_inp fastp1 CC5 VSS tramp_dcoc_fast_switch
 xfast_p6 fast_inp fastp0 CC6 VSS tramp_dcoc_fast_switch
-xfast_n SENSEN fast_inn FAST VSS tramp_dcoc_fast_enable
+xfast_n sense_inn fast_inn FAST VSS tramp_dcoc_fast_enable
 xfast_n0 fast_inn fastn6 CC0 VSS tramp_dcoc_fast_switch
 xfast_n1 fast_inn fastn5 CC1 VSS tramp_dcoc_fast_switch
 xfast_n2 fast_inn fastn4 CC2 VSS tramp_dcoc_fast_switch

@@ -22,45 +22,54 @@ The datasheet (doc/datasheet.md) has the pins, the figures per corner and the I/
 
 ## Results
 
-Both stages of every channel simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias blocks are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 9b7cd6d with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
+Both stages of every channel simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias blocks are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 4b07b94 with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
 | gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.85 / 2.99 dB | ff_hot / ss_cold | extracted | ac bench, 5 corners |
-| bandwidth | at least 4 MHz | 7.18 MHz | ss_hot | extracted | ac bench, 5 corners |
-| bandwidth_stretch (printed only) | at least 6 MHz | 7.18 MHz, met | ss_hot | extracted | ac bench, 5 corners |
-| phase_margin | at least 45 deg | 61.9 deg | ff_hot | extracted | stb bench, 5 corners |
-| cm_phase_margin | at least 45 deg | 67.5 deg | ss_cold | extracted | stb bench, 5 corners |
+| bandwidth | at least 4 MHz | 7.17 MHz | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 7.17 MHz, met | ss_hot | extracted | ac bench, 5 corners |
+| phase_margin | at least 45 deg | 61.7 deg | ff_hot | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
+| cm_phase_margin | at least 45 deg | 66.7 deg | ss_cold | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
 | offset_residual | at most 0.6 mV | 0.32 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
 | trim_range | at most 0.25 | 0.195 | ff_cold | extracted | offset bench, 30 samples at each corner |
 | noise | at most 25 nV/rtHz | 14.5 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
-| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.4 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
+| hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.3 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
 | supply_current | at most 4.5 mA | 2.19 mA | tt | extracted | system bench, tt |
 | function_corners | at most 0.6 mV | 0.32 mV | tt sample 1 | extracted | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
 | code15_repeat | at most 0.1 dB | 0.000004 dB | tt | extracted | sweep bench, tt |
-| model_gain | at most 0.3 dB | 0.16 dB | ss_hot | model against extracted | model bench, 5 corners |
-| logic_bench | 0 failures | 0 of 1,736 checks | | model and RTL in Icarus | logic bench, I and Q models |
-| logic_reset | 0 unknown outputs | 0 of 46 bits | | RTL in Icarus | logic bench |
+| model_gain | at most 0.3 dB | 0.074 dB | ss_hot | model against extracted | model bench, 5 corners |
+| logic_bench | 0 failures | 0 of 2,793 checks | | model and RTL in Icarus | logic bench, I and Q models with their servos |
+| logic_reset | 0 unknown outputs | 0 of 47 bits | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | 0 | slow and fast | layout (sky130hd) | flow bench |
-| flow_setup, flow_hold | slack at least 0 | 197.2 ns / 0.20 ns | slow / fast | layout (sky130hd) | flow bench |
+| flow_setup, flow_hold | slack at least 0 | 195.6 ns / 0.23 ns | slow / fast | layout (sky130hd) | flow bench |
 | offset_residual_tone (project row) | at most 0.6 mV | 0.13 mV | tt | extracted | system_tone bench, tt and ss_cold |
 | switch_tap_ron (project row) | at most 1 kohm | 876 ohm | ss_cold | schematic (ladders) | switch_ron bench, 5 corners |
 | input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
 | bandwidth_input_range (project row) | at least 4 MHz | 6.70 MHz | ss_hot, source 0.1 V low | extracted | ac bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
 | bandwidth_input_range_stretch (project row, printed only) | at least 6 MHz | 6.70 MHz, met | ss_hot, source 0.1 V low | extracted | the same runs |
-| phase_margin_input_range (project row) | at least 45 deg | 70.3 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
-| cm_phase_margin_input_range (project row) | at least 45 deg | 63.9 deg | ss_cold, source 0.1 V low | extracted | the same runs |
+| phase_margin_input_range (project row) | at least 45 deg | 70.0 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| cm_phase_margin_input_range (project row) | at least 45 deg | 63.2 deg | ss_cold, source 0.1 V low | extracted | the same runs |
 | residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.28 mV (tt), 0.30 mV (3 samples a corner) | tt sample 22, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
-| model_step_min (project row) | at least 2.6 dB | 2.86 dB | ff_hot | model | model bench, 5 corners |
+| model_step_min (project row) | at least 2.6 dB | 2.85 dB | ff_hot | model | model bench, 5 corners |
+| model_bandwidth (project row) | at most 10% | 8.05% | tt, code 14 | model against extracted | model bench, 5 corners |
 | noise_input_range (project row) | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot, source 0.1 V low | extracted | noise bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
 | residual_input_range (project row) | at most 0.6 mV at code 14 | 0.24 mV | ss_cold, source 0.1 V low, sample 1 | extracted | residual bench, the same corners and sources, 3 samples each |
 | startup_pass (project row) | 1: settled, each stage's gain within 1 dB of nominal, supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup bench, 5 corners, 2 bias cases |
-| iq_image_rejection, iq_image_rejection_corners (project rows) | at least 35 dB, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | 40.9 dB (tt), 42.8 dB (3 samples a corner) | tt sample 21, ss_cold sample 2 | extracted | iq_match bench, 30 samples at tt, 3 elsewhere |
-| iq_image_rejection_stretch, iq_image_rejection_corners_stretch (project rows, printed only) | at least 40 dB | 40.9 dB, met | tt sample 21 | extracted | the same runs |
-| iq_residual, iq_residual_corners (project rows) | at most 0.6 mV at code 14, larger of the two channels | 0.22 mV (tt), 0.15 mV (other corners) | tt sample 2, ss_hot | extracted | iq_system bench, 3 samples at tt, one plain run elsewhere |
-| iq_supply_current (project row) | at most 4.5 mA, the pair | 4.42 mA | tt sample 2 | extracted | iq_system bench, 3 samples at tt |
+| iq_image_rejection, iq_image_rejection_corners (project rows) | at least 35 dB, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | 38.4 dB (tt), 39.7 dB (3 samples a corner) | tt sample 16, ss_cold sample 1 | extracted | iq_match bench, 30 samples at tt, 3 elsewhere |
+| iq_image_rejection_stretch, iq_image_rejection_corners_stretch (project rows, printed only) | at least 40 dB | 38.4 dB and 39.7 dB, missed | tt sample 16, ss_cold sample 1 | extracted | the same runs, a new sample set (see below) |
+| iq_residual, iq_residual_corners (project rows) | at most 0.6 mV at code 14, larger of the two channels | 0.24 mV (tt), 0.15 mV (other corners) | tt sample 2, ss_hot | extracted | iq_system bench, 3 samples at tt, one plain run elsewhere |
+| iq_supply_current (project row) | at most 4.5 mA, the pair | 4.35 mA | tt sample 1 | extracted | iq_system bench, 3 samples at tt |
 | startup_iq_pass (project row) | 1: both channels settled and live from the shared bias, the pair's supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup_iq bench, 5 corners, 2 bias cases |
+| dcoc_low_corner (project row) | at most 100 kHz, codes 0 to 14 | 79.2 kHz | ff_hot | extracted | dcoc_ac bench, 5 corners, loop on |
+| dcoc_gain_shift (project row) | at most 0.05 dB at 2.5 MHz, loop on against off | 0.047 dB | ff_hot, code 14 | extracted | dcoc_ac bench, 5 corners |
+| dcoc_phase_margin, dcoc_fast_phase_margin (project rows) | at least 60 deg, each servo at its stage's codes | 91.8 / 90.0 deg | ff_hot | extracted | dcoc_ac bench, 5 corners |
+| dcoc_step_code14, dcoc_step_code0 (project rows) | at most 10 mV output DC with a 10 mV source step | 2.36 mV / 0.66 mV | ff_hot / ss_cold | extracted | dcoc_step bench, 5 corners |
+| dcoc_gain_change (project row) | at most 10 mV from the settled DC, 2 us after a 12 dB change in fast mode | 0.86 mV | ss_cold | extracted | dcoc_step bench, 5 corners |
+| dcoc_output_dc (project row) | at most 10 mV at every code, loop on, trim held | 3.18 mV | tt sample 1, code 14 | extracted | residual bench, 3 samples at tt, DCOC_EN high |
+| dcoc_noise, dcoc_hd3, dcoc_iq_image_rejection (project rows) | noise change at most 1 nV/rtHz, HD3 at most -40 dBc, IRR at least 35 dB | 0.14 nV/rtHz, -79.0 dBc, 40.2 dB | tt (IRR sample 9) | extracted | noise, hd3 and iq_match benches at tt with DCOC_EN high, iq_match on 10 samples |
+| startup_dcoc_pass (project row) | 1: the start-up checks with DCOC_EN high, both integrators within 10 mV of zero until the short is released | 1 | every corner | extracted | startup bench, 5 corners |
 | core_phase_margin (drawn core alone) | at least 45 deg | 78.5 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 

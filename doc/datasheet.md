@@ -100,17 +100,17 @@ Every operating point of the whole amplifier once fell back to gmin stepping at 
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 9b7cd6d on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias blocks are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them. The subsections below that name an earlier run (commits ed4a511, 5cbe817 or e54553f) were taken before this release sized the bias chain for the I/Q pair. Against the run of ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin, 1% in bandwidth and 0.01 mV in the residual with the tone, and the supply by 0.04 mA, so those tables were not retaken.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 4b07b94 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. Every row runs the channel with its offset servos in place and DCOC_EN low unless it names the loop. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias blocks are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them. The subsections below that name an earlier run (commits ed4a511, 5cbe817 or e54553f) were taken before this release sized the bias chain for the I/Q pair. Against the run of ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin, 1% in bandwidth and 0.01 mV in the residual with the tone, and the supply by 0.04 mA, so those tables were not retaken.
 
 | Figure | Specification | Worst, extracted | Where |
 |---|---|---|---|
 | Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold |
-| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.18 MHz | ss_hot |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.17 MHz | ss_hot |
 | -3 dB bandwidth, source common mode at VDD/2 +- 0.1 V | at least 4 MHz (stretch 6, project rows) | 6.70 MHz | ss_hot, 0.1 V low |
-| Loop phase margin, both stages, every code | at least 45 deg | 61.9 deg | ff_hot |
-| Loop phase margin over the input range | at least 45 deg (project row) | 70.3 deg | ss_hot, 0.1 V high |
-| Common-mode loop phase margin | at least 45 deg | 67.5 deg | ss_cold |
-| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 63.9 deg | ss_cold, 0.1 V low |
+| Loop phase margin, both stages, every code | at least 45 deg | 61.7 deg | ff_hot |
+| Loop phase margin over the input range | at least 45 deg (project row) | 70.0 deg | ss_hot, 0.1 V high |
+| Common-mode loop phase margin | at least 45 deg | 66.7 deg | ss_cold |
+| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 63.2 deg | ss_cold, 0.1 V low |
 | Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.32 mV | tt, sample 1 |
 | Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.32 mV | tt, sample 1 |
 | Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.13 mV | tt |
@@ -119,21 +119,30 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | Untrimmed offset sigma over one-sided trim range | at most 0.25 | 0.195 | ff_cold |
 | Input noise at 2.5 MHz, code 14 | at most 25 nV/rtHz | 14.5 nV/rtHz | ss_hot |
 | Input noise, source common mode at VDD/2 +- 0.1 V | at most 25 nV/rtHz (project row) | 14.7 nV/rtHz | ss_hot, 0.1 V low |
-| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.4 dBc | ss_hot |
+| HD3 at 0.63 Vppd output, code 14 | at most -40 dBc (stretch -50) | -73.3 dBc | ss_hot |
 | Supply current after calibration | at most 4.5 mA at tt | 2.19 mA | tt |
 | Step error in the sixteen-code transient | at most 0.4 dB | 0.11 dB | tt |
 | Gain of code 15 against code 14 | at most 0.1 dB | 0.000004 dB | tt |
 | Start-up from a supply ramp, bias on time and 10 us late: settled, each stage's gain within 1 dB, supply current within 10% | startup_pass = 1 (project row) | 1 at every corner, both cases | |
 | Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold |
 | Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold |
-| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.16 dB | ss_hot |
-| Model's own smallest step | at least 2.6 dB (project row) | 2.86 dB | ff_hot |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 1,736 checks, 0 of 46 bits | Icarus |
-| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 197.2 ns, 0.20 ns | slow, fast |
-| I/Q pair: image rejection, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | at least 35 dB (stretch 40, project rows) | 40.9 dB (30 samples at tt), 42.8 dB (3 samples a corner) | tt sample 21, ss_cold sample 2 |
-| I/Q pair: larger residual of the two channels after the pair's calibration | at most 0.6 mV (project rows) | 0.22 mV (3 samples at tt), 0.15 mV (other corners) | tt sample 2, ss_hot |
-| I/Q pair: supply current | at most 4.5 mA at tt (project row) | 4.42 mA | tt sample 2 |
+| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.074 dB | ss_hot |
+| Model against transistors, -3 dB bandwidth, every code | at most 10% (project row) | 8.05% | tt |
+| Model's own smallest step | at least 2.6 dB (project row) | 2.85 dB | ff_hot |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 2,793 checks, 0 of 47 bits | Icarus |
+| Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 195.6 ns, 0.23 ns | slow, fast |
+| I/Q pair: image rejection, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | at least 35 dB (stretch 40, project rows) | 38.4 dB (30 samples at tt), 39.7 dB (3 samples a corner), stretch missed | tt sample 16, ss_cold sample 1 |
+| I/Q pair: larger residual of the two channels after the pair's calibration | at most 0.6 mV (project rows) | 0.24 mV (3 samples at tt), 0.15 mV (other corners) | tt sample 2, ss_hot |
+| I/Q pair: supply current | at most 4.5 mA at tt (project row) | 4.35 mA | tt sample 1 |
 | I/Q pair: start-up from a supply ramp, both channels live | startup_iq_pass = 1 (project row) | 1 at every corner, both cases | |
+| Offset loop: overall low corner, codes 0 to 14 | at most 100 kHz (project row) | 79.2 kHz | ff_hot |
+| Offset loop: gain change at 2.5 MHz, loop on against off | at most 0.05 dB (project row) | 0.047 dB (0.041 dB on the final circuit, see Continuous offset loop) | ff_hot, code 14 |
+| Offset loop: servo phase margin, normal and fast | at least 60 deg (project rows) | 91.8 deg, 90.0 deg | ff_hot |
+| Offset loop: output DC after a 10 mV source step, code 14, and settled at code 0 | at most 10 mV (project rows) | 2.36 mV, 0.66 mV | ff_hot, ss_cold |
+| Offset loop: output DC 2 us after a 12 dB code change in fast mode, from its settled value | at most 10 mV (project row) | 0.86 mV | ss_cold |
+| Offset loop: output DC at every code, trim held, 3 samples at tt | at most 10 mV (project row) | 3.18 mV | sample 1, code 14 |
+| Offset loop: noise change, HD3, image rejection (10 samples) at tt | at most 1 nV/rtHz, -40 dBc, at least 35 dB (project rows) | 0.14 nV/rtHz, -79.0 dBc, 40.2 dB | tt |
+| Offset loop: start-up with DCOC_EN high, integrators held | startup_dcoc_pass = 1 (project row) | 1 at every corner | |
 
 The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples after that commit are a different set, not a change of the design. With the earlier set the worst residual was 0.30 mV at tt and 0.22 mV at the other corners and trim_range 0.127, and with the present set they are 0.26 mV, 0.38 mV and 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt). The redraw with the two-finger bias diode (commit 111db33) changed the order again, and the present samples are a third set: the untrimmed sigma reads 3.2 to 3.3 mV over the corners and trim_range 0.195. On the core's schematic, whose device order did not change, the offset bench gave trim_range 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each), so the rise belongs to the samples.
 
@@ -253,7 +262,7 @@ The controller tramp_ctrl has a second comparator input and a second trim regist
 | TRIM_Q[5:0] | out | Q channel's trim, 32 in reset |
 | DCOC_FAST | out | Offset servos' fast mode, high for 8 clocks from CAL_DONE and from every change of the applied code, low in reset and during calibration |
 
-Both trims are searched in the same 38 clocks. At each trial bit both comparators decide at the same clock edge, and TRIM keeps or clears its bit from COMP while TRIM_Q does so from COMP_Q. The d_cosim wrapper now presents 8 input bits and two output vectors of 23 and 24 bits, since the shim's bit masks are int and no vector may exceed 31 bits.
+Both trims are searched in the same 38 clocks. At each trial bit both comparators decide at the same clock edge, and TRIM keeps or clears its bit from COMP while TRIM_Q does so from COMP_Q. The d_cosim wrapper presents 8 input bits and two output vectors of 23 and 24 bits, since the shim's bit masks are int and no vector may exceed 31 bits.
 
 ### Bias splitter
 
@@ -282,7 +291,7 @@ The bench iq_match runs AC of tramp_iq at 1.3, 2.5 and 3.7 MHz (the band edges a
 
 Every worst case is a tt sample (samples 17, 21 and 24). The worst IRR is 40.86 dB (tt sample 21, code 6 at 1.3 MHz, set by a gain difference of 0.157 dB), the median over the 30 samples at tt is 44.7 dB, and the worst at the other corners is 42.84 dB (ss_cold sample 2). At tt the phase difference at 3.7 MHz has a sigma of 0.33 to 0.35 degrees over the codes and the gain difference at 2.5 MHz 0.046 dB (code 0) to 0.069 dB (code 14). Both the 35 dB rows and the 40 dB stretch rows are met in this run. The stretch holds by 0.86 dB only, so another sample set can miss it.
 
-The offset servos of the continuous offset loop come last in tramp_pga, after the channel's other devices. In tramp_iq the Q channel follows the I channel's servos, so with the servos in place the Q channel's devices draw other fixed-seed values and the pair's samples are a new set, while a single channel's draws are unchanged (its residual and trim_range rows read as before). In the sign-off run of commit 31aeafe, with the servos off, the new set gave 38.44 dB at worst at tt (sample 16) and 39.72 dB at the other corners (ss_cold sample 1). The 35 dB rows are met, and both 40 dB stretch rows, which gate nothing, are missed in this set.
+The offset servos of the continuous offset loop come last in tramp_pga, after the channel's other devices. In tramp_iq the Q channel follows the I channel's servos, so with the servos in place the Q channel's devices draw other fixed-seed values and the pair's samples are a new set, while a single channel's draws are unchanged (its residual and trim_range rows read as before). In the sign-off runs of commits 31aeafe and 4b07b94, with the servos off, the new set gave 38.44 dB at worst at tt (sample 16) and 39.72 dB at the other corners (ss_cold sample 1). The 35 dB rows are met, and both 40 dB stretch rows, which gate nothing, are missed in this set.
 
 The phase difference grows linearly with frequency, because for f well below a stage's closed-loop bandwidth its phase lag is close to f over that bandwidth. At code 14 and 3.7 MHz a channel lags by 21.9 degrees at tt, 24.0 at ss_cold and 29.3 at ss_hot, so a 1% difference of both stages' crossover between the channels gives about 0.21, 0.22 and 0.26 degrees there (first order, from those lags), which alone is 54.7 dB of IRR at tt. A 1% difference between the channels' bias currents gave 0.16 degrees at tt, 0.10 at ss_cold and 0.14 at ss_hot, and a gain difference under 0.01 dB (iq_match on the schematic core, each channel fed by its own ideal source, Q 1% high). A 1% tap-ratio error is a 0.086 dB gain difference, 46 dB of IRR alone. The 35 dB rows thus allow about a 10% crossover difference or a 3.6% tap-ratio error alone, and the 40 dB stretch a 5.5% or a 2% one.
 
@@ -358,23 +367,24 @@ A differential current I into a core's X nodes acts as an input-referred voltage
 - **Integrator.** We use an active-RC integrator: a fully differential NMOS pair with lvt PMOS loads whose common mode is set through two 400 kohm resistors, 5 pF MIM capacitors, and a res_high_po input string on each side. A Gm-C integrator would load the stage outputs less, but its transconductance must span 60 to 1 over the codes and the fast mode. At the low end it runs on a fraction of a uA and slews for milliseconds after a 10 mV input step. The resistive input stays linear for any DC error, and its weight is a ratio of res_high_po pieces, like the gain itself.
 - **Weight over the codes.** The resistance from each tap of the input string to the virtual ground is 37.5 kohm times the stage's noise gain at that code (75 kohm at code 0, 457.5 kohm at code 7). The stage's CC lines switch the taps through lvt NMOS switches, so the corner stays within 10% over a stage's eight codes. The fast string is a thirteenth of the input string and is switched in by FAST through one more NMOS. The corner is never set by the injector, so the integrator's held state means the same correction current before and after a code change (design review Q-4).
 - **Injector.** An lvt NMOS pair with 9.8 kohm source resistors on a 40 uA tail gives about 85 uS, a twentieth of gm1, and its 40 uA reach about 20 mV at a core's input at tt. lvt PMOS sources put the pair's mean current back into X, so the loop leaves the core's common mode alone.
-- **Feedthrough.** At 2.5 MHz the stage's own signal reaches the injector in phase through the integrating capacitor, a real loop gain of about the corner over gm/C. A 4.1 kohm resistor in series with each capacitor, near 1/gm of the integrator's amplifier, cancels most of it, and the amplifier runs at 40 uA.
+- **Feedthrough.** At 2.5 MHz the stage's own signal reaches the injector in phase through the integrating capacitor, a real loop gain of about the corner over gm/C. A 3.65 kohm resistor in series with each capacitor, near 1/gm of the integrator's amplifier, cancels most of it, and the amplifier runs at 40 uA.
+- **Isolation.** With DCOC_EN low an NMOS switch on each sense input opens, so the stage's signal does not drive the unbiased servo. Driven, the servo took a third more Newton iterations in every transient with a tone.
 - **Mode and hold.** PMOS switches across the capacitors hold the integrator at zero, one pair on SHORT and one on DCOC_EN. With DCOC_EN low every tail is cut from the core's bias line and every node of the servo is tied to a rail.
-- **Supply.** Both servos of a channel draw 0.17 mA with the loop on (2.358 mA against 2.191 mA for the channel in the reset state, startup bench at tt) and nothing with DCOC_EN low.
+- **Supply.** Both servos of a channel draw 0.17 mA at tt with the loop on (2.358 mA against 2.191 mA for the channel in the reset state, startup bench), 0.09 mA at ss_cold and 0.18 mA at ff_hot, and nothing with DCOC_EN low.
 
 ### Figures
 
-Extracted, from the sign-off run of commit 31aeafe (plain runs at the five corners unless stated). Each servo's corner is the unity crossing of its loop gain, read with a probe in its sense line on the channel placed leaf by leaf as tramp_pga places it (bench dcoc_ac).
+Extracted, plain runs at the five corners. The table comes from `signoff sim signoff/tramp.toml dcoc_ac` on the final circuit (the commit after 4b07b94, with the isolation switches and the 3.65 kohm zero resistors), the other figures of this section from the sign-off run of commit 4b07b94, which had neither. Each servo's corner is the unity crossing of its loop gain, read with a probe in its sense line on the channel placed leaf by leaf as tramp_pga places it (bench dcoc_ac).
 
 | Corner | Servo corner, normal (kHz) | Servo corner, fast (kHz) | Overall low corner, codes 0 to 14 (kHz) | Gain change at 2.5 MHz, loop on against off, worst code (dB) | Servo phase margin, normal / fast (deg) |
 |---|---|---|---|---|---|
-| tt | 28.6 to 30.9 | 232 to 386 | 47.2 to 56.1 | 0.015 | 92.1 / 91.3 |
-| ss_cold | 16.5 to 18.7 | 138 to 231 | 28.4 to 34.3 | 0.015 | 93.1 / 92.9 |
-| ss_hot | 21.0 to 23.7 | 165 to 289 | 34.5 to 41.3 | 0.028 | 92.4 / 91.5 |
-| ff_cold | 38.2 to 40.9 | 320 to 525 | 62.9 to 75.2 | 0.012 | 92.0 / 91.2 |
-| ff_hot | 39.4 to 42.4 | 306 to 532 | 64.2 to 79.2 | 0.047 | 91.8 / 90.0 |
+| tt | 28.3 to 30.9 | 223 to 384 | 47.2 to 56.0 | 0.023 | 92.1 / 90.9 |
+| ss_cold | 16.0 to 18.6 | 126 to 229 | 28.4 to 34.2 | 0.020 | 93.1 / 92.7 |
+| ss_hot | 20.4 to 23.7 | 151 to 286 | 34.5 to 41.0 | 0.034 | 92.3 / 91.2 |
+| ff_cold | 38.0 to 40.8 | 314 to 522 | 62.9 to 75.1 | 0.019 | 92.0 / 90.9 |
+| ff_hot | 39.2 to 42.6 | 299 to 529 | 64.2 to 79.0 | 0.041 | 91.8 / 89.7 |
 
-The limits are the project's: a low corner of at most 100 kHz, a gain change of at most 0.05 dB and a margin of at least 60 degrees, in both modes. The fast corner is 7.8 to 12.8 times the normal one, lowest at a stage's code 0, where the switches' resistance weighs most. The largest gain change, 0.047 dB at ff_hot and code 14, is within 0.003 dB of its limit. It is the injector's presence on X at that corner, which the feedthrough's cancellation, tuned at tt, does not follow.
+The limits are the project's: a low corner of at most 100 kHz, a gain change of at most 0.05 dB and a margin of at least 60 degrees, in both modes. The fast corner is 7.4 to 12.8 times the normal one, lowest at a stage's code 0, where the switches' resistance weighs most. The largest gain change is 0.041 dB at ff_hot and code 14, negative there and positive at the other corners. At ff_hot the injector's presence on X lowers the gain, and the feedthrough through the capacitor raises it everywhere. The zero resistor of 3.65 kohm balances the two between ss_hot (0.034 dB) and ff_hot. With 4.1 kohm ff_hot reached 0.050 dB.
 
 The step bench dcoc_step starts from the settled state at code 14, applies a 10 mV differential step at the source EMF with DCOC_FAST high for 6 us, then changes the code from 14 to 10 (12 dB) with DCOC_FAST high for the controller's 2 us. The settled states come from operating points of the same deck.
 
@@ -390,7 +400,7 @@ The limit of each is 10 mV. With the step held, stage 1's output settles near -4
 
 ### In band, noise and image rejection
 
-At tt with the loop on, from the same run:
+At tt with the loop on, from the same run of 4b07b94:
 
 | Figure | Loop off | Loop on | Project limit | Run |
 |---|---|---|---|---|
@@ -409,11 +419,11 @@ The loop-off noise and HD3 are the same decks' figures with DCOC_EN low in the s
 
 At 1.3 MHz each servo leads by about 1.3 degrees at tt (by calculation from its corner), and the difference between the I and Q servos' corners adds to the pair's phase difference. Sample by sample over samples 1 to 10, the worst image rejection moved by -0.09 to +0.52 dB with the loop on (design review Q-5).
 
-Start-up with DCOC_EN high (project row startup_dcoc_pass, every corner): both integrators stay within 0.07 mV (tt) to 3.4 mV (ss_cold) of zero from the supply's arrival until the short is released, against a 10 mV bound, and the channel comes up live. Each stage's gain is read from the source step in two windows 100 to 300 ns after it and taken back to the step's edge, because the servos' droop alone moved it by 0.34 dB at ff_hot in one window.
+Start-up with DCOC_EN high (project row startup_dcoc_pass, every corner, run of 4b07b94): both integrators stay within 0.006 mV (ff_cold) to 3.4 mV (ss_cold) of zero from the supply's arrival until the short is released, against a 10 mV bound, and the channel comes up live. Each stage's gain is read from the source step in two windows 100 to 300 ns after it and taken back to the step's edge, because the servos' droop alone moved it by 0.34 dB at ff_hot in one window.
 
 ### Run time
 
-One run of each new bench at tt took, from deck to last log line in the sign-off run with eight runs side by side: dcoc_ac 66 s (15 codes, an AC sweep with the loop off, one with it on and two or three loop-gain sweeps a code), dcoc_step 30 s, and a startup run with the loop on 26 s. Alone, three dcoc_step runs took 53 s of CPU. With the loop off, the servos add about 15% to every transient of a channel (the system bench's transient analysis took 28.2 s against 23.9 s without the servos, one ngspice run each) and 9% to iq_match (27.4 s against 25.2 s).
+One run of each new bench at tt took, from deck to last log line in the sign-off run of 31aeafe with eight runs side by side: dcoc_ac 66 s (15 codes, an AC sweep with the loop off, one with it on and two or three loop-gain sweeps a code), dcoc_step 30 s, and a startup run with the loop on 26 s. Alone, three dcoc_step runs took 53 s of CPU. With the loop off, the servos add about 15% to every transient of a channel (the system bench's transient analysis took 28.2 s against 23.9 s without the servos, one ngspice run each) and 9% to iq_match (27.4 s against 25.2 s).
 
 ## Crossings
 
@@ -626,4 +636,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block, the pair's splitter and the offset servo are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection misses its 40 dB stretch rows in the present sample set (38.44 dB at tt), after meeting them by 0.86 dB in the set before the servos (see I/Q pair). The offset servo's gain change at 2.5 MHz reaches 0.047 dB at ff_hot against a 0.05 dB limit (see Continuous offset loop). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch or noise. Its bandwidth lies 6.6 to 8.0% below the transistors' at code 14, because the strings' own capacitance is not in it, and its servos have no offset, no current limit and one corner's figures within a run (see Model). The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block, the pair's splitter and the offset servo are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection misses its 40 dB stretch rows in the present sample set (38.44 dB at tt), after meeting them by 0.86 dB in the set before the servos (see I/Q pair). The offset servo's gain change at 2.5 MHz reaches 0.041 dB at ff_hot against a 0.05 dB limit (see Continuous offset loop). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch or noise. Its bandwidth lies 6.6 to 8.0% below the transistors' at code 14, because the strings' own capacitance is not in it, and its servos have no offset, no current limit and one corner's figures within a run (see Model). The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.

@@ -270,8 +270,9 @@ The servo tramp_dcoc went through these failures before the version in `spice/tr
 
 - **Internal nets named like the ports.** The first netlist buffered the code lines into nets called cc0 to cc6 and FAST into fast. SPICE names are not case-sensitive, so these were the ports CC0 to CC6 and FAST themselves: each pair of inverters became a latch on the controller's line, fighting the bench's 1 kohm driver. At tt, ss_hot and ff_hot the fast mode was on with DCOC_FAST low (a servo crossover of 232 kHz in normal mode at tt), and the operating points fell back to gmin stepping. Fix: the code lines and FAST now drive the switch gates directly, with no internal copy, and no internal net shares a port's name.
 - **Common-mode current of the injector.** An NMOS injector alone sinks its 40 uA tail from the X nodes. With the loop on, the core's CMFB let both stage outputs rise by 75 mV (tt, code 0). Fix: PMOS sources put the mean current back. At W/L 0.5 they sat in triode at ff_hot and gave 14.5 uA against 19.3 uA, and at 2 um length their conductance moved the gain at 2.5 MHz by 0.03 dB a stage at ff_hot; they are now lvt, 32/4 um.
-- **Feedthrough of the integrating capacitor.** With 10 pF and the amplifier's gm near 0.2 mS, the stage output's 2.5 MHz signal reached the injector through the capacitor in phase, a real loop gain of about the corner over gm/C. The gain at 2.5 MHz rose by 0.15 dB at code 0 with the loop on (tt). Fix: 5 pF, twice the amplifier's current, and a 4.1 kohm resistor in series with each capacitor, near 1/gm, which cancels the feedthrough. The largest shift left is 0.047 dB at ff_hot, code 14 (the row's limit is 0.05 dB).
+- **Feedthrough of the integrating capacitor.** With 10 pF and the amplifier's gm near 0.2 mS, the stage output's 2.5 MHz signal reached the injector through the capacitor in phase, a real loop gain of about the corner over gm/C. The gain at 2.5 MHz rose by 0.15 dB at code 0 with the loop on (tt). Fix: 5 pF, twice the amplifier's current, and a 4.1 kohm resistor in series with each capacitor, near 1/gm, which cancels the feedthrough. With 4.1 kohm the largest shift left was 0.047 dB at ff_hot, code 14, and 0.050 dB once the isolation switches below were in; 3.65 kohm balances ss_hot (0.034 dB) against ff_hot (0.041 dB).
 - **A NAND for the hold.** Holding the integrator by one switch pair driven from NAND(EN, not SHORT) made the operating points with the loop on fall back to gmin stepping at ff_hot and ff_cold. Fix: two switch pairs, one on SHORT and one on EN.
 - **Device count in every transient.** The first servo had transmission gates and two inverters on every code line, about 120 MOSFETs. With the loop off it made the system bench take 50 to 60 s of CPU against 31 s without the servos (tt, one ngspice run each, same deck). Fix: NMOS weight and fast switches near VDD/2, PMOS hold switches, inverters on EN and SHORT only, 57 MOSFETs. The system bench then took 28.2 s of transient analysis against 23.9 s without the servos.
 - **Nodesets in the leaf.** Nodesets on the servo's string nodes, written inside the subcircuit, made the operating points with the loop on converge at every corner, but ngspice spent 2.4 times as long on iq_match (62.7 s against 25.2 s without the servos, 136 nodesets in the pair) even with the loop off, and as long again with literal values or with the same nodesets written in the deck. Fix: no nodesets in the leaf. With EN low every node of the unbiased servo is tied to a rail, so the pair's iq_match took 27.4 s. The two benches that run the loop, dcoc_ac and dcoc_step, start each servo's virtual grounds and outputs at mid-supply in the deck.
 - **The step bench's fast window.** With 2 us of fast mode after the 10 mV step at code 14, the output was still 32 mV (tt) and 42 mV (ss_cold) off before the code change, because the two servos settle in cascade and each first reaches its integrating amplifier's finite gain (stage 1's output stays near -4.7 mV with the step held). Fix: the step's fast window is 6 us, five of servo 1's fast time constants at ss_cold. The code change keeps the controller's 2 us.
+- **The disabled servo driven by the stage's signal.** With DCOC_EN low the strings still hung on the stage output, so the tone drove the unbiased servo's strings, switches and integrator nodes. The hd3 bench at tt then took 12,009 Newton iterations against 8,043 without the servos, over the same 4,008 time points, and `.ci/run` of commit 4b07b94 took 204 minutes of user CPU on 8 cores. Removing the switches, the strings, the injector or the integrator alone left the count near 12,000. Fix: an NMOS on each sense input, gated by DCOC_EN, isolates the servo when it is off (8,058 iterations).
