@@ -131,7 +131,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The recorded CI runs of the last landing took 159 to 208 CPU-minutes, ten minutes of them in the stability bench at ff_cold, where every operating point fell back to gmin stepping, and the Q channel and the offset loop add benches. A 2-core machine must end CI within 120 minutes.
      - Blocks CI on a 2-core machine
      - Logic gates are started at their rails, and the NMOS of the static gates that set a state (the ladders' tap and short drivers, the trim DAC's gate drive and the bank's gate drive in the drawn core) are 0.18 um long, because at 0.15 um Newton two-cycles on them at ff and -40 C. The comparator's clocked gates stay at 0.15 um. No operating point of the ac, residual, noise, hd3, model or stability benches falls back at any corner. Benches save only the vectors they read, the noise breakdown uses a sorted lookup, and the hd3 bench settles for 4.0 us.
-     - The whole ``.ci/run`` time, wall and CPU, in the README, and the CPU time of one run of each new bench in the datasheet (I/Q pair, Run time): iq_match 18.3 s, iq_system 54.5 s, startup_iq 34 and 52 s at tt. The pair's benches run 30 samples at tt and 3 elsewhere (iq_match) and 3 samples at tt with one plain run elsewhere (iq_system). The start-up benches (``startup``, ``startup_iq``) show the power-up at every corner from a supply ramp.
+     - The whole ``.ci/run`` time, wall and CPU, in the README, and the CPU time of one run of each new bench in the datasheet (I/Q pair, Run time, and Continuous offset loop, Run time): iq_match 18.3 s, iq_system 54.5 s, startup_iq 34 and 52 s at tt. With the offset servos the run of commit 21a3fa5 took 214.4 CPU-minutes on this machine, above the 200 allowed, and the README says what part belongs to the machine and what to the servos. The pair's benches run 30 samples at tt and 3 elsewhere (iq_match) and 3 samples at tt with one plain run elsewhere (iq_system). The start-up benches (``startup``, ``startup_iq``) show the power-up at every corner from a supply ramp.
    * - Q-3
      - The servos sense the stage outputs and inject at the X nodes, inside tramp_pga. Kept outside with tramp_pga unchanged, the locked rows would judge a netlist that is not the channel that ships, and the stability bench, which builds its stages around bare cores, would never see the servo's load on X and on the outputs.
      - Rows judge another netlist
@@ -141,7 +141,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - With the injector switched by the CC lines, a 12 dB code change multiplies the held correction by about 3.2 and steps the output by about 80 mV, and a tenfold injector in fast mode drives stage 1's output near 1 V.
      - Output steps at every code change
      - The injector's transconductance is fixed. The corner follows the code through the integrator's input string, tapped by the CC lines at 37.5 kohm times the stage's noise gain, and the fast mode adds a parallel string of a thirteenth of it.
-     - Project rows dcoc_gain_change (output DC 2 us after a 12 dB code change in fast mode, within 0.9 mV of its settled value at every corner, limit 10 mV), dcoc_step_code14 and dcoc_step_code0 (bench dcoc_step), and dcoc_low_corner, dcoc_gain_shift and the margins in both modes (bench dcoc_ac).
+     - Project rows dcoc_gain_change (output DC 2 us after a 12 dB code change in fast mode, within 0.95 mV of its settled value at every corner, limit 10 mV), dcoc_step_code14 and dcoc_step_code0 (bench dcoc_step), and dcoc_low_corner, dcoc_gain_shift and the margins in both modes (bench dcoc_ac).
    * - RV-11
      - The start-up bench ran in no row, and it passed when MIDP, MIDN, OUTP and OUTN ended within 0.1 V of VDD/2. The ladders pull an unbiased stage's outputs to the source's VDD/2, so with stage 1's bias pin on a net that nothing drives it still printed startup_pass = 1 at tt (stage 1's common mode 0.917 V, differential 0.00001 mV). Its settling time was the supply ramp entering that band, and the bias always rose with the supply.
      - Start-up not shown
@@ -166,7 +166,7 @@ The plan was reviewed before any design work, by reviewers who had only the spec
      - The plan measured the pair at 1.5 and 3.5 MHz, inside the signal's band of about 1.3 to 3.7 MHz, where the phase difference is largest at the upper edge, and with no servo.
      - Image rejection not shown at the band edges
      - iq_match runs at 1.3, 2.5 and 3.7 MHz at every code, with the loop off and, with DCOC_EN high, on. With the loop off the worst case falls at 3.7 MHz at 14 of the 15 codes. The servos' corners are 29 to 31 kHz a stage at tt, so each leads by about 1.3 degrees at 1.3 MHz.
-     - The iq_match rows at every code and the three frequencies, and project row dcoc_iq_image_rejection (iq_match with DCOC_EN high, 10 samples at tt): 40.16 dB at worst against 40.12 dB with the loop off on the same samples.
+     - The iq_match rows at every code and the three frequencies, and project row dcoc_iq_image_rejection (iq_match with DCOC_EN high, 10 samples at tt): 39.51 dB at worst against 39.40 dB with the loop off on the same samples.
    * - Q-6
      - The d_cosim wrapper presented two 20-bit output vectors, and the controller with a second trim register has 46 output bits. The shim builds its bit masks as int, so a vector wider than 31 bits reads the wrong bits.
      - Wrong trims in the pair's system bench

@@ -22,24 +22,24 @@ The datasheet (doc/datasheet.md) has the pins, the figures per corner and the I/
 
 ## Results
 
-Both stages of every channel simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias blocks are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 4b07b94 with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
+Both stages of every channel simulate the drawn tramp_core, extracted by Magic with capacitance only (view "extracted"); the ladders, the trim DAC, the comparator and the bias blocks are their hand-written netlists with junction areas and estimated wire loads. Every figure in the table comes from `make check` run by `.ci/run` on a clean clone of commit 21a3fa5 with an empty HOME: `signoff run signoff/tramp.toml` (five corners, fixed-seed mismatch where a row asks for it) and `signoff run signoff/tramp_core.toml`, whose tables are left in `build/signoff/*/spec/table.md`. Both ended in SIGNOFF PASS. The report of tramp.toml labels its analog rows "met on the schematic" while any leaf is simulated from its netlist, and its notes list those leaves, which do not include tramp_core.
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
 | gain_step_min, gain_step_max | 2.6 to 3.4 dB | 2.85 / 2.99 dB | ff_hot / ss_cold | extracted | ac bench, 5 corners |
-| bandwidth | at least 4 MHz | 7.17 MHz | ss_hot | extracted | ac bench, 5 corners |
-| bandwidth_stretch (printed only) | at least 6 MHz | 7.17 MHz, met | ss_hot | extracted | ac bench, 5 corners |
-| phase_margin | at least 45 deg | 61.7 deg | ff_hot | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
-| cm_phase_margin | at least 45 deg | 66.7 deg | ss_cold | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
-| offset_residual | at most 0.6 mV | 0.32 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
+| bandwidth | at least 4 MHz | 7.18 MHz | ss_hot | extracted | ac bench, 5 corners |
+| bandwidth_stretch (printed only) | at least 6 MHz | 7.18 MHz, met | ss_hot | extracted | ac bench, 5 corners |
+| phase_margin | at least 45 deg | 61.8 deg | ff_hot | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
+| cm_phase_margin | at least 45 deg | 67.0 deg | ss_cold | extracted | stb bench, 5 corners, servos' loads on X and the outputs |
+| offset_residual | at most 0.6 mV | 0.33 mV | tt, worst of 30 samples | extracted | system bench, 30 mismatch samples |
 | trim_range | at most 0.25 | 0.195 | ff_cold | extracted | offset bench, 30 samples at each corner |
 | noise | at most 25 nV/rtHz | 14.5 nV/rtHz | ss_hot | extracted | noise bench, 5 corners |
 | hd3, hd3_stretch, hd3_swing | -40 dBc (stretch -50) at 0.6 Vppd | -73.3 dBc at 0.63 Vppd | ss_hot | extracted | hd3 bench, 5 corners |
 | supply_current | at most 4.5 mA | 2.19 mA | tt | extracted | system bench, tt |
-| function_corners | at most 0.6 mV | 0.32 mV | tt sample 1 | extracted | system bench, 3 samples at each corner |
+| function_corners | at most 0.6 mV | 0.33 mV | tt sample 1 | extracted | system bench, 3 samples at each corner |
 | function_typical | at most 0.4 dB | 0.11 dB | tt | extracted | sweep bench, tt |
 | code15_repeat | at most 0.1 dB | 0.000004 dB | tt | extracted | sweep bench, tt |
-| model_gain | at most 0.3 dB | 0.074 dB | ss_hot | model against extracted | model bench, 5 corners |
+| model_gain | at most 0.3 dB | 0.077 dB | ss_hot | model against extracted | model bench, 5 corners |
 | logic_bench | 0 failures | 0 of 2,793 checks | | model and RTL in Icarus | logic bench, I and Q models with their servos |
 | logic_reset | 0 unknown outputs | 0 of 47 bits | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | 0 | slow and fast | layout (sky130hd) | flow bench |
@@ -49,39 +49,39 @@ Both stages of every channel simulate the drawn tramp_core, extracted by Magic w
 | input_short_pass (project row) | at most 3% | 2.7% | ss_cold | schematic (ladder) | switch_ron bench, 5 corners |
 | bandwidth_input_range (project row) | at least 4 MHz | 6.70 MHz | ss_hot, source 0.1 V low | extracted | ac bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
 | bandwidth_input_range_stretch (project row, printed only) | at least 6 MHz | 6.70 MHz, met | ss_hot, source 0.1 V low | extracted | the same runs |
-| phase_margin_input_range (project row) | at least 45 deg | 70.0 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
-| cm_phase_margin_input_range (project row) | at least 45 deg | 63.2 deg | ss_cold, source 0.1 V low | extracted | the same runs |
+| phase_margin_input_range (project row) | at least 45 deg | 70.2 deg | ss_hot, source 0.1 V high | extracted | stb bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
+| cm_phase_margin_input_range (project row) | at least 45 deg | 63.4 deg | ss_cold, source 0.1 V low | extracted | the same runs |
 | residual_search, residual_search_corners (project rows) | at most 0.6 mV at code 14 | 0.28 mV (tt), 0.30 mV (3 samples a corner) | tt sample 22, ff_hot sample 1 | extracted | residual bench, 30 samples at tt, 3 elsewhere |
 | model_step_min (project row) | at least 2.6 dB | 2.85 dB | ff_hot | model | model bench, 5 corners |
-| model_bandwidth (project row) | at most 10% | 8.05% | tt, code 14 | model against extracted | model bench, 5 corners |
+| model_bandwidth (project row) | at most 10% | 8.07% | tt, code 14 | model against extracted | model bench, 5 corners |
 | noise_input_range (project row) | at most 25 nV/rtHz | 14.7 nV/rtHz | ss_hot, source 0.1 V low | extracted | noise bench, ss_cold and ss_hot, source 0.1 V below and above VDD/2 |
 | residual_input_range (project row) | at most 0.6 mV at code 14 | 0.24 mV | ss_cold, source 0.1 V low, sample 1 | extracted | residual bench, the same corners and sources, 3 samples each |
 | startup_pass (project row) | 1: settled, each stage's gain within 1 dB of nominal, supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup bench, 5 corners, 2 bias cases |
-| iq_image_rejection, iq_image_rejection_corners (project rows) | at least 35 dB, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | 38.4 dB (tt), 39.7 dB (3 samples a corner) | tt sample 16, ss_cold sample 1 | extracted | iq_match bench, 30 samples at tt, 3 elsewhere |
-| iq_image_rejection_stretch, iq_image_rejection_corners_stretch (project rows, printed only) | at least 40 dB | 38.4 dB and 39.7 dB, missed | tt sample 16, ss_cold sample 1 | extracted | the same runs, a new sample set (see below) |
-| iq_residual, iq_residual_corners (project rows) | at most 0.6 mV at code 14, larger of the two channels | 0.24 mV (tt), 0.15 mV (other corners) | tt sample 2, ss_hot | extracted | iq_system bench, 3 samples at tt, one plain run elsewhere |
-| iq_supply_current (project row) | at most 4.5 mA, the pair | 4.35 mA | tt sample 1 | extracted | iq_system bench, 3 samples at tt |
+| iq_image_rejection, iq_image_rejection_corners (project rows) | at least 35 dB, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | 39.4 dB (tt), 38.9 dB (3 samples a corner) | tt sample 1, ss_cold sample 1 | extracted | iq_match bench, 30 samples at tt, 3 elsewhere |
+| iq_image_rejection_stretch, iq_image_rejection_corners_stretch (project rows, printed only) | at least 40 dB | 39.4 dB and 38.9 dB, missed | tt sample 1, ss_cold sample 1 | extracted | the same runs, a new sample set (see below) |
+| iq_residual, iq_residual_corners (project rows) | at most 0.6 mV at code 14, larger of the two channels | 0.21 mV (tt), 0.15 mV (other corners) | tt sample 3, ss_hot | extracted | iq_system bench, 3 samples at tt, one plain run elsewhere |
+| iq_supply_current (project row) | at most 4.5 mA, the pair | 4.36 mA | tt sample 3 | extracted | iq_system bench, 3 samples at tt |
 | startup_iq_pass (project row) | 1: both channels settled and live from the shared bias, the pair's supply current within 10% of the operating point | 1 | every corner, bias on time and 10 us late | extracted | startup_iq bench, 5 corners, 2 bias cases |
-| dcoc_low_corner (project row) | at most 100 kHz, codes 0 to 14 | 79.2 kHz | ff_hot | extracted | dcoc_ac bench, 5 corners, loop on |
-| dcoc_gain_shift (project row) | at most 0.05 dB at 2.5 MHz, loop on against off | 0.047 dB | ff_hot, code 14 | extracted | dcoc_ac bench, 5 corners |
-| dcoc_phase_margin, dcoc_fast_phase_margin (project rows) | at least 60 deg, each servo at its stage's codes | 91.8 / 90.0 deg | ff_hot | extracted | dcoc_ac bench, 5 corners |
-| dcoc_step_code14, dcoc_step_code0 (project rows) | at most 10 mV output DC with a 10 mV source step | 2.36 mV / 0.66 mV | ff_hot / ss_cold | extracted | dcoc_step bench, 5 corners |
-| dcoc_gain_change (project row) | at most 10 mV from the settled DC, 2 us after a 12 dB change in fast mode | 0.86 mV | ss_cold | extracted | dcoc_step bench, 5 corners |
-| dcoc_output_dc (project row) | at most 10 mV at every code, loop on, trim held | 3.18 mV | tt sample 1, code 14 | extracted | residual bench, 3 samples at tt, DCOC_EN high |
-| dcoc_noise, dcoc_hd3, dcoc_iq_image_rejection (project rows) | noise change at most 1 nV/rtHz, HD3 at most -40 dBc, IRR at least 35 dB | 0.14 nV/rtHz, -79.0 dBc, 40.2 dB | tt (IRR sample 9) | extracted | noise, hd3 and iq_match benches at tt with DCOC_EN high, iq_match on 10 samples |
+| dcoc_low_corner (project row) | at most 100 kHz, codes 0 to 14 | 79.0 kHz | ff_hot | extracted | dcoc_ac bench, 5 corners, loop on |
+| dcoc_gain_shift (project row) | at most 0.05 dB at 2.5 MHz, loop on against off | 0.041 dB | ff_hot, code 14 | extracted | dcoc_ac bench, 5 corners |
+| dcoc_phase_margin, dcoc_fast_phase_margin (project rows) | at least 60 deg, each servo at its stage's codes | 91.8 / 89.7 deg | ff_hot | extracted | dcoc_ac bench, 5 corners |
+| dcoc_step_code14, dcoc_step_code0 (project rows) | at most 10 mV output DC with a 10 mV source step | 2.66 mV / 0.66 mV | ss_cold / ss_cold | extracted | dcoc_step bench, 5 corners |
+| dcoc_gain_change (project row) | at most 10 mV from the settled DC, 2 us after a 12 dB change in fast mode | 0.94 mV | ss_cold | extracted | dcoc_step bench, 5 corners |
+| dcoc_output_dc (project row) | at most 10 mV at every code, loop on, trim held | 3.43 mV | tt sample 2 | extracted | residual bench, 3 samples at tt, DCOC_EN high |
+| dcoc_noise, dcoc_hd3, dcoc_iq_image_rejection (project rows) | noise change at most 1 nV/rtHz, HD3 at most -40 dBc, IRR at least 35 dB | 0.14 nV/rtHz, -79.1 dBc, 39.5 dB | tt (IRR sample 1) | extracted | noise, hd3 and iq_match benches at tt with DCOC_EN high, iq_match on 10 samples |
 | startup_dcoc_pass (project row) | 1: the start-up checks with DCOC_EN high, both integrators within 10 mV of zero until the short is released | 1 | every corner | extracted | startup bench, 5 corners |
 | core_phase_margin (drawn core alone) | at least 45 deg | 78.5 deg | ff_hot | extracted | core bench in tramp_core.toml, 5 corners |
 | tramp_core DRC and LVS | zero errors, match | 0 (KLayout and Magic), 149 devices and 18 ports match | | layout | tramp_core.toml |
 
-The fault check of the same run caught all seven planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), the Q channel's trim register fed from the I channel's comparator (logic_bench), stage 1's bias pin on a net that nothing drives (startup_pass), the Q channel's bias pin on a net that nothing drives in tramp_iq (startup_iq_pass), and a missing via2 on the core's XN (LVS of tramp_core.toml).
+The fault check of the same run caught all eight planted faults: a stage 2 ladder segment drawn short (gain_step_min), a stage 1 ladder segment drawn short that reaches the model through its block simulation (model_step_min, with model_gain still met), the comparator's polarity taken the wrong way in the controller (logic_bench), the Q channel's trim register fed from the I channel's comparator (logic_bench), stage 1's bias pin on a net that nothing drives (startup_pass), the Q channel's bias pin on a net that nothing drives in tramp_iq (startup_iq_pass), the offset servo's injector drains swapped between the X nodes, which makes the loop positive (dcoc_step_code14), and a missing via2 on the core's XN (LVS of tramp_core.toml).
 
-This release sized the bias chain for I/Q matching: tramp_bias's mirrors are long devices (NMOS 16/8 um, PMOS W/L 8 at L = 8 um) and each OTA's bias diode is two 4/1 um fingers at 20 uA, so the core was redrawn with one finger more. Against the sign-off run of commit ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin (cm_phase_margin_input_range, 65.6 to 63.9), 1% in bandwidth (7.10 to 7.18 MHz) and 0.01 mV in the residual with the tone, and the supply by 0.04 mA (2.15 to 2.19 mA). The extraction lists the redrawn core's devices in another order, so the mismatch rows are a new sample set: the untrimmed offset's sigma reads 3.2 to 3.3 mV against 2.5 to 2.6 mV and trim_range 0.195 against 0.147, while the offset bench on the core's schematic, whose device order did not change, gave 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each). The datasheet's tables that name an earlier run were not retaken.
+This release adds the continuous offset loop: a servo tramp_dcoc on each stage of each channel, inside tramp_pga, the pins DCOC_EN and DCOC_FAST, the controller's DCOC_FAST window, the model's servos and summing-node pole, and the benches dcoc_ac and dcoc_step with the loop-on cases of the noise, hd3, iq_match, residual and startup benches (datasheet, Continuous offset loop). Every locked row runs the channel with the servos in it and DCOC_EN low. Against the run of commit 9b7cd6d the rows without mismatch moved by at most 0.5 degrees in a margin (cm_phase_margin, 67.5 to 67.0) and 0.01 MHz in bandwidth, and the supply stayed at 2.19 mA. The servos come last in each channel, so a single channel's devices draw as before (its residual moved from 0.32 to 0.33 mV with the servos' loads), while the pair's Q channel draws a new set: its image rejection reads 39.4 dB at tt and 38.9 dB at the other corners at worst, and misses the 40 dB stretch rows, which gate nothing.
 
-Reported figures, from the same run: the drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,990 fF of extracted wiring capacitance. The controller places and routes in a 79.7 by 79.7 um die with 303 cells. The I/Q pair's worst phase difference is 0.90 degrees and its worst gain difference 0.157 dB, and its supply is 4.37 mA at tt without mismatch.
+Reported figures, from the same run: the drawn core measures 104.1 by 286.9 um (29,863 um2) with 1,990 fF of extracted wiring capacitance. The controller places and routes in a 86.0 by 86.0 um die with 368 cells. The pair's supply is 4.36 mA at tt at most (sample 3), and each channel's servos draw 0.17 mA at tt with the loop on.
 
-With the trim held from a calibration at 27 C, the residual at code 14 reaches 0.71 mV at -40 C and 0.65 mV at 85 C, so one of 30 samples at each end lies above the specification's 0.6 mV (drift record on commit ed4a511, `make record-drift`, 30 samples at tt, before the bias chain change). Its sigma is 0.27 mV at -40 C and 0.25 mV at 85 C, and the drift's sigma 3.7 and 3.3 uV/C. The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift.
+With the trim held from a calibration at 27 C and the loop off, the residual at code 14 leaves the specification's 0.6 mV in 2 of 30 samples once the temperature has moved: 0.71 mV at -40 C and 0.65 mV at 85 C on commit ed4a511, and -0.84 mV at -40 C on the circuit with the servos (`make record-drift`, 30 samples at tt). The specification's rows judge the residual after a calibration at each corner, and `signoff/pending` lists the drift as offset_drift. With DCOC_EN high the loop takes the output DC at code 14 from 99.9 mV to 0.19 mV at -40 C on the model (`make record-loop-drift`).
 
-The whole `.ci/run` of commit 9b7cd6d took 21.1 minutes on 8 cores, with 109.6 minutes of user and 3.8 minutes of system CPU time (113.4 CPU-minutes), against 79.1 to 94.9 CPU-minutes for the single channel before (commits ed4a511 to c1c0371). The I/Q pair's benches add about 33 CPU-minutes: iq_match's 42 runs at about 18 s each, iq_system's 7 runs at about 55 s, startup_iq's 10 runs at 34 to 52 s and as many again in the fault check. The run of commit f263aec, without startup_iq, took 95.1 CPU-minutes in `signoff run signoff/tramp.toml` alone. doc/failures.md says what was done to the run time before.
+The whole `.ci/run` of commit 21a3fa5 took 36.3 minutes on 8 cores, with 209.0 minutes of user and 5.4 minutes of system CPU time (214.4 CPU-minutes), and that of commit 4b07b94, before the servo's input isolation, 209.8 CPU-minutes. That is above the 130 CPU-minutes aimed at and above the 200 allowed. Part of it is this machine: the same deck of the system bench without the servos took 30.5 s of CPU here against 21.8 s on the machine of the last landing (commit 9b7cd6d, 113.4 CPU-minutes), so the run would be near 155 to 170 CPU-minutes there, a measure by one deck and not a run. The rest is the servos: with DCOC_EN low they added 21% to the system bench's deck and 41% to the hd3 bench's (one ngspice run each at tt, against the same decks without the servos) and about 10% to iq_match, and the new rows add about 17 CPU-minutes (dcoc_ac 5 runs of about 40 s, dcoc_step 5 of about 26 s and 5 more in the fault check, 5 start-up runs, 10 iq_match, 3 residual and one noise and one hd3 run with the loop on). doc/failures.md says what was done to the servo's cost; the run time is not yet within its bounds.
 
 What remains open is listed in `signoff/pending`, which CI prints: the model's HD3 and the offset drift after calibration.
 

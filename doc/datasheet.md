@@ -100,19 +100,19 @@ Every operating point of the whole amplifier once fell back to gmin stepping at 
 
 ## Performance
 
-Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 4b07b94 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. Every row runs the channel with its offset servos in place and DCOC_EN low unless it names the loop. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias blocks are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them. The subsections below that name an earlier run (commits ed4a511, 5cbe817 or e54553f) were taken before this release sized the bias chain for the I/Q pair. Against the run of ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin, 1% in bandwidth and 0.01 mV in the residual with the tone, and the supply by 0.04 mA, so those tables were not retaken.
+Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C, with resistor and capacitor corners to match), all extracted, from the sign-off run of commit 21a3fa5 on a clean clone (`.ci/run` with an empty HOME), which ended in SIGNOFF PASS for both configurations. Every row runs the channel with its offset servos in place and DCOC_EN low unless it names the loop. The signoff report labels the analog rows "met on the schematic", because the ladders, the trim DAC, the comparator and the bias blocks are still simulated from their netlists. Its notes list those leaves, and tramp_core is not among them. The subsections below that name an earlier run (commits ed4a511, 5cbe817 or e54553f) were taken before this release sized the bias chain for the I/Q pair. Against the run of ed4a511 the rows without mismatch moved by at most 1.7 degrees in a margin, 1% in bandwidth and 0.01 mV in the residual with the tone, and the supply by 0.04 mA, so those tables were not retaken.
 
 | Figure | Specification | Worst, extracted | Where |
 |---|---|---|---|
 | Gain step at 2.5 MHz, codes 0 to 14 | 3.0 +- 0.4 dB | 2.85 to 2.99 dB | ff_hot, ss_cold |
-| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.17 MHz | ss_hot |
+| -3 dB bandwidth, every code | at least 4 MHz (stretch 6) | 7.18 MHz | ss_hot |
 | -3 dB bandwidth, source common mode at VDD/2 +- 0.1 V | at least 4 MHz (stretch 6, project rows) | 6.70 MHz | ss_hot, 0.1 V low |
-| Loop phase margin, both stages, every code | at least 45 deg | 61.7 deg | ff_hot |
-| Loop phase margin over the input range | at least 45 deg (project row) | 70.0 deg | ss_hot, 0.1 V high |
-| Common-mode loop phase margin | at least 45 deg | 66.7 deg | ss_cold |
-| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 63.2 deg | ss_cold, 0.1 V low |
-| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.32 mV | tt, sample 1 |
-| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.32 mV | tt, sample 1 |
+| Loop phase margin, both stages, every code | at least 45 deg | 61.8 deg | ff_hot |
+| Loop phase margin over the input range | at least 45 deg (project row) | 70.2 deg | ss_hot, 0.1 V high |
+| Common-mode loop phase margin | at least 45 deg | 67.0 deg | ss_cold |
+| Common-mode loop phase margin over the input range | at least 45 deg (project row) | 63.4 deg | ss_cold, 0.1 V low |
+| Residual offset at code 14, controller acting, 30 samples | at most 0.6 mV | 0.33 mV | tt, sample 1 |
+| Residual offset, controller acting, 3 samples a corner | at most 0.6 mV | 0.33 mV | tt, sample 1 |
 | Residual offset, 4.8 mVppd tone during calibration | at most 0.6 mV | 0.13 mV | tt |
 | Residual offset at code 14, search by operating points | at most 0.6 mV | 0.28 mV (tt), 0.30 mV (3 samples a corner) | tt sample 22, ff_hot sample 1 |
 | Residual offset at code 14, search by operating points, source common mode at VDD/2 +- 0.1 V, 3 samples | at most 0.6 mV (project row) | 0.24 mV | ss_cold, 0.1 V low, sample 1 |
@@ -126,22 +126,22 @@ Worst values over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V
 | Start-up from a supply ramp, bias on time and 10 us late: settled, each stage's gain within 1 dB, supply current within 10% | startup_pass = 1 (project row) | 1 at every corner, both cases | |
 | Tap switch on-resistance over the input range | at most 1 kohm (project row) | 876 ohm | ss_cold |
 | Source EMF passed by the input short | at most 3% (project row) | 2.7% | ss_cold |
-| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.074 dB | ss_hot |
-| Model against transistors, -3 dB bandwidth, every code | at most 10% (project row) | 8.05% | tt |
+| Model against transistors, gain at 2.5 MHz, every code | at most 0.3 dB | 0.077 dB | ss_hot |
+| Model against transistors, -3 dB bandwidth, every code | at most 10% (project row) | 8.07% | tt |
 | Model's own smallest step | at least 2.6 dB (project row) | 2.85 dB | ff_hot |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0 of 2,793 checks, 0 of 47 bits | Icarus |
 | Controller after the stock flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 195.6 ns, 0.23 ns | slow, fast |
-| I/Q pair: image rejection, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | at least 35 dB (stretch 40, project rows) | 38.4 dB (30 samples at tt), 39.7 dB (3 samples a corner), stretch missed | tt sample 16, ss_cold sample 1 |
-| I/Q pair: larger residual of the two channels after the pair's calibration | at most 0.6 mV (project rows) | 0.24 mV (3 samples at tt), 0.15 mV (other corners) | tt sample 2, ss_hot |
-| I/Q pair: supply current | at most 4.5 mA at tt (project row) | 4.35 mA | tt sample 1 |
+| I/Q pair: image rejection, codes 0 to 14 at 1.3, 2.5 and 3.7 MHz | at least 35 dB (stretch 40, project rows) | 39.4 dB (30 samples at tt), 38.9 dB (3 samples a corner), stretch missed | tt sample 1, ss_cold sample 1 |
+| I/Q pair: larger residual of the two channels after the pair's calibration | at most 0.6 mV (project rows) | 0.21 mV (3 samples at tt), 0.15 mV (other corners) | tt sample 3, ss_hot |
+| I/Q pair: supply current | at most 4.5 mA at tt (project row) | 4.36 mA | tt sample 3 |
 | I/Q pair: start-up from a supply ramp, both channels live | startup_iq_pass = 1 (project row) | 1 at every corner, both cases | |
-| Offset loop: overall low corner, codes 0 to 14 | at most 100 kHz (project row) | 79.2 kHz | ff_hot |
-| Offset loop: gain change at 2.5 MHz, loop on against off | at most 0.05 dB (project row) | 0.047 dB (0.041 dB on the final circuit, see Continuous offset loop) | ff_hot, code 14 |
-| Offset loop: servo phase margin, normal and fast | at least 60 deg (project rows) | 91.8 deg, 90.0 deg | ff_hot |
-| Offset loop: output DC after a 10 mV source step, code 14, and settled at code 0 | at most 10 mV (project rows) | 2.36 mV, 0.66 mV | ff_hot, ss_cold |
-| Offset loop: output DC 2 us after a 12 dB code change in fast mode, from its settled value | at most 10 mV (project row) | 0.86 mV | ss_cold |
-| Offset loop: output DC at every code, trim held, 3 samples at tt | at most 10 mV (project row) | 3.18 mV | sample 1, code 14 |
-| Offset loop: noise change, HD3, image rejection (10 samples) at tt | at most 1 nV/rtHz, -40 dBc, at least 35 dB (project rows) | 0.14 nV/rtHz, -79.0 dBc, 40.2 dB | tt |
+| Offset loop: overall low corner, codes 0 to 14 | at most 100 kHz (project row) | 79.0 kHz | ff_hot |
+| Offset loop: gain change at 2.5 MHz, loop on against off | at most 0.05 dB (project row) | 0.041 dB | ff_hot, code 14 |
+| Offset loop: servo phase margin, normal and fast | at least 60 deg (project rows) | 91.8 deg, 89.7 deg | ff_hot |
+| Offset loop: output DC after a 10 mV source step, code 14, and settled at code 0 | at most 10 mV (project rows) | 2.66 mV, 0.66 mV | ss_cold |
+| Offset loop: output DC 2 us after a 12 dB code change in fast mode, from its settled value | at most 10 mV (project row) | 0.94 mV | ss_cold |
+| Offset loop: output DC at every code, trim held, 3 samples at tt | at most 10 mV (project row) | 3.43 mV | sample 2, code 14 |
+| Offset loop: noise change, HD3, image rejection (10 samples) at tt | at most 1 nV/rtHz, -40 dBc, at least 35 dB (project rows) | 0.14 nV/rtHz, -79.1 dBc, 39.5 dB | tt |
 | Offset loop: start-up with DCOC_EN high, integrators held | startup_dcoc_pass = 1 (project row) | 1 at every corner | |
 
 The residual figures depend on which mismatch each device draws. Commit e54553f lengthened the logic NMOS of the ladders, the trim drive and the bank drive from 0.15 to 0.18 um (see Start-up). The extraction then lists the core's devices in another order, so the fixed-seed draws fall on other devices and the samples after that commit are a different set, not a change of the design. With the earlier set the worst residual was 0.30 mV at tt and 0.22 mV at the other corners and trim_range 0.127, and with the present set they are 0.26 mV, 0.38 mV and 0.147. Of the figures without mismatch only the residual with the tone during calibration moved by more than 0.02% (0.137 to 0.138 mV at tt). The redraw with the two-finger bias diode (commit 111db33) changed the order again, and the present samples are a third set: the untrimmed sigma reads 3.2 to 3.3 mV over the corners and trim_range 0.195. On the core's schematic, whose device order did not change, the offset bench gave trim_range 0.1034 with the new bias chain and 0.1025 with the old one (30 samples at tt each), so the rise belongs to the samples.
@@ -291,7 +291,7 @@ The bench iq_match runs AC of tramp_iq at 1.3, 2.5 and 3.7 MHz (the band edges a
 
 Every worst case is a tt sample (samples 17, 21 and 24). The worst IRR is 40.86 dB (tt sample 21, code 6 at 1.3 MHz, set by a gain difference of 0.157 dB), the median over the 30 samples at tt is 44.7 dB, and the worst at the other corners is 42.84 dB (ss_cold sample 2). At tt the phase difference at 3.7 MHz has a sigma of 0.33 to 0.35 degrees over the codes and the gain difference at 2.5 MHz 0.046 dB (code 0) to 0.069 dB (code 14). Both the 35 dB rows and the 40 dB stretch rows are met in this run. The stretch holds by 0.86 dB only, so another sample set can miss it.
 
-The offset servos of the continuous offset loop come last in tramp_pga, after the channel's other devices. In tramp_iq the Q channel follows the I channel's servos, so with the servos in place the Q channel's devices draw other fixed-seed values and the pair's samples are a new set, while a single channel's draws are unchanged (its residual and trim_range rows read as before). In the sign-off runs of commits 31aeafe and 4b07b94, with the servos off, the new set gave 38.44 dB at worst at tt (sample 16) and 39.72 dB at the other corners (ss_cold sample 1). The 35 dB rows are met, and both 40 dB stretch rows, which gate nothing, are missed in this set.
+The offset servos of the continuous offset loop come last in tramp_pga, after the channel's other devices. In tramp_iq the Q channel follows the I channel's servos, so with the servos in place the Q channel's devices draw other fixed-seed values and the pair's samples are a new set, while a single channel's draws are unchanged (its residual and trim_range rows read as before). With every change of the servo's device count the set changes again. In the sign-off run of commit 21a3fa5, with the servos off, it gave 39.40 dB at worst at tt (sample 1) and 38.88 dB at the other corners (ss_cold sample 1), and in that of 4b07b94 38.44 and 39.72 dB. The 35 dB rows are met, and both 40 dB stretch rows, which gate nothing, are missed in this set.
 
 The phase difference grows linearly with frequency, because for f well below a stage's closed-loop bandwidth its phase lag is close to f over that bandwidth. At code 14 and 3.7 MHz a channel lags by 21.9 degrees at tt, 24.0 at ss_cold and 29.3 at ss_hot, so a 1% difference of both stages' crossover between the channels gives about 0.21, 0.22 and 0.26 degrees there (first order, from those lags), which alone is 54.7 dB of IRR at tt. A 1% difference between the channels' bias currents gave 0.16 degrees at tt, 0.10 at ss_cold and 0.14 at ss_hot, and a gain difference under 0.01 dB (iq_match on the schematic core, each channel fed by its own ideal source, Q 1% high). A 1% tap-ratio error is a 0.086 dB gain difference, 46 dB of IRR alone. The 35 dB rows thus allow about a 10% crossover difference or a 3.6% tap-ratio error alone, and the 40 dB stretch a 5.5% or a 2% one.
 
@@ -374,7 +374,7 @@ A differential current I into a core's X nodes acts as an input-referred voltage
 
 ### Figures
 
-Extracted, plain runs at the five corners. The table comes from `signoff sim signoff/tramp.toml dcoc_ac` on the final circuit (the commit after 4b07b94, with the isolation switches and the 3.65 kohm zero resistors), the other figures of this section from the sign-off run of commit 4b07b94, which had neither. Each servo's corner is the unity crossing of its loop gain, read with a probe in its sense line on the channel placed leaf by leaf as tramp_pga places it (bench dcoc_ac).
+Extracted, from the sign-off run of commit 21a3fa5 (`.ci/run` on a clean clone, plain runs at the five corners unless stated). Each servo's corner is the unity crossing of its loop gain, read with a probe in its sense line on the channel placed leaf by leaf as tramp_pga places it (bench dcoc_ac).
 
 | Corner | Servo corner, normal (kHz) | Servo corner, fast (kHz) | Overall low corner, codes 0 to 14 (kHz) | Gain change at 2.5 MHz, loop on against off, worst code (dB) | Servo phase margin, normal / fast (deg) |
 |---|---|---|---|---|---|
@@ -390,36 +390,36 @@ The step bench dcoc_step starts from the settled state at code 14, applies a 10 
 
 | Corner | Output DC at code 14, 6.7 us after the step (mV) | Output DC 2 us after the code change, from its settled value (mV) | Settled output DC at code 0 with the step (mV) |
 |---|---|---|---|
-| tt | 2.22 | 0.055 | 0.43 |
-| ss_cold | 2.26 | 0.86 | 0.66 |
-| ss_hot | 2.30 | 0.21 | 0.48 |
-| ff_cold | 2.03 | 0.010 | 0.40 |
-| ff_hot | 2.36 | 0.010 | 0.46 |
+| tt | 2.22 | 0.059 | 0.43 |
+| ss_cold | 2.66 | 0.94 | 0.66 |
+| ss_hot | 2.28 | 0.23 | 0.48 |
+| ff_cold | 2.03 | 0.011 | 0.40 |
+| ff_hot | 2.37 | 0.011 | 0.46 |
 
-The limit of each is 10 mV. With the step held, stage 1's output settles near -4.7 mV at tt rather than zero, because the integrator's amplifier has a finite gain of about 40, and stage 2's servo removes what stage 2 amplifies of it. The two servos settle in cascade, so the step's fast window is five of servo 1's fast time constants at ss_cold, its slowest corner. Because the injector is fixed, a code change needs almost no new correction, and the output DC is within 0.9 mV of its settled value 2 us later at every corner. The same change without the fast mode, and a temperature drift after calibration, run on the model (see Model).
+The limit of each is 10 mV. With the step held, stage 1's output settles near -4.7 mV at tt rather than zero, because the integrator's amplifier has a finite gain of about 40, and stage 2's servo removes what stage 2 amplifies of it. The two servos settle in cascade, so the step's fast window is five of servo 1's fast time constants at ss_cold, its slowest corner. Because the injector is fixed, a code change needs almost no new correction, and the output DC is within 0.95 mV of its settled value 2 us later at every corner. The same change without the fast mode, and a temperature drift after calibration, run on the model (see Model).
 
 ### In band, noise and image rejection
 
-At tt with the loop on, from the same run of 4b07b94:
+At tt with the loop on, from the same run of 21a3fa5:
 
 | Figure | Loop off | Loop on | Project limit | Run |
 |---|---|---|---|---|
 | Input noise at 2.5 MHz, code 14 | 12.05 nV/rtHz | 12.19 nV/rtHz (0.14 higher) | change at most 1 nV/rtHz | noise bench, tt |
-| HD3 at 0.63 Vppd, code 14 | -84.4 dBc | -79.0 dBc | at most -40 dBc | hd3 bench, tt |
-| I/Q image rejection, worst over codes 0 to 14 at 1.3, 2.5 and 3.7 MHz, samples 1 to 10 | 40.12 dB (sample 9) | 40.16 dB (sample 9) | at least 35 dB | iq_match bench, 10 samples at tt |
-| Output DC, worst code, trim from the search held, 3 samples | 38.5 mV (code 14) | 3.2 mV | at most 10 mV with the loop on | residual bench, 3 samples at tt |
+| HD3 at 0.63 Vppd, code 14 | -84.4 dBc | -79.1 dBc | at most -40 dBc | hd3 bench, tt |
+| I/Q image rejection, worst over codes 0 to 14 at 1.3, 2.5 and 3.7 MHz, samples 1 to 10 | 39.40 dB (sample 1) | 39.51 dB (sample 1) | at least 35 dB | iq_match bench, 10 samples at tt |
+| Output DC, worst code, trim from the search held, 3 samples | 38.5 mV (code 14) | 3.4 mV | at most 10 mV with the loop on | residual bench, 3 samples at tt |
 
-The loop-off noise and HD3 are the same decks' figures with DCOC_EN low in the same runs. With the loop off the output DC follows the residual times the gain, up to 38.5 mV at code 14 and 6.0 mV at code 0 in sample 1, and with the loop on it is set by the servos' own offsets, from 0.2 to 3.2 mV at every code in the three samples:
+The loop-off noise and HD3 are the same decks' figures with DCOC_EN low in the same runs. With the loop off the output DC follows the residual times the gain, up to 38.5 mV at code 14 and 6.0 mV at code 0 in sample 1, and with the loop on it is set by the servos' own offsets, at most 3.4 mV at every code in the three samples:
 
 | Sample (tt) | Loop off, code 0 / 7 / 14 (mV) | Loop on, code 0 / 7 / 14 (mV) |
 |---|---|---|
-| 1 | 5.96 / 6.25 / 38.49 | -2.29 / -2.35 / -3.18 |
-| 2 | 3.94 / -0.37 / -29.28 | 0.20 / 0.23 / 0.40 |
-| 3 | -1.21 / -2.13 / -18.48 | -0.42 / -0.32 / 0.20 |
+| 1 | 5.96 / 6.25 / 38.49 | 2.73 / 2.67 / 2.91 |
+| 2 | 4.89 / 5.28 / 32.30 | 2.64 / 2.68 / 3.43 |
+| 3 | -1.21 / -2.13 / -18.49 | -0.24 / -0.13 / 0.42 |
 
-At 1.3 MHz each servo leads by about 1.3 degrees at tt (by calculation from its corner), and the difference between the I and Q servos' corners adds to the pair's phase difference. Sample by sample over samples 1 to 10, the worst image rejection moved by -0.09 to +0.52 dB with the loop on (design review Q-5).
+At 1.3 MHz each servo leads by about 1.3 degrees at tt (by calculation from its corner), and the difference between the I and Q servos' corners adds to the pair's phase difference. Sample by sample over samples 1 to 10, the worst image rejection moved by -0.12 to +0.22 dB with the loop on (design review Q-5).
 
-Start-up with DCOC_EN high (project row startup_dcoc_pass, every corner, run of 4b07b94): both integrators stay within 0.006 mV (ff_cold) to 3.4 mV (ss_cold) of zero from the supply's arrival until the short is released, against a 10 mV bound, and the channel comes up live. Each stage's gain is read from the source step in two windows 100 to 300 ns after it and taken back to the step's edge, because the servos' droop alone moved it by 0.34 dB at ff_hot in one window.
+Start-up with DCOC_EN high (project row startup_dcoc_pass, every corner, run of 21a3fa5): both integrators stay within 0.006 mV (ff_cold) to 3.4 mV (ss_cold) of zero from the supply's arrival until the short is released, against a 10 mV bound, and the channel comes up live. Each stage's gain is read from the source step in two windows 100 to 300 ns after it and taken back to the step's edge, because the servos' droop alone moved it by 0.34 dB at ff_hot in one window.
 
 ### Run time
 
@@ -636,4 +636,4 @@ Tramp ports the PGA of "A CMOS Programmable Gain Amplifier for 2.4-GHz-band IEEE
 
 ## Limits of this release
 
-Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block, the pair's splitter and the offset servo are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection misses its 40 dB stretch rows in the present sample set (38.44 dB at tt), after meeting them by 0.86 dB in the set before the servos (see I/Q pair). The offset servo's gain change at 2.5 MHz reaches 0.041 dB at ff_hot against a 0.05 dB limit (see Continuous offset loop). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch or noise. Its bandwidth lies 6.6 to 8.0% below the transistors' at code 14, because the strings' own capacitance is not in it, and its servos have no offset, no current limit and one corner's figures within a run (see Model). The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
+Only tramp_core is drawn. The ladders, the trim DAC, the comparator, the bias block, the pair's splitter and the offset servo are simulated from their schematics with estimated wire loads, and their switches, strings and long mirrors have no layout. The I/Q pair's image rejection misses its 40 dB stretch rows in the present sample set (39.40 dB at tt, 38.88 dB at the other corners), after meeting them by 0.86 dB in the set before the servos (see I/Q pair). The offset servo's gain change at 2.5 MHz reaches 0.041 dB at ff_hot against a 0.05 dB limit (see Continuous offset loop). The pair's system bench takes 2.5 times one channel's CPU, above the plan's twice. The model's HD3 is an upper bound on the transistors' (see Model), and the model has no mismatch or noise. Its bandwidth lies 6.6 to 8.0% below the transistors' at code 14, because the strings' own capacitance is not in it, and its servos have no offset, no current limit and one corner's figures within a run (see Model). The trim is held after one calibration, and a temperature change after it can take the residual above 0.6 mV (see Offset drift after calibration). OTA 1's tail leaves saturation at the low end of the input range at the slow corners (see Input common-mode range). `signoff/pending` lists what remains open.
